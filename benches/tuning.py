@@ -1,0 +1,54 @@
+#!/usr/bin/env python3
+"""tuning testbench"""
+
+import sys
+
+from lcvco.measure import MeasureError, tuning_figures
+from lcvco.simulate import Setting, SimulationError, steady_frequency
+from lcvco.trim import TrimError, trim
+
+TARGET_GHZ = 2.5
+TRIM_VDD = 1.2
+TRIM_TEMP = 27
+SUPPLIES = (1.14, 1.26)
+TEMPERATURES = (-10, 100)
+VCONT_ENDS = (0.2, 1.0)
+
+
+def run(setting: Setting) -> float:
+    frequency = steady_frequency(setting)
+    print(f"{setting.label()} reads {frequency:.5f} GHz", flush=True)
+    return frequency
+
+
+def main() -> int:
+    try:
+        # trim once at 1.2 V and 27 C
+        result = trim(
+            lambda code: run(Setting(code=code, vdd=TRIM_VDD, temp=TRIM_TEMP)), TARGET_GHZ
+        )
+        print(f"trim gives code {result.code} ({result.status})", flush=True)
+
+        # sweep vcont ends over supply and temperature
+        points = []
+        for vdd in SUPPLIES:
+            for temp in TEMPERATURES:
+                ends = [
+                    run(Setting(code=result.code, vcont=vcont, vdd=vdd, temp=temp))
+                    for vcont in VCONT_ENDS
+                ]
+                points.append((f"{vdd:g} V, {temp:g} C", *ends))
+
+        f_low, f_high = tuning_figures(points)
+    except (SimulationError, TrimError, MeasureError) as error:
+        print(f"tuning: {error}", file=sys.stderr)
+        return 1
+
+    print(f"code = {result.code}")
+    print(f"f_low_ghz = {f_low:.5f}")
+    print(f"f_high_ghz = {f_high:.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

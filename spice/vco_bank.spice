@@ -1,0 +1,63 @@
+* vco_bank
+
+.subckt vco_bank_unit tankp tankn en vdd vss
+* couple the tank to the switch
+XCP tankp a cap_cmim w=5.91u l=5.91u $ 53 fF, minus the 12 fF off state gives the 41 fF step at tt
+XCN tankn b cap_cmim w=5.91u l=5.91u $ mirrored, so the bottom plates both face the switch
+
+* switch the pair in
+XSW a en b vss sg13_lv_nmos w=22u l=0.13u ng=11 $ Ron 39 ohm, unit Q 55 at ss_hot; odd ng gives a and b equal junctions
+
+* bias the bottom plates
+XDA a en vss vss sg13_lv_nmos w=0.15u l=1u $ DC path only, adds under 1 fF
+XDB b en vss vss sg13_lv_nmos w=0.15u l=1u $ DC path only, adds under 1 fF
+XUA a en vdd vdd sg13_lv_pmos w=0.15u l=2u $ weak, keeps the code 0 bank Q above 200 at tt
+XUB b en vdd vdd sg13_lv_pmos w=0.15u l=2u $ weak, keeps the code 0 bank Q above 200 at tt
+
+* load the bottom-plate wires
+XWA a vss cparasitic c=3f $ 2 fF plus 10 um of wire
+XWB b vss cparasitic c=3f $ 2 fF plus 10 um of wire
+.ends vco_bank_unit
+
+.subckt vco_bank_buffer in out vdd vss
+XN1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u $ about 2 fF on the trim pin
+XP1 mid in vdd vdd sg13_lv_pmos w=1u l=0.13u
+XN2 out mid vss vss sg13_lv_nmos w=1u l=0.13u $ drives up to 8 switch gates, DC only
+XP2 out mid vdd vdd sg13_lv_pmos w=2u l=0.13u
+.ends vco_bank_buffer
+
+.subckt vco_bank tankp tankn trim3 trim2 trim1 trim0 vdd vss
+* buffer the trim pins
+XB0 trim0 en0 vdd vss vco_bank_buffer
+XB1 trim1 en1 vdd vss vco_bank_buffer
+XB2 trim2 en2 vdd vss vco_bank_buffer
+XB3 trim3 en3 vdd vss vco_bank_buffer
+
+* place bit 0
+XU0 tankp tankn en0 vdd vss vco_bank_unit
+
+* place bit 1
+XU1A tankp tankn en1 vdd vss vco_bank_unit
+XU1B tankp tankn en1 vdd vss vco_bank_unit
+
+* place bit 2
+XU2A tankp tankn en2 vdd vss vco_bank_unit
+XU2B tankp tankn en2 vdd vss vco_bank_unit
+XU2C tankp tankn en2 vdd vss vco_bank_unit
+XU2D tankp tankn en2 vdd vss vco_bank_unit
+
+* place bit 3
+XU3A tankp tankn en3 vdd vss vco_bank_unit
+XU3B tankp tankn en3 vdd vss vco_bank_unit
+XU3C tankp tankn en3 vdd vss vco_bank_unit
+XU3D tankp tankn en3 vdd vss vco_bank_unit
+XU3E tankp tankn en3 vdd vss vco_bank_unit
+XU3F tankp tankn en3 vdd vss vco_bank_unit
+XU3G tankp tankn en3 vdd vss vco_bank_unit
+XU3H tankp tankn en3 vdd vss vco_bank_unit
+
+* band centring capacitor
+* w=l=9.4u: 134 fF each, antiparallel, puts 2.5 GHz between codes 7 and 8 at tt
+XCF1 tankp tankn cap_cmim w=9.4u l=9.4u
+XCF2 tankn tankp cap_cmim w=9.4u l=9.4u
+.ends vco_bank

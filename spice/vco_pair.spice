@@ -1,0 +1,11 @@
+* vco_pair cross-coupled NMOS pair
+.subckt vco_pair tankp tankn tail vss
+
+* negative resistance
+* w=80u: 0.7 mA each at 8.8 uA/um, gm/ID 13 (gm 9 mS) at ss_hot, l=0.13 table
+XM1 tankp tankn tail vss sg13_lv_nmos w=80u l=0.13u ng=40
+XM2 tankn tankp tail vss sg13_lv_nmos w=80u l=0.13u ng=40
+
+* wire loads
+XCW1 tail vss cparasitic c=6f
+.ends vco_pair

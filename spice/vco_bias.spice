@@ -1,5 +1,5 @@
 * vco_bias reference, enable buffer and varactor bias
-.subckt vco_bias iref en enq vbias vdd vss
+.subckt vco_bias iref en enq vblow vbhigh vdd vss
 
 * reference diode, one tail unit
 * The diode has no series copy of the tail switch, because the switches sit above the
@@ -13,18 +13,25 @@ XMI1N enb en vss vss sg13_lv_nmos w=1u l=0.13u
 XMI2P enq enb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
 XMI2N enq enb vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 
-* varactor gate bias
-* vbias is the reference diode's VGS less the VGS of a replica varactor PMOS, so the
-* varactor transition follows the PMOS threshold and never sees the supply.
-* w=2u l=0.5u: varactor length, weak inversion at 1.5 uA like the varactor edge
-XMP vbias vbias iref iref sg13_lv_pmos w=2u l=0.5u
-* l=34u: 100 kohm, takes 1.5 uA of the reference current at 0.15 V
-XR2 vbias vss vss rhigh w=0.5u l=34u
-* w=l=25.8u: 1 pF against coupling from the varactor gates
-XCB vbias vss cap_cmim w=25.8u l=25.8u
+* varactor gate biases
+* vblow is the reference diode's VGS, less a share of iref across rppd and the VGS of a
+* replica varactor PMOS, so the low varactor step follows the PMOS threshold and never
+* sees the supply. vbhigh is the replica source, one PMOS VGS above vblow.
+* l=77u: 40 kohm, 80 mV at 2 uA
+XR3 iref vbhigh vss rppd w=0.5u l=77u
+* w=0.5u l=0.5u: varactor length, at 1 uA its VGS sets the 0.45 V step between the biases
+XMP vblow vblow vbhigh vbhigh sg13_lv_pmos w=0.5u l=0.5u
+* l=3.4u: 10 kohm, 2 uA at 0.02 V
+XR2 vblow vss vss rhigh w=0.5u l=3.4u
+* 400 kohm across the replica, keeps both biases defined
+XRB vbhigh vblow vss rhigh w=0.5u l=135u
+* w=l=25.8u: 1 pF on each bias against coupling from the varactor gates
+XCBL vblow vss cap_cmim w=25.8u l=25.8u
+XCBH vbhigh vss cap_cmim w=25.8u l=25.8u
 
 * wire loads
 XCW1 iref vss cparasitic c=8f
 XCW2 enq vss cparasitic c=10f
-XCW3 vbias vss cparasitic c=6f
+XCW3 vblow vss cparasitic c=6f
+XCW4 vbhigh vss cparasitic c=6f
 .ends vco_bias

@@ -1,10 +1,10 @@
 * vco_core 2.5 GHz LC VCO core
 .subckt vco_core tankp tankn outp outn iref vcont en trim3 trim2 trim1 trim0 vdd vss
 XPAIR tankp tankn tail vss vco_pair
-XVAR tankp tankn vcont vbias vss vco_varactor
+XVAR tankp tankn vcont vblow vbhigh vss vco_varactor
 XBANK tankp tankn trim3 trim2 trim1 trim0 vdd vss vco_bank
 XTAIL tail iref enq vss vco_tail
-XBIAS iref en enq vbias vdd vss vco_bias
+XBIAS iref en enq vblow vbhigh vdd vss vco_bias
 XBUF tankp tankn outp outn iref enq vdd vss vco_buffer
 
 * tank bus to the coil ports

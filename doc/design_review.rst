@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan of the macro was reviewed before design work by reviewers who had no part in it and who read only the specification, the plan and the locked rows. They worked concrete cases by hand and reported only faults that they could show. The table keeps each finding, what was done about it, and the run that covers it. Runs named "CI" are the whole ``signoff run signoff/vco.toml`` that ``make test`` makes. Every figure below is from the schematic with estimated wire loads, because no block is drawn yet.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ff code at -10 C, 1.26 V and vcont 1.0 V, and ss code at 100 C and vcont 0.2 V: the varactor transition moves with the PMOS threshold and rppd while the trim only recentres the frequency, leaving 0.2 to 0.7% of tuning margin or less.
+     - serious
+     - The varactor gate biases come from the reference diode through rppd and a replica of the varactor PMOS, so the steps follow the PMOS threshold. The frequency span is symmetric about vcont 0.6 V.
+     - tuning_low and tuning_high at every corner (CI). Crossing runs are still open.
+   * - R2
+     - ss transistors with bcs passives at -10 C: the old corners paired ff transistors with bcs passives, so the real frequency extremes were in no corner.
+     - serious
+     - The corners are tt, ss_cold (ss, bcs, 1.14 V, -10 C), ss_hot (ss, wcs, 1.14 V, 100 C) and ff_hot (ff, wcs, 1.26 V, 100 C).
+     - band_reach, trim_accuracy and the tuning rows at every corner (CI).
+   * - R3
+     - tt with 2.5 GHz at code 8 puts code 0 at +9.0% and code 15 at -6.3%.
+     - serious
+     - 2.5 GHz sits between codes 7 and 8 at tt. The centring capacitor was set after the bank was sized.
+     - function_tt and band_reach at tt (CI).
+   * - R4
+     - ss_hot at 0.7 mA: 90 fF per side allows only about 30 um of pair and 8 mS.
+     - serious
+     - The pair budget is 220 fF per side. At l = 0.13 um the tables need 118 um for 9.5 mS, which exceeds 220 fF, so the pair is 80 um (8.3 mS and 202 fF per side at ss_hot).
+     - The pair testbench at ss_hot (CI prints gm_ms and c_side_ff), and startup_time at ss_hot (CI).
+   * - R5
+     - ss_hot with enable by charge sharing: closing a pass switch drops the tail gate and 15 to 29% of the tail current for several filter time constants.
+     - serious
+     - The mirror gate and filter stay biased in standby, and series switches above the mirror cut the current. The planned always-on copy in the reference branch was removed (see C2).
+     - startup_time and startup_ripple at every corner (CI).
+   * - R6
+     - The start-up estimate used the kick's charge instead of its content at 2.5 GHz, and a growth time constant twice too long.
+     - serious
+     - The start-up budget is 8 ns at ss_hot. The measured growth is slower than the estimate, and 90% is reached within 9.0 ns at ss_hot.
+     - startup_time at every corner (CI).
+   * - R7
+     - The model's capacitance sum left out the pair, buffer and wiring, so it read 4.6% high at tt.
+     - serious
+     - The model is to take a core term from block runs and tables from driven block transients.
+     - Not built yet. model_agreement is on the pending list.
+   * - R8
+     - Repeated trims and idle start-ups took most of the CI time.
+     - serious
+     - The tuning bench trims once per corner, steady runs start with en high and stop at 30 ns, and the trim reuses its readings (at most five).
+     - CI time, recorded in the README.
+   * - R9
+     - A pushing deck with fixed supplies gave the stretch row no figure.
+     - serious
+     - The stretch row carries the same reason as the binding row, and the deck writes its supplies as fixed expressions.
+     - pushing_stretch is measured at every corner (CI).
+   * - R10
+     - Kvco at vcont 0.6 V is up to twice the average over the window.
+     - minor
+     - The varactor is split into two halves with staggered gate biases (see A3).
+     - kvco_centre, the project's own row (CI).
+   * - R11
+     - A plain PMOS mirror into vbias moves it by about 20 mV per volt of supply.
+     - minor
+     - The biases have no path from vdd (see C3).
+     - pushing at every corner (CI).
+   * - R12
+     - The buffer mirror needs no branch of its own.
+     - minor
+     - The buffer tail mirrors the reference diode directly.
+     - power at tt (CI).
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - At vcont 1.0 V the trimmed VCO gives 2.40 GHz at 100 C and 2.46 GHz at -10 C. A global minimum prints 2.40 and passes, although the cold part cannot reach 2.425 GHz.
+     - serious
+     - f_low_ghz is the highest over supply and temperature points of each point's lower frequency, and f_high_ghz the lowest of each point's higher frequency.
+     - tests/test_measure.py, with the worst point first and last, and the tuning rows (CI).
+   * - A2
+     - A signed error of -4% or a pushing of -100 MHz/V passes a row that has only a maximum.
+     - serious
+     - error_pct, push_mhz_per_v and kvco_mhz_per_v are magnitudes.
+     - tests/test_measure.py with deviations of either sign, and the pushing and kvco decks, which take abs().
+   * - A3
+     - Kvco reaches twice its average at vcont 0.6 V, where the PLL locks, and no row bounds it.
+     - serious
+     - Each varactor is split into two halves whose gate biases sit one PMOS VGS apart, and the project's row kvco_centre bounds the slope between vcont 0.5 and 0.7 V to 250 to 450 MHz/V.
+     - kvco_centre at every corner (CI). The row is still open, see the pending list.
+
+Changes to the architecture
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Source-side enable switches: in standby the mirror sources float up, and the enable edge pulls the filtered gate from 0.59 V to 0.45 V through Cgs (tt, t90 17.0 ns).
+     - serious
+     - The switches sit between the pair's common source and the mirror drains.
+     - startup_time at every corner (CI).
+   * - C2
+     - The always-on copy of a switch unit in series with the reference diode passes only 150 uA at ss_cold, and the iref pin rises to 3.0 V.
+     - serious
+     - The copy was removed. With the switches above the mirror, the mirror ratio does not depend on their drop.
+     - osc and trim at ss_cold (CI).
+   * - C3
+     - vbias from a PMOS mirror into rppd moves with the supply (145 MHz/V of pushing at tt).
+     - serious
+     - The biases are taken from the reference diode's gate through rppd and a replica PMOS, with no path from vdd.
+     - pushing at every corner (CI).

@@ -14,9 +14,8 @@ XMI2P enq enb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
 XMI2N enq enb vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 
 * varactor gate biases
-* vblow is the reference diode's VGS, less a share of iref across rppd and the VGS of a
-* replica varactor PMOS, so the low varactor step follows the PMOS threshold and never
-* sees the supply. vbhigh is the replica source, one PMOS VGS above vblow.
+* vbhigh is the reference diode's VGS less a share of iref across rppd, and vblow sits
+* one replica PMOS VGS lower, close to ground. Neither bias has a path from vdd.
 * l=77u: 40 kohm, 80 mV at 2 uA
 XR3 iref vbhigh vss rppd w=0.5u l=77u
 * w=0.5u l=0.5u: varactor length, at 1 uA its VGS sets the 0.45 V step between the biases

@@ -19,7 +19,7 @@ XMT7 sink ngate vss vss sg13_lv_nmos w=12u l=1u ng=2
 * enable switches on the drain side
 * The switches sit above the mirror so that closing them never moves the mirror
 * sources, which would pull the filtered gate down through Cgs.
-* w=24u l=0.13u each: 40 mV at 200 uA and ss_cold, repeated in the reference branch
+* w=24u l=0.13u each: 40 mV at 200 uA and ss_cold
 XMS1 tail enq sink vss sg13_lv_nmos w=24u l=0.13u ng=8
 XMS2 tail enq sink vss sg13_lv_nmos w=24u l=0.13u ng=8
 XMS3 tail enq sink vss sg13_lv_nmos w=24u l=0.13u ng=8

@@ -1,4 +1,4 @@
-"""Measurement helpers: ngspice figures and their combinations."""
+"""Testbench figure tests"""
 
 import math
 from pathlib import Path

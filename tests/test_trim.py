@@ -1,4 +1,4 @@
-"""Trim procedure and the lcvco-trim command line."""
+"""Trim search and command line tests"""
 
 import math
 import subprocess

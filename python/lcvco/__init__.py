@@ -1,4 +1,4 @@
-"""Trim procedure and measurement helpers for the 2.5 GHz LC VCO macro on IHP SG13G2."""
+"""LC VCO trim and testbench helpers"""
 
 from lcvco.measure import (
     MeasureError,

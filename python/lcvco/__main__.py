@@ -1,4 +1,4 @@
-"""`python -m lcvco`: the tester's trim command line, same as `lcvco-trim`."""
+"""Trim command line entry"""
 
 from lcvco.cli import main
 

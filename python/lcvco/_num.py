@@ -1,4 +1,4 @@
-"""Strict parsing of one number written as text."""
+"""Strict number parsing"""
 
 import re
 from typing import Optional

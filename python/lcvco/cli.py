@@ -1,18 +1,4 @@
-"""lcvco-trim: the production tester's trim command line.
-
-    lcvco-trim [--target GHZ] (--readings FILE | --command "CMD {code}") [--timeout S]
-
---readings FILE   one "code frequency_ghz" pair a line, '#' starts a comment; the search
-                  reads only the codes it needs.
---command CMD     run through the shell for each code the search needs, with {code}
-                  replaced by the code; the last non-empty line of its standard output is
-                  the frequency in GHz.
-
-Prints each reading as it is taken, then `code = N`, `freq_ghz = X`, `error_pct = Y`
-(`none` when the target is outside the band) and `status = S`. Exits 0 when the search
-completes, whatever the status, and 2 with a one-line message on any error.
-Also runnable as `python -m lcvco`.
-"""
+"""Trim command line"""
 
 from __future__ import annotations
 

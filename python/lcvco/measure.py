@@ -1,11 +1,4 @@
-"""Measurement helpers for the VCO testbenches: read ngspice figures, combine them.
-
-ngspice prints a figure as `name = number`, from an echo (`f_ghz = 2.5012e+00`), a print
-(`f_ghz = 2.501200e+00`) or a measure, which pads the name and may add text after the
-number (`tper                =  3.998081e-10 targ=  2.04e-08 trig=  2.00e-08`). A measure
-that finds no edge prints `name = failed` or an error line
-(`Error: measure  tper  trig(TRIG) : out of interval`) instead.
-"""
+"""Testbench figures"""
 
 from __future__ import annotations
 

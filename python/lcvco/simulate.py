@@ -1,4 +1,4 @@
-"""Steady VCO runs for the command testbenches"""
+"""Steady VCO runs"""
 
 import os
 import re

@@ -1,21 +1,4 @@
-"""Band trim of the LC VCO: pick the 4-bit capacitor code closest to the target frequency.
-
-The macro's pins trim3..trim0 hold the code, trim3 the MSB. A higher code adds tank
-capacitance, so the frequency falls as the code rises: code 0 is the top of the band and
-code 15 the bottom.
-
-The search takes at most five readings and never reads a code twice:
-
-1. Successive approximation from code 0, trim3 first. Set the bit and read; keep the bit
-   while the reading is still above the target. This ends on c, the highest code that
-   reads above the target (or 0 when no trial did).
-2. Compare the neighbours c and c + 1 and keep the one that reads closer to the target;
-   an exact tie goes to the lower code. c + 1 was always a rejected trial and c the last
-   kept one, so both are already read, except code 0, which is read as the fifth reading.
-3. Band ends: code 15 reading above the target means every code does ("above_band");
-   code 0 reading below it means every code does ("below_band"). The result is then that
-   end code, with no error figure.
-"""
+"""Band trim search"""
 
 from __future__ import annotations
 

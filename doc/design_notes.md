@@ -32,4 +32,16 @@ The plan asks for 9.5 mS at 0.7 mA at ss_hot within 220 fF per side. The gm/ID t
 
 ## Tuning slope at vcont 0.6 V
 
-A single gate bias puts the varactor's C-V step next to vcont 0.6 V, where the trim sets 2.5 GHz. The slope there was 567 to 815 MHz/V over the corners, against about 350 MHz/V in the specification.
+A single gate bias puts the varactor's C-V step next to vcont 0.6 V, where the trim sets 2.5 GHz. The slope between vcont 0.5 and 0.7 V was 567 to 815 MHz/V over the corners, against about 350 MHz/V in the specification. Each side was then split into two halves with their gates on two biases, and three spacings were tried, each with a vcont sweep at code 8 and tt:
+
+| Attempt | vblow | vbhigh | Slope at tt |
+|---|---|---|---|
+| 1 | 0.12 V | 0.40 V | 575 MHz/V |
+| 2 | 0.05 V | 0.41 V | 485 MHz/V |
+| 3 | 0.02 V | 0.48 V | 338 MHz/V |
+
+The third spacing is one replica PMOS VGS, and it gives 259 to 355 MHz/V at the four corners in the CI run. The frequency span from vcont 0.2 to 1.0 V at tt is +5.5% and -5.3% about the value at 0.6 V.
+
+## Varactor curve at the bottom of the range
+
+The high half's gate sits at 0.52 V at ss_cold, which is above its well when vcont is near 0.2 V, so that half moves towards accumulation and its capacitance rises again as vcont falls. A sweep at ss_cold and code 8 gave 2.7239, 2.7253 and 2.7225 GHz at vcont 0.10, 0.15 and 0.20 V. The curve is monotonic over the specified 0.2 to 1.0 V, but its slope falls to about 55 MHz/V at 0.2 V and changes sign below 0.15 V. This is not fixed yet, and it stands on the pending list.

@@ -21,7 +21,7 @@ sim:
 test: all pytest signoff
 
 pytest:
-	PYTHONPATH=python $(PYTHON) -m pytest -q tests
+	PYTHONPATH=python $(PYTHON) -m pytest -v tests
 
 signoff:
 	@for config in $(CONFIGS); do \

@@ -16,8 +16,8 @@ XMI2N enq enb vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 * varactor gate biases
 * vbhigh is the reference diode's VGS less a share of iref across rppd, and vblow sits
 * one replica PMOS VGS lower, close to ground. Neither bias has a path from vdd.
-* l=77u: 40 kohm, 80 mV at 2 uA
-XR3 iref vbhigh vss rppd w=0.5u l=77u
+* l=211u: 110 kohm, 150 mV at 1.4 uA
+XR3 iref vbhigh vss rppd w=0.5u l=211u
 * w=0.5u l=0.5u: varactor length, at 1 uA its VGS sets the 0.45 V step between the biases
 XMP vblow vblow vbhigh vbhigh sg13_lv_pmos w=0.5u l=0.5u
 * l=3.4u: 10 kohm, 2 uA at 0.02 V

@@ -73,12 +73,12 @@ Each testbench at tt alone, through `signoff sim signoff/vco.toml BENCH --corner
 | Testbench | Runs | Time |
 |---|---|---|
 | osc | 1 | 31 s |
-| band | 2 | |
-| startup | 1 | |
-| pushing | 2 | |
-| kvco | 2 | |
-| trim | 4 or 5 | |
-| tuning | 12 or 13 | |
+| band | 2 | 60 s |
+| startup | 1 | 59 s |
+| pushing | 2 | 56 s |
+| kvco | 2 | 62 s |
+| trim | 4 or 5 | 105 s |
+| tuning | 12 or 13 | 250 s |
 | pair | AC only | 1 s |
 
 ## Using it

@@ -24,6 +24,8 @@ pytest:
 	PYTHONPATH=python $(PYTHON) -m pytest -v tests
 
 signoff:
+	@echo "pending rows (signoff/pending):"
+	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

@@ -19,7 +19,7 @@ Findings on the plan
      - ff code at -10 C, 1.26 V and vcont 1.0 V, and ss code at 100 C and vcont 0.2 V: the varactor transition moves with the PMOS threshold and rppd while the trim only recentres the frequency, leaving 0.2 to 0.7% of tuning margin or less.
      - serious
      - The varactor gate biases come from the reference diode through rppd and a replica of the varactor PMOS, and the frequency span is symmetric about vcont 0.6 V. The high step follows the PMOS threshold through the replica, but the low bias sits near ground and does not (see C4).
-     - tuning_low and tuning_high at every corner (CI), with 1.4% and 0.74% of margin at ss_cold. The crossing runs are still open.
+     - tuning_low and tuning_high at every corner (CI), with 1.9% and 1.3% of margin at the worst corners. The crossing runs are still open.
    * - R2
      - ss transistors with bcs passives at -10 C: the old corners paired ff transistors with bcs passives, so the real frequency extremes were in no corner.
      - serious
@@ -102,7 +102,7 @@ Cases from the second review
      - Kvco reaches twice its average at vcont 0.6 V, where the PLL locks, and no row bounds it.
      - serious
      - Each varactor is split into two halves whose gate biases sit one PMOS VGS apart, and the project's row kvco_centre bounds the slope between vcont 0.5 and 0.7 V to 250 to 450 MHz/V.
-     - kvco_centre at every corner (CI), met with 259 to 355 MHz/V. The low end of the curve is open (see C5).
+     - kvco_centre at every corner (CI), met with 320 to 409 MHz/V. The low end of the curve is open (see C5).
 
 Changes to the architecture
 ---------------------------
@@ -134,10 +134,10 @@ Changes to the architecture
    * - C4
      - ss transistors with bcs passives, trimmed at 27 C: with vblow near ground and vbhigh one PMOS VGS above it, the high C-V step moves about twice as far as the PMOS threshold, and a half-split varactor swings 377 to 438 fF against the 520 fF of the plan. Stacking the plan's allowances for trim, temperature and supply leaves about zero tuning margin.
      - serious
-     - No change yet. The whole-VCO tuning runs, which include temperature and supply, meet both rows with 1.4% and 0.74% of margin at ss_cold. If the crossing runs or the extracted layout use that margin, the varactor grows by about 25%, which the slope row allows.
+     - vbhigh was lowered by a larger rppd (110 kohm), which moves both steps down and balances the span about vcont 0.6 V. The whole-VCO tuning runs, which include temperature and supply, now meet both rows with 1.9% and 1.3% of margin. A 10% larger varactor was tried and took the slope row over 450 MHz/V at ss_cold, so the size was kept.
      - tuning_low and tuning_high at every corner (CI), and the crossing runs, which are still open.
    * - C5
      - ss_cold near vcont 0.2 V: the high half's gate at 0.52 V sits above its well, so that half moves towards accumulation. At code 8 the frequency is 2.7239, 2.7253 and 2.7225 GHz at vcont 0.10, 0.15 and 0.20 V, so Kvco falls to about 55 MHz/V at 0.2 V and reverses below 0.15 V.
      - serious
-     - Not fixed yet. The high bias must stay within about 0.3 V of the well at vcont 0.2 V while the slope row holds. The case stands on the pending list.
+     - vbhigh is now 0.46 V at ss_cold. The same sweep gives 2.7422, 2.7426 and 2.7389 GHz, so the slope at 0.2 V is 74 MHz/V and the curve is monotonic over the specified 0.2 to 1.0 V, but it still reverses by 0.4 MHz below 0.15 V. The case stands on the pending list.
      - A vcont sweep from 0.1 to 0.3 V at ss_cold, run outside CI.

@@ -23,8 +23,8 @@ Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for
 | Block | Contents |
 |---|---|
 | vco_pair | two 80 um sg13_lv NMOS, cross-coupled |
-| vco_varactor | per side, two 80 um / 0.5 um PMOS halves with source, drain and well on vcont, each coupled to the tank by 1.95 pF of cap_cmim and biased through 100 kohm of rhigh, one half on vblow and one on vbhigh |
-| vco_bank | 15 repeated units of two 53 fF cap_cmim around a 22 um NMOS switch (bits of 1, 2, 4 and 8 units), the trim buffers and two 161 fF centring capacitors |
+| vco_varactor | per side, two 80 um / 0.5 um PMOS halves with source, drain and well on vcont, each coupled to the tank by 1.95 pF of cap_cmim and biased through 100 kohm of rhigh, one half on vblow (near ground) and one on vbhigh (0.42 V at tt) |
+| vco_bank | 15 repeated units of two 53 fF cap_cmim around a 22 um NMOS switch (bits of 1, 2, 4 and 8 units), the trim buffers and two 156 fF centring capacitors |
 | vco_tail | seven 200 uA mirror units whose gate is filtered by 4 kohm of rppd and 0.5 pF (corner near 27 MHz), seven 24 um enable switches above them, and a 2 pF tail capacitor |
 | vco_bias | the reference diode on the iref pin, the enable buffer, and the varactor biases taken from the diode through rppd and a replica of the varactor PMOS |
 | vco_buffer | a 24 um NMOS pair with 700 ohm rppd loads and a 0.6 mA tail of three mirror units with their own enable switches, AC-coupled from the tank through 100 fF |
@@ -44,31 +44,37 @@ Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, because no block is drawn yet. They come from one `signoff run signoff/vco.toml` on 2026-12-25, the same run that `make test` makes, which took 6 min 1 s on 8 cores (38 min 49 s of CPU). The worst value over the corners is given, with its corner.
+Every figure below is from the schematic with estimated wire loads, because no block is drawn yet. They come from `signoff run signoff/vco.toml` on 2026-12-25 at 05:25 UTC (the same run that `make test` makes), which took 5 min 55 s on 8 cores and 38 min 41 s of CPU. The worst value over the four corners is given, with its corner.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| function_tt (code 8, vcont 0.6 V) | 2.425 to 2.575 GHz | 2.484 GHz | tt | met |
-| band_reach | at least 0.5% | 2.64% | ss_cold | met |
-| trim_accuracy | at most 1.5% | 0.51% | ff_hot | met |
-| trim_accuracy_mismatch (4 samples) | at most 1.5% | 0.44% | tt | met |
-| tuning_low | at most 2.425 GHz | 2.390 GHz | ss_cold | met |
-| tuning_high | at least 2.575 GHz | 2.594 GHz | ss_cold | met |
-| pushing | at most 60 MHz/V | 21.5 MHz/V | ss_cold | met |
-| pushing_stretch | at most 25 MHz/V | 21.5 MHz/V | ss_cold | met |
+| function_tt (code 8, vcont 0.6 V) | 2.425 to 2.575 GHz | 2.486 GHz | tt | met |
+| band_reach | at least 0.5% | 2.35% | ss_cold | met |
+| trim_accuracy | at most 1.5% | 0.57% | ff_hot | met |
+| trim_accuracy_mismatch (4 samples) | at most 1.5% | 0.53% | tt | met |
+| tuning_low | at most 2.425 GHz | 2.380 GHz | tt | met |
+| tuning_high | at least 2.575 GHz | 2.609 GHz | ss_cold | met |
+| pushing | at most 60 MHz/V | 19.4 MHz/V | ss_cold | met |
+| pushing_stretch | at most 25 MHz/V | 19.4 MHz/V | ss_cold | met |
 | swing | at least 250 mVpp | 393 mVpp | ss_cold | met |
-| startup_time | at most 20 ns | 9.06 ns | ss_hot | met |
-| startup_ripple | at most 5% | 0.23% | ss_hot | met |
+| startup_time | at most 20 ns | 9.02 ns | ss_hot | met |
+| startup_ripple | at most 5% | 0.22% | ss_hot | met |
 | power | at most 5 mW | 2.70 mW | tt | met |
-| kvco_centre (project row) | 250 to 450 MHz/V | 259 to 355 MHz/V | all | met |
 | phase_noise (stretch) | at most -110 dBc/Hz | not measured | | open |
 | model_agreement | at most 1% | not measured | | open |
 
-The pair testbench (`benches/pair.sp`) gives 8.26 mS and 202 fF per side at ss_hot, against the 9.5 mS that the project row pair_gm asks for. That row stays open, as the pending list explains.
+The project adds rows of its own on the tuning slope and on the blocks:
 
-In the mismatch samples every reading of one search is a separate ngspice run. `scripts/seed_repeat.py` shows that this keeps the sample: on 2026-12-25 it gave 2.484140 GHz twice with seed 1 and 2.484390 GHz with seed 2, at code 8 and tt.
+| Row | Limit | Worst | Corner | Status |
+|---|---|---|---|---|
+| kvco_centre (slope between vcont 0.5 and 0.7 V) | 250 to 450 MHz/V | 409 MHz/V | ss_cold | met |
+| pair_gm | at least 9.5 mS | 8.27 mS | ss_hot | open |
+| pair_load | at most 220 fF | 212 fF | ff_hot | met |
+| bank_unit_q | at least 50 | 55.1 | ss_hot | met, added after that run and checked with `signoff sim` at ss_hot |
 
-Each testbench at tt alone, through `signoff sim signoff/vco.toml BENCH --corner tt`, with all eight started together on 8 cores:
+In the mismatch samples every reading of one search is a separate ngspice run. `scripts/seed_repeat.py` shows that this keeps the sample: on 2026-12-25 it gave 2.484140 GHz twice with seed 1 and 2.484390 GHz with seed 2, at code 8 and tt, on the design of that day before the last varactor change.
+
+Each testbench was timed at tt through `signoff sim signoff/vco.toml BENCH --corner tt`, with the eight started at once on 8 cores, on 2026-12-25 at 05:10 UTC and on the design before the last varactor change:
 
 | Testbench | Runs | Time |
 |---|---|---|
@@ -80,6 +86,7 @@ Each testbench at tt alone, through `signoff sim signoff/vco.toml BENCH --corner
 | trim | 4 or 5 | 105 s |
 | tuning | 12 or 13 | 250 s |
 | pair | AC only | 1 s |
+| bank | AC only | not timed |
 
 ## Using it
 

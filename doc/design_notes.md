@@ -24,7 +24,7 @@ The first vbias generator mirrored a tenth of the reference through a PMOS mirro
 
 ## Band centre after the bank was sized
 
-With the bank unit at 53 fF per plate (41 fF step at tt) and the 190 fF centring capacitors, code 8 ran at 2.366 GHz at tt. The centring capacitors were reduced to 134 fF each, which put code 8 at 2.500 GHz.
+With the bank unit at 53 fF per plate (41 fF step at tt) and the 190 fF centring capacitors, code 8 ran at 2.366 GHz at tt. The centring capacitors were reduced to 134 fF each, which put code 8 at 2.500 GHz before the varactor was split.
 
 ## Pair gm against its capacitance budget
 
@@ -32,7 +32,7 @@ The plan asks for 9.5 mS at 0.7 mA at ss_hot within 220 fF per side. The gm/ID t
 
 ## Tuning slope at vcont 0.6 V
 
-A single gate bias puts the varactor's C-V step next to vcont 0.6 V, where the trim sets 2.5 GHz. The slope between vcont 0.5 and 0.7 V was 567 to 815 MHz/V over the corners, against about 350 MHz/V in the specification. Each side was then split into two halves with their gates on two biases, and three spacings were tried, each with a vcont sweep at code 8 and tt:
+A single gate bias puts the varactor's C-V step next to vcont 0.6 V, where the trim sets 2.5 GHz. The slope between vcont 0.5 and 0.7 V was 567 to 815 MHz/V over the corners, against about 350 MHz/V in the specification. Each side was then split into two halves with their gates on two biases. The spacing was tried three times, each with a vcont sweep at code 8 and tt:
 
 | Attempt | vblow | vbhigh | Slope at tt |
 |---|---|---|---|
@@ -40,8 +40,12 @@ A single gate bias puts the varactor's C-V step next to vcont 0.6 V, where the t
 | 2 | 0.05 V | 0.41 V | 485 MHz/V |
 | 3 | 0.02 V | 0.48 V | 338 MHz/V |
 
-The third spacing is one replica PMOS VGS, and it gives 259 to 355 MHz/V at the four corners in the CI run. The frequency span from vcont 0.2 to 1.0 V at tt is +5.5% and -5.3% about the value at 0.6 V.
+The third spacing, one replica PMOS VGS, gave 259 to 355 MHz/V at the four corners in a whole signoff run. The frequency span from vcont 0.2 to 1.0 V at tt was +5.5% and -5.3% about the value at 0.6 V.
 
 ## Varactor curve at the bottom of the range
 
-The high half's gate sits at 0.52 V at ss_cold, which is above its well when vcont is near 0.2 V, so that half moves towards accumulation and its capacitance rises again as vcont falls. A sweep at ss_cold and code 8 gave 2.7239, 2.7253 and 2.7225 GHz at vcont 0.10, 0.15 and 0.20 V. The curve is monotonic over the specified 0.2 to 1.0 V, but its slope falls to about 55 MHz/V at 0.2 V and changes sign below 0.15 V. This is not fixed yet, and it stands on the pending list.
+With vbhigh at 0.52 V at ss_cold, the high half's gate sits above its well when vcont is near 0.2 V, so that half moves towards accumulation and its capacitance rises again as vcont falls. A sweep at ss_cold and code 8 gave 2.7239, 2.7253 and 2.7225 GHz at vcont 0.10, 0.15 and 0.20 V, so the slope at 0.2 V was only 55 MHz/V and it reversed below 0.15 V. The rppd that sets vbhigh was raised from 40 to 110 kohm, which puts vbhigh at 0.42 V at tt and 0.46 V at ss_cold. The same sweep then gave 2.7422, 2.7426 and 2.7389 GHz, a slope of 74 MHz/V at 0.2 V, and a reversal of 0.4 MHz between 0.10 and 0.15 V, outside the specified range. The closer spacing raised the slope at vcont 0.6 V to 320 to 409 MHz/V. A try with 10% larger varactors in the same run reached 453 MHz/V at ss_cold, above the project's 450 MHz/V row, so the varactors kept their size. The reversal below 0.15 V stays on the pending list.
+
+## Band centre after the varactor changes
+
+Each varactor change moved code 8 at tt (2.553 GHz after the split, 2.444 GHz with the larger varactors). The centring capacitors were resized each time, and with 156 fF each code 8 runs at 2.486 GHz at tt, midway between codes 7 and 8.

@@ -1,7 +1,7 @@
 * vco_bias reference, enable buffer and varactor bias
 .subckt vco_bias iref en enq vblow vbhigh vdd vss
 
-* reference diode, one tail unit
+* reference diode, one tail unit at 16.7 uA/um
 * The diode has no series copy of the tail switch, because the switches sit above the
 * mirror outputs and a copy at the diode could not pass 200 uA at ss_cold.
 XMR iref iref vss vss sg13_lv_nmos w=12u l=1u ng=2
@@ -16,11 +16,12 @@ XMI2N enq enb vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 * varactor gate biases
 * vbhigh is the reference diode's VGS less a share of iref across rppd, and vblow sits
 * one replica PMOS VGS lower, close to ground. Neither bias has a path from vdd.
-* l=211u: 110 kohm, 150 mV at 1.4 uA
+* l=211u: 110 kohm, 130 mV at 1.2 uA, puts vbhigh at 0.42 V at tt
 XR3 iref vbhigh vss rppd w=0.5u l=211u
-* w=0.5u l=0.5u: varactor length, at 1 uA its VGS sets the 0.45 V step between the biases
+* w=0.5u l=0.5u: varactor length, 0.7 uA/um and gm/ID 17 in the pmos l=0.5 tt table,
+* its 0.41 V VGS sets the step between the biases
 XMP vblow vblow vbhigh vbhigh sg13_lv_pmos w=0.5u l=0.5u
-* l=3.4u: 10 kohm, 2 uA at 0.02 V
+* l=3.4u: 10 kohm, holds vblow at 14 mV with 1.4 uA
 XR2 vblow vss vss rhigh w=0.5u l=3.4u
 * 400 kohm across the replica, keeps both biases defined
 XRB vbhigh vblow vss rhigh w=0.5u l=135u

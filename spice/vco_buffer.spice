@@ -15,7 +15,8 @@ XRD2 vmid vss vss rhigh w=0.5u l=30u
 XCM vmid vss cap_cmim w=10u l=10u
 
 * differential pair, drains cross to the outputs
-* w=24u: switches 0.6 mA fully on the 0.48 V differential tank swing, common node above 0.25 V at ss_cold
+* w=24u: 12.5 uA/um at balance, gm/ID 11.7 in the nmos l=0.13 tt table, switches fully on the
+* 0.48 V differential tank swing and keeps the common node above 0.25 V at ss_cold
 XMP outn gatep common vss sg13_lv_nmos w=24u l=0.13u ng=12
 XMN outp gaten common vss sg13_lv_nmos w=24u l=0.13u ng=12
 

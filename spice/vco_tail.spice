@@ -7,7 +7,7 @@ XRF nref ngate vss rppd w=1u l=14.5u
 XCF ngate vss cap_cmim w=18.3u l=18.3u
 
 * mirror, seven units of the reference diode
-* w=12u l=1u: 200 uA each at gm/ID 6, long for matching and output resistance
+* w=12u l=1u: 16.7 uA/um, gm/ID 6.0 and VGS 0.57 V in the nmos l=1 tt table, long for matching
 XMT1 sink ngate vss vss sg13_lv_nmos w=12u l=1u ng=2
 XMT2 sink ngate vss vss sg13_lv_nmos w=12u l=1u ng=2
 XMT3 sink ngate vss vss sg13_lv_nmos w=12u l=1u ng=2

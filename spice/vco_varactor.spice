@@ -1,7 +1,7 @@
 * vco_varactor AC-coupled PMOS varactor pair
 .subckt vco_varactor tankp tankn vcont vblow vbhigh vss
 
-* Each side is split into two halves whose gates sit 0.45 V apart, so their C-V
+* Each side is split into two halves whose gates sit 0.41 V apart at tt, so their C-V
 * steps fall either side of vcont 0.6 V and the tuning slope there is halved.
 
 * coupling capacitors

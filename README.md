@@ -44,7 +44,7 @@ Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, because no block is drawn yet. They come from `signoff run signoff/vco.toml` on 2026-12-25 at 05:25 UTC (the same run that `make test` makes), which took 5 min 55 s on 8 cores and 38 min 41 s of CPU. The worst value over the four corners is given, with its corner.
+Every figure below is from the schematic with estimated wire loads, because no block is drawn yet. They come from `.ci/run` on a clean clone on 2026-12-25 at 05:36 UTC, whose `signoff run signoff/vco.toml` took 6 min 0 s on 8 cores and 39 min 18 s of CPU and ended SIGNOFF OPEN. The worst value over the four corners is given, with its corner.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
@@ -70,9 +70,9 @@ The project adds rows of its own on the tuning slope and on the blocks:
 | kvco_centre (slope between vcont 0.5 and 0.7 V) | 250 to 450 MHz/V | 409 MHz/V | ss_cold | met |
 | pair_gm | at least 9.5 mS | 8.27 mS | ss_hot | open |
 | pair_load | at most 220 fF | 212 fF | ff_hot | met |
-| bank_unit_q | at least 50 | 55.1 | ss_hot | met, added after that run and checked with `signoff sim` at ss_hot |
+| bank_unit_q | at least 50 | 55.1 | ss_hot | met |
 
-In the mismatch samples every reading of one search is a separate ngspice run. `scripts/seed_repeat.py` shows that this keeps the sample: on 2026-12-25 it gave 2.484140 GHz twice with seed 1 and 2.484390 GHz with seed 2, at code 8 and tt, on the design of that day before the last varactor change.
+In the mismatch samples every reading of one search is a separate ngspice run. `scripts/seed_repeat.py` shows that this keeps the sample: on 2026-12-25 at 05:40 UTC it gave 2.485810 GHz twice with seed 1 and 2.486160 GHz with seed 2, at code 8 and tt.
 
 Each testbench was timed at tt through `signoff sim signoff/vco.toml BENCH --corner tt`, with the eight started at once on 8 cores, on 2026-12-25 at 05:10 UTC and on the design before the last varactor change:
 

@@ -2,7 +2,7 @@
 .subckt vco_buffer tankp tankn outp outn nref enq vdd vss
 
 * input coupling
-* w=l=8.2u: 100 fF, so the tank sees about 10 fF per side
+* w=l=8.2u: 100 fF, so the tank sees about 22 fF per side in series with the 24 um pair
 XCIP tankp gatep cap_cmim w=8.2u l=8.2u
 XCIN tankn gaten cap_cmim w=8.2u l=8.2u
 

@@ -25,7 +25,7 @@ Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for
 | vco_pair | two 80 um sg13_lv NMOS, cross-coupled |
 | vco_varactor | per side, two 80 um / 0.5 um PMOS halves with source, drain and well on vcont, each coupled to the tank by 1.95 pF of cap_cmim and biased through 100 kohm of rhigh, one half on vblow (near ground) and one on vbhigh (0.42 V at tt) |
 | vco_bank | 15 repeated units of two 53 fF cap_cmim around a 22 um NMOS switch (bits of 1, 2, 4 and 8 units), the trim buffers and two 156 fF centring capacitors |
-| vco_tail | seven 200 uA mirror units whose gate is filtered by 4 kohm of rppd and 0.5 pF (corner near 27 MHz), seven 24 um enable switches above them, and a 2 pF tail capacitor |
+| vco_tail | seven 200 uA mirror units whose gate is filtered by 3.8 kohm of rppd and 0.5 pF (corner near 38 MHz with the gates), seven 24 um enable switches above them, and a 2 pF tail capacitor |
 | vco_bias | the reference diode on the iref pin, the enable buffer, and the varactor biases taken from the diode through rppd and a replica of the varactor PMOS |
 | vco_buffer | a 24 um NMOS pair with 700 ohm rppd loads and a 0.6 mA tail of three mirror units with their own enable switches, AC-coupled from the tank through 100 fF |
 

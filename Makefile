@@ -4,15 +4,23 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid sim test pytest signoff clean
+.PHONY: all gmid layout sim test pytest signoff clean
 
-all: gmid
+all: gmid layout
 
 # gm/ID tables of the sg13_lv devices
 gmid: build/gmid/gmid_summary.md
 
 build/gmid/gmid_summary.md: scripts/gmid_tables.py
 	$(PYTHON) scripts/gmid_tables.py --out build/gmid --work build/work/gmid
+
+# drawn blocks from the kit's PCells
+KLAYOUT ?= klayout
+LAYOUT_CELLS := vco_pair vco_varactor vco_bank
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/draw.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd cells=$* -r layout/draw.py
 
 # whole VCO at the typical corner
 sim:

@@ -1,4 +1,4 @@
-vco_bank band bank testbench
+bank capacitance, Q and linearity of the band bank at 2.5 GHz
 
 .param code=0
 .param bit0={floor(code/1)-2*floor(code/2)}
@@ -24,12 +24,6 @@ R0 pin0 trim0 1k
 * place the bank
 Xdut tankp tankn trim3 trim2 trim1 trim0 vdd 0 vco_bank
 
-* place a lone unit on bit 0
-Vup unitp vdd dc 0 ac 0.5
-Vun unitn vdd dc 0 ac 0.5 180
-Ven en 0 {bit0*vdd}
-Xunit unitp unitn en vdd 0 vco_bank_unit
-
 .control
 set num_threads=1
 
@@ -39,8 +33,6 @@ let cside = vector(16)*0
 let yre = vector(16)*0
 let yim = vector(16)*0
 let found = vector(16)*0
-let uside = vector(16)*0
-let uq = vector(16)*0
 let cpush = vector(2)*0
 let pushfound = vector(2)*0
 
@@ -55,10 +47,7 @@ foreach code 0 1 2 4 8 7 15
   let const.yre[$code] = real(y)
   let const.yim[$code] = imag(y)
   let const.cside[$code] = 2*imag(y)/wc*1e15
-  let yu = (i(vun) - i(vup))/2/(v(unitp) - v(unitn))
-  let const.uside[$code] = 2*imag(yu)/wc*1e15
-  let const.uq[$code] = imag(yu)/real(yu)
-  let const.found[$code] = length(y)*length(yu)
+  let const.found[$code] = length(y)
 end
 
 * measure pushing at code 8
@@ -104,22 +93,22 @@ if found[0]*found[15] > 0
   end
 end
 
-* report bank and unit Q
+* report bank Q
 foreach code 0 15
   if found[$code] > 0
     let q = yim[$code]/yre[$code]
     echo "q_code{$code} = $&q"
   end
 end
-if found[0]*found[1]*found[7]*found[15] > 0
-  let value = uside[0]
-  echo "c_unit_off_ff = $&value"
-  let value = uside[1]
-  echo "c_unit_on_ff = $&value"
+
+* report unit Q from the admittance that each bit adds over code 0
+if found[0]*found[1]*found[2]*found[4]*found[8] > 0
   let qmin = 1e9
-  foreach code 1 7 15
-    if uq[$code] < qmin
-      let qmin = uq[$code]
+  foreach code 1 2 4 8
+    let q = (yim[$code] - yim[0])/(yre[$code] - yre[0])
+    echo "q_bit{$code} = $&q"
+    if q < qmin
+      let qmin = q
     end
   end
   echo "q_unit_min = $&qmin"

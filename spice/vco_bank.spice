@@ -6,7 +6,7 @@ XCP tankp a cap_cmim w=5.91u l=5.91u $ 53 fF, minus the 12 fF off state gives th
 XCN tankn b cap_cmim w=5.91u l=5.91u $ mirrored, so the bottom plates both face the switch
 
 * switch the pair in
-XSW a en b vss sg13_lv_nmos w=22u l=0.13u ng=11 $ Ron 39 ohm, unit Q 55 at ss_hot; odd ng gives a and b equal junctions
+XSW a en b vss sg13_lv_nmos w=2u l=0.13u ng=1 m=11 rfmode=1 $ Ron 39 ohm, unit Q 55 at ss_hot; odd ng gives a and b equal junctions
 
 * bias the bottom plates
 XDA a en vss vss sg13_lv_nmos w=0.15u l=1u $ DC path only, adds under 1 fF

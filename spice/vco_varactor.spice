@@ -12,18 +12,21 @@ XCNL tankn gatenl cap_cmim w=36u l=36u
 XCNH tankn gatenh cap_cmim w=36u l=36u
 
 * varactors, source, drain and well on vcont
-* w=80u l=0.5u: 40 um2 of gate a half, 0.49 pF inverted and 0.14 pF depleted at tt
-XMPL vcont gatepl vcont vcont sg13_lv_pmos w=80u l=0.5u ng=20
-XMPH vcont gateph vcont vcont sg13_lv_pmos w=80u l=0.5u ng=20
-XMNL vcont gatenl vcont vcont sg13_lv_pmos w=80u l=0.5u ng=20
-XMNH vcont gatenh vcont vcont sg13_lv_pmos w=80u l=0.5u ng=20
+* The RF model lumps the gate and well resistance of a multi-finger instance, while the
+* extracted layout has one device per finger, so each half is written finger by finger.
+* w=4u l=0.4u m=25: 40 um2 a half, Q 17 at vcont 0.6 V, channel loss goes as l squared
+XMPL vcont gatepl vcont vcont sg13_lv_pmos w=4u l=0.4u ng=1 m=25 rfmode=1
+XMPH vcont gateph vcont vcont sg13_lv_pmos w=4u l=0.4u ng=1 m=25 rfmode=1
+XMNL vcont gatenl vcont vcont sg13_lv_pmos w=4u l=0.4u ng=1 m=25 rfmode=1
+XMNH vcont gatenh vcont vcont sg13_lv_pmos w=4u l=0.4u ng=1 m=25 rfmode=1
 
 * gate bias
-* l=34u: 100 kohm, 0.3% of the tank loss each
-XRPL gatepl vblow vss rhigh w=0.5u l=34u
-XRPH gateph vbhigh vss rhigh w=0.5u l=34u
-XRNL gatenl vblow vss rhigh w=0.5u l=34u
-XRNH gatenh vbhigh vss rhigh w=0.5u l=34u
+* 20 segments of 25 um: 1.5 Mohm, corner near 50 kHz with the gate, keeps the bias
+* noise below -119 dBc/Hz at 1 MHz
+XRPL gatepl vblow vss rhigh w=0.5u l=25u b=19
+XRPH gateph vbhigh vss rhigh w=0.5u l=25u b=19
+XRNL gatenl vblow vss rhigh w=0.5u l=25u b=19
+XRNH gatenh vbhigh vss rhigh w=0.5u l=25u b=19
 
 * wire loads
 XCWPL gatepl vss cparasitic c=5f

@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid layout sim test pytest signoff clean
+.PHONY: all gmid layout rules crossings sim test pytest signoff clean
 
 all: gmid layout
 
@@ -22,11 +22,19 @@ layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py layout/draw.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd cells=$* -r layout/draw.py
 
+# own latch-up tie and wide-metal spacing checks
+rules: layout
+	$(PYTHON) scripts/layout_rules.py $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+# crossing corners, outside CI
+crossings:
+	$(PYTHON) scripts/crossings.py
+
 # whole VCO at the typical corner
 sim:
 	$(SIGNOFF) sim signoff/vco.toml osc --corner tt
 
-test: all pytest signoff
+test: all pytest rules signoff
 
 pytest:
 	PYTHONPATH=python $(PYTHON) -m pytest -v tests

@@ -12,7 +12,8 @@ pushing frequency against supply at vcont 0.6 V
 Ven enin 0 {vsup}
 Ikick tankn tankp pulse(0 1u 0 10p 10p 0.48n 1)
 
-.option method=gear reltol=1e-4
+* chgtol: the non-quasi-static charges of the RF bank switches otherwise take ten times the steps
+.option method=gear reltol=1e-4 chgtol=1e-13
 .control
 set num_threads=1
 save outp outn vdd

@@ -11,7 +11,8 @@ Ven enin 0 pwl(0 0 {tedge} 0 {tedge + 100p} {vsup})
 * stand-in for device noise, 1 uA for 0.5 ns at the edge
 Ikick tankn tankp pwl(0 0 {tedge} 0 {tedge + 10p} 1u {tedge + 490p} 1u {tedge + 500p} 0)
 
-.option method=gear reltol=1e-4
+* chgtol: the non-quasi-static charges of the RF bank switches otherwise take ten times the steps
+.option method=gear reltol=1e-4 chgtol=1e-13
 .control
 set num_threads=1
 save tankp tankn en

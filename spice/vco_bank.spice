@@ -57,7 +57,7 @@ XU3G tankp tankn en3 vdd vss vco_bank_unit
 XU3H tankp tankn en3 vdd vss vco_bank_unit
 
 * band centring capacitor
-* w=l=10.15u: 156 fF each, antiparallel, puts 2.5 GHz between codes 7 and 8 at tt
-XCF1 tankp tankn cap_cmim w=10.15u l=10.15u
-XCF2 tankn tankp cap_cmim w=10.15u l=10.15u
+* w=l=8.3u: 104 fF each, antiparallel, puts 2.5 GHz between codes 7 and 8 at tt
+XCF1 tankp tankn cap_cmim w=8.3u l=8.3u
+XCF2 tankn tankp cap_cmim w=8.3u l=8.3u
 .ends vco_bank

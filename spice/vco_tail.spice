@@ -6,7 +6,8 @@
 XRF nref ngate vss rppd w=1u l=14.5u
 XCF ngate vss cap_cmim w=18.3u l=18.3u
 
-* mirror, seven units of the reference diode
+* mirror, eight units of the reference diode
+* The eighth unit (1.6 mA) raises the pair's negative conductance at ss_hot from 7.6 to 8.3 mS.
 * w=12u l=1u: 16.7 uA/um, gm/ID 6.0 and VGS 0.57 V in the nmos l=1 tt table, long for matching
 XMT1 sink ngate vss vss sg13_lv_nmos w=12u l=1u ng=2
 XMT2 sink ngate vss vss sg13_lv_nmos w=12u l=1u ng=2
@@ -15,6 +16,7 @@ XMT4 sink ngate vss vss sg13_lv_nmos w=12u l=1u ng=2
 XMT5 sink ngate vss vss sg13_lv_nmos w=12u l=1u ng=2
 XMT6 sink ngate vss vss sg13_lv_nmos w=12u l=1u ng=2
 XMT7 sink ngate vss vss sg13_lv_nmos w=12u l=1u ng=2
+XMT8 sink ngate vss vss sg13_lv_nmos w=12u l=1u ng=2
 
 * enable switches on the drain side
 * The switches sit above the mirror so that closing them never moves the mirror
@@ -27,6 +29,7 @@ XMS4 tail enq sink vss sg13_lv_nmos w=24u l=0.13u ng=8
 XMS5 tail enq sink vss sg13_lv_nmos w=24u l=0.13u ng=8
 XMS6 tail enq sink vss sg13_lv_nmos w=24u l=0.13u ng=8
 XMS7 tail enq sink vss sg13_lv_nmos w=24u l=0.13u ng=8
+XMS8 tail enq sink vss sg13_lv_nmos w=24u l=0.13u ng=8
 
 * second-harmonic trap
 * w=l=36.5u: 2 pF, 16 ohm at 5 GHz

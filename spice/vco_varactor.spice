@@ -20,6 +20,11 @@ XMPH vcont gateph vcont vcont sg13_lv_pmos w=4u l=0.4u ng=1 m=25 rfmode=1
 XMNL vcont gatenl vcont vcont sg13_lv_pmos w=4u l=0.4u ng=1 m=25 rfmode=1
 XMNH vcont gatenh vcont vcont sg13_lv_pmos w=4u l=0.4u ng=1 m=25 rfmode=1
 
+* vcont decoupling
+* w=l=26u: 1 pF, 32 ohm at twice the tank frequency, returns the common-mode varactor current
+* to vss locally, because the loop filter is too far away to do so at 5 GHz
+XCV vcont vss cap_cmim w=26u l=26u
+
 * gate bias
 * 20 segments of 25 um: 1.5 Mohm, corner near 50 kHz with the gate, keeps the bias
 * noise below -119 dBc/Hz at 1 MHz

@@ -4,9 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid layout rules crossings sim test pytest signoff clean
+.PHONY: all gmid layout merged pictures rules crossings sim test pytest signoff clean
 
-all: gmid layout
+all: gmid layout merged
 
 # gm/ID tables of the sg13_lv devices
 gmid: build/gmid/gmid_summary.md
@@ -21,6 +21,18 @@ layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/draw.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd cells=$* -r layout/draw.py
+
+# extracted blocks with their fingers merged, for the whole-VCO runs
+merged: $(LAYOUT_CELLS:%=build/merged/%.spice)
+
+build/merged/%.spice: build/gds/%.gds spice/%.spice scripts/merge_fingers.py
+	$(SIGNOFF) extract signoff/$*.toml
+	@mkdir -p build/merged
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice spice/$*.spice $@
+
+# layout pictures for the documents, generated from the drawn blocks
+pictures: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/picture.py
 
 # own latch-up tie and wide-metal spacing checks
 rules: layout

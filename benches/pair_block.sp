@@ -1,4 +1,4 @@
-pair negative conductance and tank loading with an ideal tail current
+pair negative conductance and tank loading with an ideal 1.6 mA tail
 
 * tank held at vdd through the coil, driven differentially
 Vdd vdd 0 {vdd}
@@ -6,7 +6,7 @@ LBP vdd tankp 2n
 LBN vdd tankn 2n
 Ip tankp 0 dc 0 ac 0.5
 In tankn 0 dc 0 ac -0.5
-Itail tail 0 1.4m
+Itail tail 0 1.6m
 XPAIR tankp tankn tail 0 vco_pair
 
 .control

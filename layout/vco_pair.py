@@ -9,17 +9,18 @@ FINGERS = 40
 
 # arrangement
 UNIT_FINGERS = 2
-STRAP_W = 1.0
-STRAP_GAP = 0.24
-TAIL_W = 1.2
-TAIL_TOP_W = 1.2
-TAIL_VIAS = 2
+STRAP_W = 0.6
+STRAP_GAP = 0.6
+TAIL_W = 0.6
 LEG_W = 2.0
 PORT_OFFSET = 5.0
 PORT_W = 2.0
 TIE_W = 1.0
-TIE_GAP = 1.0
+TIE_GAP = 2.0
 DUMMY_GAP = 0.21
+
+# Metal2 pads on the sources are taller than their via for the minimum area (M2.d)
+PAD_H = 0.5
 
 # kit geometry of the nmos PCell
 CONT = 0.16
@@ -31,12 +32,12 @@ VIA = 0.19
 VIA_SPACE = 0.22
 VIA_ARRAY_SPACE = 0.29
 PSD_OVER = 0.03
+ENDCAP = 0.05
 
 # gate bars above and below the row
-BAR_GAP = 0.10
-BAR_CONT_Y = 0.30
+BAR_GAP = 0.08
+BAR_CONT_Y = 0.40
 
-ACTIV = (1, 0)
 POLY = (5, 0)
 CONTACT = (6, 0)
 METAL1 = (8, 0)
@@ -44,6 +45,8 @@ VIA1 = (19, 0)
 METAL2 = (10, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
 TOPMETAL2 = (134, 0)
 METAL1_TEXT = (8, 25)
 METAL2_TEXT = (10, 25)
@@ -77,7 +80,7 @@ def draw(layout):
                 box(layer, x0 + i * pitch, y0 + j * row_pitch,
                     x0 + i * pitch + VIA, y0 + j * row_pitch + VIA)
 
-    # row pitch from the PCell geometry
+    # derive the row pitch from the PCell
     finger_pitch = CONT + 2 * GATE_CONT + FINGER_L
     column_w = CONT + 2 * CONT_ACTIV
     unit_pitch = UNIT_FINGERS * finger_pitch
@@ -112,10 +115,11 @@ def draw(layout):
     for index in range(units):
         place(unit, index * unit_pitch, 0)
 
-    # strap heights, tankp above the row and tankn below
+    # set the strap heights, tankp above the row and tankn below
     strap_low = FINGER_W + STRAP_GAP
     strap_high = strap_low + STRAP_W
 
+    # draw the gate bar of one unit, above or below the row
     def gate_bar(x, upper):
         x1 = x + gate_x(0)
         x2 = x + gate_x(UNIT_FINGERS - 1) + FINGER_L
@@ -130,6 +134,13 @@ def draw(layout):
         for i in range(count):
             x0 = start + i * (CONT + CONT_SPACE)
             box(CONTACT, x0, y, x0 + CONT, y + CONT)
+        pad_x1 = start - ENDCAP
+        pad_x2 = start + count * (CONT + CONT_SPACE) - CONT_SPACE + ENDCAP
+        pad_y1 = FINGER_W + BAR_CONT_Y
+        pad_y2 = max(pad_y1 + CONT, strap_low + 0.01)
+        if not upper:
+            pad_y1, pad_y2 = mirror(pad_y1), mirror(pad_y2)
+        box(METAL1, pad_x1, pad_y1, pad_x2, pad_y2)
 
     # join drains and gates to the straps
     for index, device in enumerate(pattern):
@@ -146,21 +157,16 @@ def draw(layout):
     box(METAL1, column_w, mirror(strap_low), row_len - column_w, mirror(strap_high))
 
     # tie the sources to the tail strap
-    via_pitch = VIA + VIA_SPACE
-    via_span = TAIL_VIAS * via_pitch - VIA_SPACE
-    via_rows = [middle - via_span / 2 + j * via_pitch for j in range(TAIL_VIAS)]
     pad = VIA / 2 + 0.01
+    via_low = middle - VIA / 2
     for column in range(0, units * UNIT_FINGERS + 1, 2):
         x = column_x(column) + CONT / 2
-        box(METAL1, x - pad, middle - via_span / 2 - 0.05, x + pad, middle + via_span / 2 + 0.05)
-        for y in via_rows:
-            box(VIA1, x - VIA / 2, y, x + VIA / 2, y + VIA)
-    for column in range(1, units * UNIT_FINGERS, 2):
-        x = column_x(column) + CONT / 2
-        for y in via_rows:
-            box(VIA2, x - VIA / 2, y, x + VIA / 2, y + VIA)
+        box(METAL1, x - pad, via_low - ENDCAP, x + pad, via_low + VIA + ENDCAP)
+        box(METAL2, x - VIA / 2 - ENDCAP, middle - PAD_H / 2, x + VIA / 2 + ENDCAP, middle + PAD_H / 2)
+        for layer in (VIA1, VIA2, VIA3):
+            box(layer, x - VIA / 2, via_low, x + VIA / 2, via_low + VIA)
 
-    # shorted dummies at both ends
+    # place shorted dummies at both ends
     tie_inner_high = strap_high + TIE_GAP
     tie_inner_low = mirror(tie_inner_high)
     dummies = (-DUMMY_GAP - unit_w, row_len + DUMMY_GAP)
@@ -170,7 +176,7 @@ def draw(layout):
         gate_bar(x, False)
         box(METAL1, x, tie_inner_low - 0.2, x + unit_w, tie_inner_high + 0.2)
 
-    # substrate ring
+    # ring the block with substrate ties
     ring_left = dummies[0] - TIE_GAP - TIE_W
     ring_right = dummies[1] + unit_w + TIE_GAP + TIE_W
     ring_bottom = tie_inner_low - TIE_W
@@ -193,18 +199,18 @@ def draw(layout):
     box(METAL1, ring_left + inset, ring_bottom + inset, ring_left + TIE_W - inset, ring_top - inset)
     box(METAL1, ring_right - TIE_W + inset, ring_bottom + inset, ring_right - inset, ring_top - inset)
 
-    # tail strap and legs to the bottom edge
+    # run the tail strap and its legs to the bottom edge
     bottom_edge = ring_bottom - PSD_OVER
     top_edge = ring_top + PSD_OVER
-    for layer, width in ((METAL2, TAIL_W), (METAL3, TAIL_TOP_W)):
-        box(layer, ring_left, middle - width / 2, ring_right, middle + width / 2)
-        box(layer, ring_left, bottom_edge, ring_left + LEG_W, middle + width / 2)
-        box(layer, ring_right - LEG_W, bottom_edge, ring_right, middle + width / 2)
-    leg_top = middle - max(TAIL_W, TAIL_TOP_W) / 2
-    via_array(VIA2, ring_left, bottom_edge, ring_left + LEG_W, leg_top, 0.1)
-    via_array(VIA2, ring_right - LEG_W, bottom_edge, ring_right, leg_top, 0.1)
+    for layer in (METAL3, METAL4):
+        box(layer, ring_left, middle - TAIL_W / 2, ring_right, middle + TAIL_W / 2)
+    for x in (ring_left, ring_right - LEG_W):
+        for layer in (METAL2, METAL3, METAL4):
+            box(layer, x, bottom_edge, x + LEG_W, middle + TAIL_W / 2)
+        for layer in (VIA2, VIA3):
+            via_array(layer, x, bottom_edge, x + LEG_W, middle - TAIL_W / 2, 0.1)
 
-    # tank ports on TopMetal2
+    # lift the tank straps to TopMetal2
     stack = layout.create_cell("via_stack", "SG13_dev", {
         "b_layer": "Metal1",
         "t_layer": "TopMetal2",
@@ -214,10 +220,14 @@ def draw(layout):
     tankn_x = centre + PORT_OFFSET
     place(stack, tankp_x, strap_middle)
     place(stack, tankn_x, mirror(strap_middle))
-    box(TOPMETAL2, tankp_x - PORT_W / 2, strap_middle - PORT_W / 2, tankp_x + PORT_W / 2, top_edge)
-    box(TOPMETAL2, tankn_x - PORT_W / 2, mirror(strap_middle) - PORT_W / 2, tankn_x + PORT_W / 2, top_edge)
 
-    # port labels
+    # Run both risers down to the tankn strap, because equal lengths of
+    # TopMetal2 keep the two tank nets loaded alike.
+    riser_bottom = mirror(strap_middle) - PORT_W / 2
+    for x in (tankp_x, tankn_x):
+        box(TOPMETAL2, x - PORT_W / 2, riser_bottom, x + PORT_W / 2, top_edge)
+
+    # label the ports
     label(TOPMETAL2_TEXT, "tankp", tankp_x, top_edge - PORT_W / 2)
     label(TOPMETAL2_TEXT, "tankn", tankn_x, top_edge - PORT_W / 2)
     label(METAL2_TEXT, "tail", ring_left + LEG_W / 2, bottom_edge + 0.5)

@@ -11,6 +11,9 @@ MOS_FINGERS = 25
 RES_W = 0.5
 RES_L = 25.0
 RES_BENDS = 19
+
+# The schematic leaves ps to the rhigh model, whose default is 0.18 um, so the PCell
+# is given the same spacing to keep the extracted resistor equal to the schematic's.
 RES_SPACE = 0.18
 
 # floor plan, um
@@ -152,11 +155,11 @@ def draw_half(side, x0, high):
     bias_x = gate_x + 3.0
 
     # varactor
-    gate_bottom = draw_pmos(side, gate_x)
+    gate_bar = draw_pmos(side, gate_x)
 
     # gate bias resistor, turned so that both heads face the trunks
     resistor = device(layout, "rhigh", w=um(RES_W), l=um(RES_L), b=RES_BENDS, ps=um(RES_SPACE))
-    res_y = gate_bottom + 2.2
+    res_y = gate_bar + 2.2
     res_x = gate_x - 2.0
     place(side, resistor, res_x, res_y, 90)
     turn = pya.DCplxTrans(1.0, 90, False, res_x, res_y)
@@ -177,7 +180,7 @@ def draw_half(side, x0, high):
     tab_y = cap_y - 0.6 - 1.6
     rect(side, "Metal5", gate_x - 1.0, tab_y - 0.8, gate_x + 1.0, cap_y)
     via(side, "Metal2", "Metal5", gate_x, tab_y, 3, 3)
-    rect(side, "Metal2", gate_x - 0.5, gate_bottom - 0.3, gate_x + 0.5, tab_y)
+    rect(side, "Metal2", gate_x - 0.5, gate_bar - 0.3, gate_x + 0.5, tab_y)
     rect(side, "Metal1", gate_head.left, gate_head.bottom, gate_x + 0.6, gate_head.top)
     via(side, "Metal1", "Metal2", gate_x, gate_head.center().y, 2, 1)
 

@@ -6,7 +6,7 @@ XCP tankp a cap_cmim w=5.91u l=5.91u $ 53 fF, minus the 12 fF off state gives th
 XCN tankn b cap_cmim w=5.91u l=5.91u $ mirrored, so the bottom plates both face the switch
 
 * switch the pair in
-XSW a en b vss sg13_lv_nmos w=2u l=0.13u ng=1 m=11 rfmode=1 $ Ron 39 ohm, unit Q 55 at ss_hot; odd ng gives a and b equal junctions
+XSW a en b vss sg13_lv_nmos w=2u l=0.13u ng=1 m=13 rfmode=1 $ 13 fingers: Q of each bit above 50 at ss_hot, extracted
 
 * bias the bottom plates
 XDA a en vss vss sg13_lv_nmos w=0.15u l=1u $ DC path only, adds under 1 fF
@@ -14,9 +14,6 @@ XDB b en vss vss sg13_lv_nmos w=0.15u l=1u $ DC path only, adds under 1 fF
 XUA a en vdd vdd sg13_lv_pmos w=0.15u l=2u $ weak, keeps the code 0 bank Q above 200 at tt
 XUB b en vdd vdd sg13_lv_pmos w=0.15u l=2u $ weak, keeps the code 0 bank Q above 200 at tt
 
-* load the bottom-plate wires
-XWA a vss cparasitic c=3f $ 2 fF plus 10 um of wire
-XWB b vss cparasitic c=3f $ 2 fF plus 10 um of wire
 .ends vco_bank_unit
 
 .subckt vco_bank_buffer in out vdd vss

@@ -2,10 +2,10 @@
 .subckt vco_pair tankp tankn tail vss
 
 * negative resistance
-* w=80u: 0.7 mA each at 8.8 uA/um, gm/ID 12.1 (8.5 mS) in the nmos l=0.13 ss_hot table, 202 fF a side
-XM1 tankp tankn tail vss sg13_lv_nmos w=2u l=0.13u ng=1 m=40 rfmode=1
-XM2 tankn tankp tail vss sg13_lv_nmos w=2u l=0.13u ng=1 m=40 rfmode=1
+* 40 fingers of 2 um each: 0.8 mA at 10 uA/um, 8.3 mS of negative conductance per side at ss_hot.
+* Written finger by finger as Magic extracts them, with the diffusion of a drain or source
+* shared between two fingers as drawn, so that the tank sees the drawn junctions.
+XM1 tankp tankn tail vss sg13_lv_nmos w=2u l=0.13u ng=1 m=40 rfmode=1 ad=0.38p pd=2.38u as=0.38p ps=2.38u
+XM2 tankn tankp tail vss sg13_lv_nmos w=2u l=0.13u ng=1 m=40 rfmode=1 ad=0.38p pd=2.38u as=0.38p ps=2.38u
 
-* wire loads
-XCW1 tail vss cparasitic c=6f
 .ends vco_pair

@@ -33,9 +33,4 @@ XRPH gateph vbhigh vss rhigh w=0.5u l=25u b=19
 XRNL gatenl vblow vss rhigh w=0.5u l=25u b=19
 XRNH gatenh vbhigh vss rhigh w=0.5u l=25u b=19
 
-* wire loads
-XCWPL gatepl vss cparasitic c=5f
-XCWPH gateph vss cparasitic c=5f
-XCWNL gatenl vss cparasitic c=5f
-XCWNH gatenh vss cparasitic c=5f
 .ends vco_varactor

@@ -25,9 +25,12 @@ build/gds/%.gds: layout/%.py layout/draw.py
 # extracted blocks with their fingers merged, for the whole-VCO runs
 merged: $(LAYOUT_CELLS:%=build/merged/%.spice)
 
+# Magic's own netlist is taken through a copy of the block's configuration without its
+# extracted key, because signoff extract hands back the project's netlist where one is set.
 build/merged/%.spice: build/gds/%.gds spice/%.spice scripts/merge_fingers.py
-	$(SIGNOFF) extract signoff/$*.toml
 	@mkdir -p build/merged
+	grep -v '^extracted' signoff/$*.toml > build/merged/$*.magic.toml
+	$(SIGNOFF) extract build/merged/$*.magic.toml
 	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice spice/$*.spice $@
 
 # layout pictures for the documents, generated from the drawn blocks

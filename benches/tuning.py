@@ -2,6 +2,7 @@
 """tuning testbench"""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from lcvco.measure import MeasureError, tuning_figures
 from lcvco.simulate import Setting, SimulationError, steady_frequency
@@ -13,6 +14,8 @@ TRIM_TEMP = 27
 SUPPLIES = (1.14, 1.26)
 TEMPERATURES = (-10, 100)
 VCONT_ENDS = (0.2, 1.0)
+# points run side by side, each ngspice on one thread
+WORKERS = 4
 
 
 def run(setting: Setting) -> float:
@@ -30,14 +33,16 @@ def main() -> int:
         print(f"trim gives code {result.code} ({result.status})", flush=True)
 
         # sweep vcont ends over supply and temperature
-        points = []
-        for vdd in SUPPLIES:
-            for temp in TEMPERATURES:
-                ends = [
-                    run(Setting(code=result.code, vcont=vcont, vdd=vdd, temp=temp))
-                    for vcont in VCONT_ENDS
-                ]
-                points.append((f"{vdd:g} V, {temp:g} C", *ends))
+        settings = [
+            Setting(code=result.code, vcont=vcont, vdd=vdd, temp=temp)
+            for vdd in SUPPLIES for temp in TEMPERATURES for vcont in VCONT_ENDS
+        ]
+        with ThreadPoolExecutor(WORKERS) as pool:
+            frequencies = list(pool.map(run, settings))
+        points = [
+            (f"{low.vdd:g} V, {low.temp:g} C", f_low, f_high)
+            for low, f_low, f_high in zip(settings[::2], frequencies[::2], frequencies[1::2])
+        ]
 
         f_low, f_high = tuning_figures(points)
     except (SimulationError, TrimError, MeasureError) as error:

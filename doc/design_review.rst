@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed before design work by reviewers who had no part in it and who read only the specification, the plan and the locked rows. They worked concrete cases by hand and reported only faults that they could show. The table keeps each finding, what was done about it, and the run that covers it. Runs named "CI" are the whole ``signoff run signoff/vco.toml`` that ``make test`` makes. Every figure below is from the schematic with estimated wire loads, because no block is drawn yet.
+The plan of the macro was reviewed before design work by reviewers who had no part in it and who read only the specification, the plan and the locked rows. They worked concrete cases by hand and reported only faults that they could show. The table keeps each finding, what was done about it, and the run that covers it. Runs named "CI" are the whole ``signoff run signoff/vco.toml`` that ``make test`` makes. Figures before the section on the first cut are from the schematic with estimated wire loads. Figures in that section name their netlist.
 
 Findings on the plan
 --------------------
@@ -141,3 +141,68 @@ Changes to the architecture
      - serious
      - vbhigh is now 0.46 V at ss_cold. The same sweep gives 2.7422, 2.7426 and 2.7389 GHz, so the slope at 0.2 V is 74 MHz/V and the curve is monotonic over the specified 0.2 to 1.0 V, but it still reverses by 0.4 MHz below 0.15 V. The case stands on the pending list.
      - A vcont sweep from 0.1 to 0.3 V at ss_cold, run outside CI.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed after it landed, by running it as a new user would and by an independent review given only the specification, the plan and the circuit. These findings were repaired before the blocks were drawn, and the layout was then drawn on the repaired circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - ss_cold: the pair's capacitance at the tank amplitude is 36 to 42 fF per side below its small-signal value, so a model with a small-signal core term reads 1.13% low.
+     - serious
+     - Belongs to the behavioural model, which is not built yet. Its core term is to come from a driven block transient of the pair with its tail and the buffer input.
+     - Open: model_agreement stands on the pending list with the model.
+   * - P2
+     - The pair at tt: extraction changes the devices (pre_layout=0, one device per finger), not only the wiring, and device probes do not reach the extracted netlist.
+     - serious
+     - Tank devices are written finger by finger with the kit's m and the drawn junctions, the pair's figure is read from an AC transfer, and every drawn block's testbench was run on the schematic and on the extracted netlist. The whole-VCO rows run on the project's merged extraction, which matches Magic's finger-by-finger netlist to 0.001% in frequency.
+     - pair, varactor and bank testbenches on both netlists (design notes), and every whole-VCO row (CI).
+   * - P3
+     - The osc testbench took 88 s on an emulated finger-by-finger netlist instead of 24 s.
+     - serious
+     - Measured at 152 s with the pair and varactor extracted. The fingers are merged back by scripts/merge_fingers.py (34 s), and the transient decks set chgtol=1e-13, without which the RF bank switches took ten times the steps.
+     - CI time, recorded in the README.
+   * - P4
+     - tt: with the RF variant the varactor halves of 0.5 um have a Q near 3, and the buffer swing fell from 451 to 347 mVpp.
+     - serious
+     - The pair, the varactors and the bank switches are on rfmode=1. The varactor is 25 fingers of 4 um by 0.4 um a half (Q 17.9 at tt), and the project row varactor_q holds its worst Q to at least 10.
+     - varactor_q, swing and startup_time at every corner (CI).
+   * - P5
+     - The benches drive vcont through 10 kohm, which alone gives about -109.6 dBc/Hz, and gate noise was referred to ground.
+     - serious
+     - The gatenoise testbench drives vcont through a 1 nF loop-filter capacitor and takes .noise across each varactor (gate against vcont). The phase-noise bench with its separate vcont line belongs to the next step and is not built yet.
+     - gate_bias_noise at tt (CI). The noise bench stands on the pending list.
+   * - P6
+     - tt, code 8: 100 kohm gate resistors give about -109 dBc/Hz at 1 MHz from the varactor biases.
+     - serious
+     - The gate resistors are 1.5 Mohm of rhigh. The gatenoise testbench measures the gate sensitivities itself (130 and 74 MHz/V at tt) and gives -120.4 dBc/Hz for all four gates.
+     - gate_bias_noise, at most -119 dBc/Hz at tt (CI).
+   * - P7
+     - ff transistors, bcs passives, -10 C, 1.26 V: kvco_centre read 459.5 MHz/V against its 450 maximum.
+     - serious
+     - The crossings were run again on the repaired and drawn core (design notes).
+     - The crossing runs, recorded in the design notes.
+   * - P8
+     - ss_hot: 9.5 mS of pair conductance and 220 fF of pair load cannot both hold at 1.4 mA.
+     - serious
+     - The tail is eight units (1.6 mA) and the pair 36 fingers per device. pair_load is met, and pair_gm stays pending at 8.06 mS after three recorded attempts.
+     - pair testbench at every corner (CI), and the design notes.
+   * - P9
+     - .noise at the balanced operating point counts the pair at its small-signal gm and sees no tail noise near twice the oscillation frequency.
+     - minor
+     - Belongs to the phase-noise bench and the datasheet, which are not built yet.
+     - Open: the noise bench stands on the pending list.
+   * - P10
+     - Above the gate-bias corner the in-loop Kvco is about 0.85 of its DC value.
+     - minor
+     - Belongs to the datasheet, which is not written yet. With 1.5 Mohm gate resistors the corner is now near 50 kHz.
+     - Open: the datasheet stands on the pending list.

@@ -4,7 +4,7 @@ import pya
 
 # sizes set by spice/vco_bank.spice
 UNIT_CAP = 5.91  # XCP, XCN w = l
-CENTRE_CAP = 8.3  # XCF1, XCF2 w = l
+CENTRE_CAP = 8.5  # XCF1, XCF2 w = l
 SWITCH_W = 2.0  # XSW, per finger
 SWITCH_L = 0.13
 SWITCH_FINGERS = 13
@@ -32,7 +32,7 @@ STRAP_W = 3.9
 NARROW_STRAP_W = 2.0
 
 # rows below the caps (unit y = 0 at the bottom of the unit MIM)
-EN_BAR = (-0.6, -0.3)
+EN_BAR = (-0.61, -0.4)
 PULL_DOWN_Y = -1.1
 VSS_RAIL = (-1.9, -1.4)
 WELL_TOP = -2.3
@@ -151,18 +151,27 @@ def mos(width, length):
     return gate, active
 
 
-# tank tracks
-TRACK_A = (UNIT_CAP + 3.09, UNIT_CAP + 3.09 + TRACK_W)
-TRACK_B = (TRACK_A[1] + TRACK_GAP, TRACK_A[1] + TRACK_GAP + TRACK_W)
-TOP = TRACK_B[1]
-
 # unit geometry
 CAP_GAP = SWITCH_W / 2 + PLATE_MARGIN
 SWITCH_PITCH = 0.16 + 2 * 0.11 + SWITCH_L
 SWITCH_LENGTH = 0.14 + 0.16 * (SWITCH_FINGERS + 1) + (0.22 + SWITCH_L) * SWITCH_FINGERS
-SWITCH_Y = snap((UNIT_CAP - SWITCH_LENGTH) / 2)
+
+# Align the switch with the bottom of the MIMs. A switch taller than the MIMs then grows
+# upwards between the plate margins, and the rows below the caps keep their places.
+SWITCH_Y = 0.0
+
+# tank tracks, raised only when the switch comes within 1 um of them
+TRACK_BOTTOM = max(UNIT_CAP + 3.09, snap(SWITCH_Y + SWITCH_LENGTH + 1.0))
+TRACK_A = (TRACK_BOTTOM, TRACK_BOTTOM + TRACK_W)
+TRACK_B = (TRACK_A[1] + TRACK_GAP, TRACK_A[1] + TRACK_GAP + TRACK_W)
+TOP = TRACK_B[1]
+
 STRAP_BOTTOM = UNIT_CAP - 1.5  # deep enough to land on any top plate inset
-DRAIN_X = SWITCH_W / 2 + 0.05  # pull device drains sit under the bottom-plate links
+DRAIN_X = SWITCH_W / 2 - 0.145  # pull device drains sit under the via stacks
+
+# Set the gate strips 0.6 um clear of the row ends. At the minimum space they added
+# about 0.3 fF to each bottom-plate net.
+GATE_STRIP = 0.74
 
 
 def draw_unit(block, x0, bit):
@@ -196,7 +205,7 @@ def draw_unit(block, x0, bit):
             block.via(layer, x0 + side * (half - 0.145), y)
 
         # land the stack on small pads, to keep the bottom-plate nets small
-        for layer in ("Metal3", "Metal4"):
+        for layer in ("Metal2", "Metal3", "Metal4"):
             block.box(layer, outer, y - 0.25, inner, y + 0.25)
     a_rows = rows[0::2]
     b_rows = rows[1::2]
@@ -204,21 +213,23 @@ def draw_unit(block, x0, bit):
     block.box("Metal5", x0 + half + 0.2, b_rows[0] - 0.145, x0 + half - 0.29, b_rows[-1] + 0.145)
 
     # carry the bottom plates down to the pull devices on Metal2
+    # Metal5 joins the rows, so Metal2 stops at the lowest row of each net.
     low = VSS_RAIL[0] if dummy else PULL_UP_Y + 0.005
-    block.box("Metal2", x0 - half - 0.2, low, x0 - half + 0.29, a_rows[-1] + 0.145)
-    block.box("Metal2", x0 + half + 0.2, low, x0 + half - 0.29, b_rows[-1] + 0.145)
+    block.box("Metal2", x0 - half, low, x0 - half + 0.29, a_rows[0] + 0.145)
+    block.box("Metal2", x0 + half, low, x0 + half - 0.29, b_rows[0] + 0.145)
 
     # join the gate fingers on both sides with poly bars
     bar_bottom = PULL_DOWN_Y + 0.405
     bar_top = SWITCH_Y + 0.34 + (SWITCH_FINGERS - 1) * SWITCH_PITCH + SWITCH_L
-    block.pair("GatPoly", x0, x0 - half - 0.5, bar_bottom, x0 - half - 0.18, bar_top)
+    strip = x0 - half - GATE_STRIP
+    block.pair("GatPoly", x0, strip - 0.16, bar_bottom, x0 - half - 0.18, bar_top)
     contact = EN_BAR[0] + 0.05
     while contact + 0.16 <= bar_top - 0.07:
-        block.pair("Cont", x0, x0 - half - 0.42, contact, x0 - half - 0.26, contact + 0.16)
+        block.pair("Cont", x0, strip - 0.08, contact, strip + 0.08, contact + 0.16)
         last = contact
         contact += 0.34
-    block.pair("Metal1", x0, x0 - half - 0.47, EN_BAR[0], x0 - half - 0.21, last + 0.21)
-    block.box("Metal1", x0 - half - 0.47, EN_BAR[0], x0 + half + 0.47, EN_BAR[1])
+    block.pair("Metal1", x0, strip - 0.13, EN_BAR[0], strip + 0.13, last + 0.21)
+    block.box("Metal1", strip - 0.13, EN_BAR[0], 2 * x0 - strip + 0.13, EN_BAR[1])
     block.via("Via1", x0, sum(EN_BAR) / 2)
 
     # tie substrate under the unit centre

@@ -5,7 +5,7 @@ import pya
 # schematic sizes (XM1, XM2)
 FINGER_W = 2.0
 FINGER_L = 0.13
-FINGERS = 40
+FINGERS = 36
 
 # arrangement
 UNIT_FINGERS = 2

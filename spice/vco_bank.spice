@@ -54,7 +54,7 @@ XU3G tankp tankn en3 vdd vss vco_bank_unit
 XU3H tankp tankn en3 vdd vss vco_bank_unit
 
 * band centring capacitor
-* w=l=8.3u: 104 fF each, antiparallel, puts 2.5 GHz between codes 7 and 8 at tt
-XCF1 tankp tankn cap_cmim w=8.3u l=8.3u
-XCF2 tankn tankp cap_cmim w=8.3u l=8.3u
+* w=l=8.5u: 109 fF each, antiparallel, puts 2.5 GHz between codes 7 and 8 at tt
+XCF1 tankp tankn cap_cmim w=8.5u l=8.5u
+XCF2 tankn tankp cap_cmim w=8.5u l=8.5u
 .ends vco_bank

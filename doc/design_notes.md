@@ -49,3 +49,57 @@ With vbhigh at 0.52 V at ss_cold, the high half's gate sits above its well when 
 ## Band centre after the varactor changes
 
 Each varactor change moved code 8 at tt (2.553 GHz after the split, 2.444 GHz with the larger varactors). The centring capacitors were resized each time, and with 156 fF each code 8 runs at 2.486 GHz at tt, midway between codes 7 and 8.
+
+## Varactor loss on the RF model
+
+With the kit's RF variant (rfmode=1) on the 80 um by 0.5 um halves, written as one instance of 20 fingers, the varactor testbench gave a Q of only 3.7 per side at vcont 0.6 V and tt. The RF model puts its gate resistance offset and its well resistance (which scales with ng/w) on the instance as a whole, so a multi-finger instance carries far more series loss than the same fingers drawn side by side. The extracted layout has one device per finger, and the same half written as 20 single-finger instances gave a Q of 11.4 and 621 fF at vcont 0.6 V instead of 488 fF. The tank devices are therefore written finger by finger (ng=1 with the kit's m), which is exactly what the extraction simulates. A length sweep at ng=1 with the width scaled for the same swing gave these figures at tt (varactor testbench, one half pair per side):
+
+| Finger length | Q at vcont 0.6 V | Swing per side |
+|---|---|---|
+| 0.5 um | 11.4 | 512 fF |
+| 0.45 um | 13.4 | 432 fF |
+| 0.4 um | 16.6 | 424 fF |
+| 0.35 um | 22.3 | 417 fF |
+| 0.3 um | 30.7 | 393 fF |
+
+Each half is now 25 fingers of 4 um by 0.4 um, with a Q of 17.9 and a swing of 485 fF per side at tt. The project row varactor_q holds the worst Q over vcont 0.2, 0.6 and 1.0 V to at least 10. On the extracted varactor the block testbench gives 464.6 fF and a Q of 18.2 at tt.
+
+## RF bank switches slowed every transient tenfold
+
+With rfmode=1 on the 15 bank switches, one osc run at tt took 212 s instead of 22 s, while the RF pair and varactor alone cost 2 s each. The non-quasi-static channel charges of the switches set the local truncation error at ngspice's default charge tolerance (1e-14 C). Every transient deck now sets chgtol=1e-13. The osc run at tt then takes 29 s again, and its frequency moved from 2.38965 to 2.38999 GHz (0.014%) against the run at the default tolerance.
+
+## vcont carried the varactor's common-mode current
+
+The varactors' source, drain and well sit on vcont, which the testbenches drive through 10 kohm with no capacitor. Adding 1 nF from vcont to ground moved the frequency at tt from 2.495 to 2.524 GHz (1.2%), so the second-harmonic current of the varactors was flowing through the vcont node. A 1 pF cap_cmim from vcont to vss now sits inside vco_varactor (32 ohm at 5 GHz), and the band was recentred around it.
+
+## Gate bias noise
+
+The noise of the 100 kohm gate resistors and of the shared bias nodes gave about -109 dBc/Hz at 1 MHz in the plan's estimate. Each gate resistor is now 1.5 Mohm of rhigh (20 segments of 25 um), which puts the corner of each gate near 50 kHz. The gatenoise testbench (.noise of the voltage across each varactor, weighted by the gate sensitivity that the same deck measures from two offset runs) gives -121.9 dBc/Hz for the low gates, -125.6 dBc/Hz for the high gates and -120.4 dBc/Hz for all four at tt on the schematic, with sensitivities of 130 and 74 MHz/V.
+
+## Pair conductance and load
+
+The pair's figure is now read from an AC transfer at 2.5 GHz, as the negative conductance that the pair presents to each side (gm less gds), because device probes do not reach an extracted netlist. It is lower than the gm probe of the first cut (7.6 against 8.3 mS at ss_hot with seven tail units). Three attempts were recorded at ss_hot with the pair testbench:
+
+| Attempt | Tail | Pair, per device | Conductance | Load per side | Netlist |
+|---|---|---|---|---|---|
+| 1 | 7 units, 1.4 mA | 40 fingers | 7.57 mS | 294 fF | schematic |
+| 2 | 8 units, 1.6 mA | 40 fingers | 8.32 mS | 217 fF (228 fF at ss_cold) | extracted |
+| 3 | 9 units, 1.8 mA | 48 fingers | 9.53 mS | 355 fF | schematic |
+
+Only the third reaches 9.5 mS, with a load far over the 220 fF of pair_load and a tail current well above the 1.4 mA that the specification plans. The conductance follows the current much more than the width (36 fingers give 8.06 mS against 8.32 mS for 40 fingers at 1.6 mA), while the load follows the width. The pair is therefore 36 fingers per device on an eight-unit (1.6 mA) tail. On the extracted pair this gives 8.06 mS and 197 to 207 fF per side over the four corners, so pair_load is met and pair_gm stays on the pending list at 8.06 mS, 2.2 times the critical conductance. Start-up at ss_hot is met with margin.
+
+## Schematic pair capacitance against the layout
+
+Written as 40 single fingers with the kit's default junctions and pre_layout=1, the pair loaded each side with 307 fF at tt, while the extracted pair carried 224 fF. The default gives every finger its own drain, while the drawn row shares each drain between two fingers, and signoff simulates extracted devices with pre_layout=0. The schematic now gives each finger the shared junction areas as drawn.
+
+## Extraction gave the bank's pull devices the RF variant
+
+signoff gives the RF variant to every extracted device whose gate shares a net with an RF device in the schematic. In the bank, the DC pull devices share the switch gate (en), so they became RF devices, and the extracted bank testbench gave a Q of -183 for each bit at tt. The project's own merged netlist (scripts/merge_fingers.py) takes the RF variant from the schematic device of the same model and size instead, and every whole-VCO run and the bank's own configuration use it. With it the bits give a Q of 87.7 at tt.
+
+## Bank switch at ss_hot
+
+With 11 switch fingers, each bit added a Q of only 47.8 at ss_hot on the extracted bank (87.7 at tt), against the 50 of bank_unit_q. The switch is now 13 fingers.
+
+## Extracted runs were five times slower
+
+With the pair and varactor extracted by signoff (one device per finger), one osc run at tt took 152 s instead of about 30 s. scripts/merge_fingers.py merges fingers that share gate, bulk, size and diffusion nets into one instance of the kit's device with m set to their count, keeping each net's junction areas and every wiring capacitor. On the same layout the merged netlist gave 2.58668 GHz and 438.33 mVpp in 34 s, against 2.58666 GHz and 438.32 mVpp in 152 s with the fingers separate. The whole-VCO configuration and the bank's own configuration sign off on the merged netlists (the `extracted` key), which signoff checks against the schematic.

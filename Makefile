@@ -19,7 +19,7 @@ KLAYOUT ?= klayout
 LAYOUT_CELLS := vco_pair vco_varactor vco_bank
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py layout/draw.py
+build/gds/%.gds: layout/%.py layout/draw.py layout/sg13.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd cells=$* -r layout/draw.py
 
 # extracted blocks with their fingers merged, for the whole-VCO runs

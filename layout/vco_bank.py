@@ -1,6 +1,6 @@
 # vco_bank layout
 
-import pya
+from sg13 import box, device, label, place, um
 
 # sizes set by spice/vco_bank.spice
 UNIT_CAP = 5.91  # XCP, XCN w = l
@@ -49,29 +49,6 @@ VSS_STRAP_X = 25.0
 VDD_STRAP_X = 29.0
 BOTTOM = -14.4
 
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "NWell": (31, 0),
-    "Metal1": (8, 0),
-    "Via1": (19, 0),
-    "Metal2": (10, 0),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "Via3": (49, 0),
-    "Metal4": (50, 0),
-    "Via4": (66, 0),
-    "Metal5": (67, 0),
-    "TopVia1": (125, 0),
-    "TopMetal1": (126, 0),
-    "TopVia2": (133, 0),
-    "TopMetal2": (134, 0),
-    "Metal1.pin": (8, 2),
-    "Metal2.pin": (10, 2),
-    "TopMetal2.pin": (134, 2),
-}
-
 # via size and space
 VIA = {
     "Via1": (0.19, 0.22),
@@ -87,13 +64,10 @@ class Block:
     def __init__(self, layout):
         self.layout = layout
         self.top = layout.create_cell("vco_bank")
-        self.layers = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
         self.pcells = {}
 
     def box(self, layer, x1, y1, x2, y2):
-        self.top.shapes(self.layers[layer]).insert(
-            pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        )
+        box(self.top, layer, x1, y1, x2, y2)
 
     def pair(self, layer, centre, x1, y1, x2, y2):
         # draw a box and its mirror image about x = centre
@@ -122,25 +96,16 @@ class Block:
     def pcell(self, name, x, y, rotation=0, mirror=False, **params):
         key = (name, tuple(sorted(params.items())))
         if key not in self.pcells:
-            cell = self.layout.create_cell(name, "SG13_dev", params)
-            if cell is None:
-                raise RuntimeError(f"SG13_dev has no PCell {name}")
-            self.pcells[key] = cell
-        trans = pya.DCplxTrans(1, rotation, mirror, x, y)
-        self.top.insert(pya.DCellInstArray(self.pcells[key].cell_index(), trans))
+            self.pcells[key] = device(self.layout, name, **params)
+        place(self.top, self.pcells[key], x, y, rotation, mirror)
 
     def pin(self, layer, name, x1, y1, x2, y2):
         self.box(layer + ".pin", x1, y1, x2, y2)
-        text = pya.DText(name, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2))
-        self.top.shapes(self.layers[layer + ".pin"]).insert(text)
+        label(self.top, layer + ".pin", name, (x1 + x2) / 2, (y1 + y2) / 2)
 
 
 def snap(value):
     return round(value * 200) / 200
-
-
-def um(value):
-    return f"{value:g}u"
 
 
 def mos(width, length):

@@ -1,6 +1,8 @@
 # vco_pair layout
 
-import pya
+import functools
+
+import sg13
 
 # schematic sizes (XM1, XM2)
 FINGER_W = 2.0
@@ -38,33 +40,12 @@ ENDCAP = 0.05
 BAR_GAP = 0.08
 BAR_CONT_Y = 0.40
 
-POLY = (5, 0)
-CONTACT = (6, 0)
-METAL1 = (8, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-TOPMETAL2 = (134, 0)
-METAL1_TEXT = (8, 25)
-METAL2_TEXT = (10, 25)
-TOPMETAL2_TEXT = (134, 25)
-
-
 def draw(layout):
     top = layout.create_cell("vco_pair")
 
-    def box(layer, x1, y1, x2, y2):
-        top.shapes(layout.layer(*layer)).insert(
-            pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def place(cell, x, y):
-        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-
-    def label(layer, text, x, y):
-        top.shapes(layout.layer(*layer)).insert(pya.DText(text, x, y))
+    box = functools.partial(sg13.box, top)
+    place = functools.partial(sg13.place, top)
+    label = functools.partial(sg13.label, top)
 
     # Space the rows of a large via array wider, because an array of more
     # than three rows and columns needs 0.29 um in one direction (V2.b1).
@@ -127,20 +108,20 @@ def draw(layout):
         y2 = FINGER_W + BAR_CONT_Y + CONT + POLY_CONT
         if not upper:
             y1, y2 = mirror(y1), mirror(y2)
-        box(POLY, x1, y1, x2, y2)
+        box("GatPoly", x1, y1, x2, y2)
         count = int((x2 - x1 - 2 * POLY_CONT + CONT_SPACE) / (CONT + CONT_SPACE))
         start = (x1 + x2 - count * (CONT + CONT_SPACE) + CONT_SPACE) / 2
         y = FINGER_W + BAR_CONT_Y if upper else mirror(FINGER_W + BAR_CONT_Y + CONT)
         for i in range(count):
             x0 = start + i * (CONT + CONT_SPACE)
-            box(CONTACT, x0, y, x0 + CONT, y + CONT)
+            box("Cont", x0, y, x0 + CONT, y + CONT)
         pad_x1 = start - ENDCAP
         pad_x2 = start + count * (CONT + CONT_SPACE) - CONT_SPACE + ENDCAP
         pad_y1 = FINGER_W + BAR_CONT_Y
         pad_y2 = max(pad_y1 + CONT, strap_low + 0.01)
         if not upper:
             pad_y1, pad_y2 = mirror(pad_y1), mirror(pad_y2)
-        box(METAL1, pad_x1, pad_y1, pad_x2, pad_y2)
+        box("Metal1", pad_x1, pad_y1, pad_x2, pad_y2)
 
     # join drains and gates to the straps
     for index, device in enumerate(pattern):
@@ -149,21 +130,21 @@ def draw(layout):
         for column in range(1, UNIT_FINGERS, 2):
             x1 = x + column_x(column)
             if device == "A":
-                box(METAL1, x1, FINGER_W - 0.01, x1 + CONT, strap_low + 0.01)
+                box("Metal1", x1, FINGER_W - 0.01, x1 + CONT, strap_low + 0.01)
             else:
-                box(METAL1, x1, 0.01, x1 + CONT, mirror(strap_low) - 0.01)
+                box("Metal1", x1, 0.01, x1 + CONT, mirror(strap_low) - 0.01)
 
-    box(METAL1, column_w, strap_low, row_len - column_w, strap_high)
-    box(METAL1, column_w, mirror(strap_low), row_len - column_w, mirror(strap_high))
+    box("Metal1", column_w, strap_low, row_len - column_w, strap_high)
+    box("Metal1", column_w, mirror(strap_low), row_len - column_w, mirror(strap_high))
 
     # tie the sources to the tail strap
     pad = VIA / 2 + 0.01
     via_low = middle - VIA / 2
     for column in range(0, units * UNIT_FINGERS + 1, 2):
         x = column_x(column) + CONT / 2
-        box(METAL1, x - pad, via_low - ENDCAP, x + pad, via_low + VIA + ENDCAP)
-        box(METAL2, x - VIA / 2 - ENDCAP, middle - PAD_H / 2, x + VIA / 2 + ENDCAP, middle + PAD_H / 2)
-        for layer in (VIA1, VIA2, VIA3):
+        box("Metal1", x - pad, via_low - ENDCAP, x + pad, via_low + VIA + ENDCAP)
+        box("Metal2", x - VIA / 2 - ENDCAP, middle - PAD_H / 2, x + VIA / 2 + ENDCAP, middle + PAD_H / 2)
+        for layer in ("Via1", "Via2", "Via3"):
             box(layer, x - VIA / 2, via_low, x + VIA / 2, via_low + VIA)
 
     # place shorted dummies at both ends
@@ -174,7 +155,7 @@ def draw(layout):
         place(unit, x, 0)
         gate_bar(x, True)
         gate_bar(x, False)
-        box(METAL1, x, tie_inner_low - 0.2, x + unit_w, tie_inner_high + 0.2)
+        box("Metal1", x, tie_inner_low - 0.2, x + unit_w, tie_inner_high + 0.2)
 
     # ring the block with substrate ties
     ring_left = dummies[0] - TIE_GAP - TIE_W
@@ -194,20 +175,20 @@ def draw(layout):
     tie(TIE_W, side, ring_left, tie_inner_low + side_gap)
     tie(TIE_W, side, ring_right - TIE_W, tie_inner_low + side_gap)
     inset = 0.08
-    box(METAL1, ring_left + inset, ring_bottom + inset, ring_right - inset, tie_inner_low - inset)
-    box(METAL1, ring_left + inset, tie_inner_high + inset, ring_right - inset, ring_top - inset)
-    box(METAL1, ring_left + inset, ring_bottom + inset, ring_left + TIE_W - inset, ring_top - inset)
-    box(METAL1, ring_right - TIE_W + inset, ring_bottom + inset, ring_right - inset, ring_top - inset)
+    box("Metal1", ring_left + inset, ring_bottom + inset, ring_right - inset, tie_inner_low - inset)
+    box("Metal1", ring_left + inset, tie_inner_high + inset, ring_right - inset, ring_top - inset)
+    box("Metal1", ring_left + inset, ring_bottom + inset, ring_left + TIE_W - inset, ring_top - inset)
+    box("Metal1", ring_right - TIE_W + inset, ring_bottom + inset, ring_right - inset, ring_top - inset)
 
     # run the tail strap and its legs to the bottom edge
     bottom_edge = ring_bottom - PSD_OVER
     top_edge = ring_top + PSD_OVER
-    for layer in (METAL3, METAL4):
+    for layer in ("Metal3", "Metal4"):
         box(layer, ring_left, middle - TAIL_W / 2, ring_right, middle + TAIL_W / 2)
     for x in (ring_left, ring_right - LEG_W):
-        for layer in (METAL2, METAL3, METAL4):
+        for layer in ("Metal2", "Metal3", "Metal4"):
             box(layer, x, bottom_edge, x + LEG_W, middle + TAIL_W / 2)
-        for layer in (VIA2, VIA3):
+        for layer in ("Via2", "Via3"):
             via_array(layer, x, bottom_edge, x + LEG_W, middle - TAIL_W / 2, 0.1)
 
     # lift the tank straps to TopMetal2
@@ -225,13 +206,13 @@ def draw(layout):
     # TopMetal2 keep the two tank nets loaded alike.
     riser_bottom = mirror(strap_middle) - PORT_W / 2
     for x in (tankp_x, tankn_x):
-        box(TOPMETAL2, x - PORT_W / 2, riser_bottom, x + PORT_W / 2, top_edge)
+        box("TopMetal2", x - PORT_W / 2, riser_bottom, x + PORT_W / 2, top_edge)
 
     # label the ports
-    label(TOPMETAL2_TEXT, "tankp", tankp_x, top_edge - PORT_W / 2)
-    label(TOPMETAL2_TEXT, "tankn", tankn_x, top_edge - PORT_W / 2)
-    label(METAL2_TEXT, "tail", ring_left + LEG_W / 2, bottom_edge + 0.5)
-    label(METAL2_TEXT, "tail", ring_right - LEG_W / 2, bottom_edge + 0.5)
-    label(METAL1_TEXT, "vss", centre, ring_bottom + TIE_W / 2)
+    label("TopMetal2.text", "tankp", tankp_x, top_edge - PORT_W / 2)
+    label("TopMetal2.text", "tankn", tankn_x, top_edge - PORT_W / 2)
+    label("Metal2.text", "tail", ring_left + LEG_W / 2, bottom_edge + 0.5)
+    label("Metal2.text", "tail", ring_right - LEG_W / 2, bottom_edge + 0.5)
+    label("Metal1.text", "vss", centre, ring_bottom + TIE_W / 2)
 
     return top

@@ -2,6 +2,8 @@
 
 import pya
 
+from sg13 import box, device, layer, place, um
+
 # schematic sizes
 CAP_SIDE = 36.0
 DECAP_SIDE = 26.0
@@ -29,55 +31,6 @@ VCONT_BUS = (2.2, 4.2)
 VBLOW_BUS = (4.8, 5.8)
 VBHIGH_BUS = (6.4, 7.4)
 
-LAYERS = {
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "NWell": (31, 0),
-    "Metal1": (8, 0),
-    "Metal2": (10, 0),
-    "Metal3": (30, 0),
-    "Metal4": (50, 0),
-    "Metal5": (67, 0),
-    "TopMetal1": (126, 0),
-    "TopMetal2": (134, 0),
-    "Activ": (1, 0),
-}
-
-PINS = {
-    "Metal1": (8, 2),
-    "Metal2": (10, 2),
-    "Metal3": (30, 2),
-    "Metal4": (50, 2),
-    "TopMetal2": (134, 2),
-}
-
-
-def um(value):
-    return f"{value:g}u"
-
-
-def layer(layout, name):
-    number, datatype = LAYERS[name]
-    return layout.layer(number, datatype)
-
-
-def rect(cell, name, x1, y1, x2, y2):
-    box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-    cell.shapes(layer(cell.layout(), name)).insert(box)
-
-
-def device(layout, name, **params):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    if cell is None:
-        raise SystemExit(f"vco_varactor: no PCell {name}")
-    return cell
-
-
-def place(parent, child, x, y, rotation=0, mirror=False):
-    trans = pya.DCplxTrans(1.0, rotation, mirror, x, y)
-    return parent.insert(pya.DCellInstArray(child.cell_index(), trans))
-
-
 def via(parent, bottom, top, x, y, columns=2, rows=2):
     params = {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows}
     if top in ("TopMetal1", "TopMetal2"):
@@ -88,23 +41,22 @@ def via(parent, bottom, top, x, y, columns=2, rows=2):
 def shapes_of(cell, name):
     region = pya.Region(cell.begin_shapes_rec(layer(cell.layout(), name)))
     boxes = [polygon.bbox().to_dtype(cell.layout().dbu) for polygon in region.merged().each()]
-    return sorted(boxes, key=lambda box: (box.left, box.bottom))
+    return sorted(boxes, key=lambda shape: (shape.left, shape.bottom))
 
 
 def pin(cell, name, net, x1, y1, x2, y2):
-    number, datatype = PINS[name]
-    index = cell.layout().layer(number, datatype)
+    index = layer(cell.layout(), name + ".pin")
     cell.shapes(index).insert(pya.DBox(x1, y1, x2, y2))
     text = pya.DText(net, (x1 + x2) / 2, (y1 + y2) / 2)
     text.size = 0.5
     cell.shapes(index).insert(text)
-    rect(cell, name, x1, y1, x2, y2)
+    box(cell, name, x1, y1, x2, y2)
 
 
 def tie(cell, x, top):
     strip = device(cell.layout(), "ptap1", w=um(TIE_WIDTH), l=um(top - VCONT_BUS[0]))
     place(cell, strip, x, VCONT_BUS[0])
-    rect(cell, "Metal1", x, 0.0, x + TIE_WIDTH, top)
+    box(cell, "Metal1", x, 0.0, x + TIE_WIDTH, top)
 
 
 def draw_pmos(cell, gate_x):
@@ -125,12 +77,12 @@ def draw_pmos(cell, gate_x):
     bar_bottom = top + 0.5
     bar_top = bar_bottom + 0.36
     for finger in fingers:
-        rect(cell, "GatPoly", px + finger.left, py + finger.top, px + finger.right, bar_bottom)
+        box(cell, "GatPoly", px + finger.left, py + finger.top, px + finger.right, bar_bottom)
         centre = px + finger.center().x
-        rect(cell, "Cont", centre - 0.08, bar_bottom + 0.1, centre + 0.08, bar_bottom + 0.26)
-    rect(cell, "GatPoly", px + fingers[0].left, bar_bottom, px + fingers[-1].right, bar_top)
-    rect(cell, "Metal1", px + fingers[0].left, bar_bottom + 0.05, gate_x + 0.6, bar_top - 0.05)
-    rect(cell, "Metal1", gate_x - 0.6, bar_bottom + 0.05, gate_x + 0.6, bar_top + 0.6)
+        box(cell, "Cont", centre - 0.08, bar_bottom + 0.1, centre + 0.08, bar_bottom + 0.26)
+    box(cell, "GatPoly", px + fingers[0].left, bar_bottom, px + fingers[-1].right, bar_top)
+    box(cell, "Metal1", px + fingers[0].left, bar_bottom + 0.05, gate_x + 0.6, bar_top - 0.05)
+    box(cell, "Metal1", gate_x - 0.6, bar_bottom + 0.05, gate_x + 0.6, bar_top + 0.6)
     via(cell, "Metal1", "Metal2", gate_x, bar_top + 0.2)
 
     # tie source, drain and well below the active
@@ -138,12 +90,12 @@ def draw_pmos(cell, gate_x):
     tap = device(layout, "ntap1", w=um(active.width()), l="1u")
     place(cell, tap, left, tap_bottom)
     for strip in strips:
-        rect(cell, "Metal1", px + strip.left, py + strip.bottom, px + strip.right, py - 0.8)
-    rect(cell, "Metal1", left - 0.2, tap_bottom + 0.03, right + 0.2, py - 0.8)
-    rect(cell, "NWell", left - 0.6, tap_bottom - 0.3, right + 0.6, top + 0.4)
+        box(cell, "Metal1", px + strip.left, py + strip.bottom, px + strip.right, py - 0.8)
+    box(cell, "Metal1", left - 0.2, tap_bottom + 0.03, right + 0.2, py - 0.8)
+    box(cell, "NWell", left - 0.6, tap_bottom - 0.3, right + 0.6, top + 0.4)
 
     # drop vcont onto its bus
-    rect(cell, "Metal1", left + 1.0, VCONT_BUS[0], right - 1.0, tap_bottom + 0.1)
+    box(cell, "Metal1", left + 1.0, VCONT_BUS[0], right - 1.0, tap_bottom + 0.1)
     columns = int((right - left - 2.6) / 0.48)
     via(cell, "Metal1", "Metal2", (left + right) / 2, sum(VCONT_BUS) / 2, columns, 4)
     return bar_top
@@ -163,8 +115,8 @@ def draw_half(side, x0, high):
     res_x = gate_x - 2.0
     place(side, resistor, res_x, res_y, 90)
     turn = pya.DCplxTrans(1.0, 90, False, res_x, res_y)
-    heads = sorted((box.transformed(turn) for box in shapes_of(resistor, "Metal1")),
-                   key=lambda box: box.bottom)
+    heads = sorted((head.transformed(turn) for head in shapes_of(resistor, "Metal1")),
+                   key=lambda head: head.bottom)
     bias_head, gate_head = heads[0], heads[-1]
     res_top = res_y + resistor.dbbox().right
 
@@ -178,17 +130,17 @@ def draw_half(side, x0, high):
 
     # gate trunk from the bottom plate down to the fingers
     tab_y = cap_y - 0.6 - 1.6
-    rect(side, "Metal5", gate_x - 1.0, tab_y - 0.8, gate_x + 1.0, cap_y)
+    box(side, "Metal5", gate_x - 1.0, tab_y - 0.8, gate_x + 1.0, cap_y)
     via(side, "Metal2", "Metal5", gate_x, tab_y, 3, 3)
-    rect(side, "Metal2", gate_x - 0.5, gate_bar - 0.3, gate_x + 0.5, tab_y)
-    rect(side, "Metal1", gate_head.left, gate_head.bottom, gate_x + 0.6, gate_head.top)
+    box(side, "Metal2", gate_x - 0.5, gate_bar - 0.3, gate_x + 0.5, tab_y)
+    box(side, "Metal1", gate_head.left, gate_head.bottom, gate_x + 0.6, gate_head.top)
     via(side, "Metal1", "Metal2", gate_x, gate_head.center().y, 2, 1)
 
     # bias drop onto its bus
-    rect(side, "Metal1", bias_head.left, bias_head.bottom, bias_x + 0.6, bias_head.top)
+    box(side, "Metal1", bias_head.left, bias_head.bottom, bias_x + 0.6, bias_head.top)
     via(side, "Metal1", "Metal2", bias_x, bias_head.center().y, 2, 1)
     bus = VBHIGH_BUS if high else VBLOW_BUS
-    rect(side, "Metal2", bias_x - 0.5, bus[0], bias_x + 0.5, bias_head.center().y + 0.5)
+    box(side, "Metal2", bias_x - 0.5, bus[0], bias_x + 0.5, bias_head.center().y + 0.5)
     via(side, "Metal2", "Metal4" if high else "Metal3", bias_x, sum(bus) / 2)
     return cap_y
 
@@ -209,8 +161,8 @@ def draw_side(layout):
                        vt2_columns=columns, vt2_rows=TANK_ROWS)
         place(side, stack, x0 + COLUMN_MARGIN + CAP_SIDE / 2, bar_y)
     height = cap_y + CAP_SIDE + 0.6
-    rect(side, "TopMetal2", COLUMN_MARGIN + plate, bar_y - bar_height / 2,
-         pitch + COLUMN_MARGIN + CAP_SIDE - plate, height)
+    box(side, "TopMetal2", COLUMN_MARGIN + plate, bar_y - bar_height / 2,
+        pitch + COLUMN_MARGIN + CAP_SIDE - plate, height)
     return side, 2 * pitch, height
 
 
@@ -227,12 +179,12 @@ def draw_decap(top, x0):
     middle = DECAP_Y + DECAP_SIDE / 2
     for x, edge in ((x0, cap_x), (x0 + width - TIE_WIDTH, cap_x + DECAP_SIDE)):
         tie(top, x, tie_top)
-        rect(top, "Metal5", min(x, edge), middle - 2.0, max(x + TIE_WIDTH, edge), middle + 2.0)
+        box(top, "Metal5", min(x, edge), middle - 2.0, max(x + TIE_WIDTH, edge), middle + 2.0)
         via(top, "Metal1", "Metal5", x + TIE_WIDTH / 2, middle, 1, 6)
 
     # top plate down to the vcont bus, which also carries the vcont port
     stack_y = DECAP_Y - 3.0
-    rect(top, "TopMetal1", axis - 2.0, stack_y - 1.0, axis + 2.0, DECAP_Y + 1.0)
+    box(top, "TopMetal1", axis - 2.0, stack_y - 1.0, axis + 2.0, DECAP_Y + 1.0)
     via(top, "Metal2", "TopMetal1", axis, stack_y, 2, 2)
     pin(top, "Metal2", "vcont", axis - 1.0, 0.0, axis + 1.0, stack_y)
     return width
@@ -253,12 +205,12 @@ def draw(layout):
     # substrate tie along the bottom edge
     strip = device(layout, "ptap1", w=um(width - 0.4), l="1u")
     place(top, strip, 0.2, 0.2)
-    rect(top, "Metal1", 0.0, 0.0, width, VSS_TOP)
+    box(top, "Metal1", 0.0, 0.0, width, VSS_TOP)
 
     # buses along the bottom
-    rect(top, "Metal2", 0.0, VCONT_BUS[0], width, VCONT_BUS[1])
-    rect(top, "Metal3", 0.0, VBLOW_BUS[0], width, VBLOW_BUS[1])
-    rect(top, "Metal4", 0.0, VBHIGH_BUS[0], width, VBHIGH_BUS[1])
+    box(top, "Metal2", 0.0, VCONT_BUS[0], width, VCONT_BUS[1])
+    box(top, "Metal3", 0.0, VBLOW_BUS[0], width, VBLOW_BUS[1])
+    box(top, "Metal4", 0.0, VBHIGH_BUS[0], width, VBHIGH_BUS[1])
 
     # ports
     pin(top, "Metal1", "vss", axis - 5.0, 0.0, axis - 3.0, VSS_TOP)

@@ -66,7 +66,8 @@ def run(config, bench, corner, logs):
     log = logs / f"{bench}.{corner}.log"
     with open(log, "w") as stream:
         status = subprocess.run(
-            ["signoff", "sim", str(config), bench, "--corner", corner],
+            ["signoff", "sim", str(config), bench, "--corner", corner,
+             "--out", str(logs.parent / "runs" / f"{bench}.{corner}")],
             cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT).returncode
     figures = ""
     for line in log.read_text().splitlines():

@@ -18,16 +18,18 @@ This is a differential LC voltage-controlled oscillator for the clock PLL of an 
   iref, en --> vco_bias --> enq, vblow, vbhigh
 ```
 
-Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for each size beside the device. `spice/vco_core.spice` wires the six blocks, and the testbenches in `benches/` include it with the coil and the sources in `benches/vco_fixture.spice`.
+Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for each size beside the device. `spice/vco_core.spice` wires the six blocks, and the testbenches in `benches/` include it with the coil and the sources in `benches/vco_fixture.spice`. The pair, the varactor and the bank are drawn from the PDK's PCells by `layout/`, and every whole-VCO row is simulated on their extracted netlists. The tail, the bias and the buffer stay schematics with estimated wire loads.
 
 | Block | Contents |
 |---|---|
-| vco_pair | two 80 um sg13_lv NMOS, cross-coupled |
-| vco_varactor | per side, two 80 um / 0.5 um PMOS halves with source, drain and well on vcont, each coupled to the tank by 1.95 pF of cap_cmim and biased through 100 kohm of rhigh, one half on vblow (near ground) and one on vbhigh (0.42 V at tt) |
-| vco_bank | 15 repeated units of two 53 fF cap_cmim around a 22 um NMOS switch (bits of 1, 2, 4 and 8 units), the trim buffers and two 156 fF centring capacitors |
-| vco_tail | seven 200 uA mirror units whose gate is filtered by 3.8 kohm of rppd and 0.5 pF (corner near 38 MHz with the gates), seven 24 um enable switches above them, and a 2 pF tail capacitor |
+| vco_pair | two sg13_lv NMOS of 36 fingers of 2 um each, cross-coupled, on the RF model |
+| vco_varactor | per side, two PMOS halves of 25 fingers of 4 um by 0.4 um with source, drain and well on vcont, each coupled to the tank by 1.95 pF of cap_cmim and biased through 1.5 Mohm of rhigh, one half on vblow (near ground) and one on vbhigh (0.42 V at tt), and a 1 pF cap_cmim that decouples vcont |
+| vco_bank | 15 repeated units of two 53 fF cap_cmim around a 13-finger NMOS switch (bits of 1, 2, 4 and 8 units), the trim buffers and two 109 fF centring capacitors |
+| vco_tail | eight 200 uA mirror units whose gate is filtered by 3.8 kohm of rppd and 0.5 pF (corner near 35 MHz with the gates), eight 24 um enable switches above them, and a 2 pF tail capacitor |
 | vco_bias | the reference diode on the iref pin, the enable buffer, and the varactor biases taken from the diode through rppd and a replica of the varactor PMOS |
 | vco_buffer | a 24 um NMOS pair with 700 ohm rppd loads and a 0.6 mA tail of three mirror units with their own enable switches, AC-coupled from the tank through 100 fF |
+
+The tank devices (the pair, the varactors and the bank switches) use the PDK's RF model (rfmode=1). They are written finger by finger (ng=1 with the PDK's m), because the RF model lumps the gate and well resistance of a multi-finger instance, while Magic extracts one device per finger.
 
 ## Pins
 
@@ -44,58 +46,78 @@ Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, because no block is drawn yet. They come from `.ci/run` on a clean clone on 2026-12-25 at 05:36 UTC, whose `signoff run signoff/vco.toml` took 6 min 0 s on 8 cores and 39 min 18 s of CPU and ended SIGNOFF OPEN. The worst value over the four corners is given, with its corner.
+The pair, the varactor and the bank are extracted from their layout (capacitance only), with their fingers merged by `scripts/merge_fingers.py`. The tail, the bias and the buffer are schematics with estimated wire loads, so signoff labels every whole-VCO row "on the schematic". Every figure below comes from `make signoff` on 2026-12-25 at 08:39 UTC (the four configurations in 10 min 57 s on 8 cores, 74 min of CPU), whose whole-VCO run ended SIGNOFF OPEN and whose three block runs ended SIGNOFF PASS. The worst value over the four corners is given, with its corner.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| function_tt (code 8, vcont 0.6 V) | 2.425 to 2.575 GHz | 2.486 GHz | tt | met |
-| band_reach | at least 0.5% | 2.35% | ss_cold | met |
-| trim_accuracy | at most 1.5% | 0.57% | ff_hot | met |
-| trim_accuracy_mismatch (4 samples) | at most 1.5% | 0.53% | tt | met |
-| tuning_low | at most 2.425 GHz | 2.380 GHz | tt | met |
-| tuning_high | at least 2.575 GHz | 2.609 GHz | ss_cold | met |
-| pushing | at most 60 MHz/V | 19.4 MHz/V | ss_cold | met |
-| pushing_stretch | at most 25 MHz/V | 19.4 MHz/V | ss_cold | met |
-| swing | at least 250 mVpp | 393 mVpp | ss_cold | met |
-| startup_time | at most 20 ns | 9.02 ns | ss_hot | met |
-| startup_ripple | at most 5% | 0.22% | ss_hot | met |
-| power | at most 5 mW | 2.70 mW | tt | met |
+| function_tt (code 8, vcont 0.6 V) | 2.425 to 2.575 GHz | 2.487 GHz | tt | met |
+| band_reach | at least 0.5% | 2.13% | ss_cold | met |
+| trim_accuracy | at most 1.5% | 0.40% | tt | met |
+| trim_accuracy_mismatch (4 samples) | at most 1.5% | 0.43% | tt | met |
+| tuning_low | at most 2.425 GHz | 2.393 GHz | ss_hot | met |
+| tuning_high | at least 2.575 GHz | 2.585 GHz | ss_cold | met |
+| pushing | at most 60 MHz/V | 18.5 MHz/V | ss_cold | met |
+| pushing_stretch | at most 25 MHz/V | 18.5 MHz/V | ss_cold | met |
+| swing | at least 250 mVpp | 399 mVpp | ss_cold | met |
+| startup_time | at most 20 ns | 8.69 ns | ss_hot | met |
+| startup_ripple | at most 5% | 0.38% | ff_hot | met |
+| power | at most 5 mW | 2.94 mW | tt | met |
 | phase_noise (stretch) | at most -110 dBc/Hz | not measured | | open |
 | model_agreement | at most 1% | not measured | | open |
 
 The project adds rows of its own on the tuning slope and on the blocks:
 
-| Row | Limit | Worst | Corner | Status |
-|---|---|---|---|---|
-| kvco_centre (slope between vcont 0.5 and 0.7 V) | 250 to 450 MHz/V | 409 MHz/V | ss_cold | met |
-| pair_gm | at least 9.5 mS | 8.27 mS | ss_hot | open |
-| pair_load | at most 220 fF | 212 fF | ff_hot | met |
-| bank_unit_q | at least 50 | 55.1 | ss_hot | met |
+| Row | Limit | Worst | Corner | Netlist | Status |
+|---|---|---|---|---|---|
+| kvco_centre (slope between vcont 0.5 and 0.7 V) | 250 to 450 MHz/V | 394 MHz/V | ss_cold | extracted core | met |
+| pair_gm (negative conductance per side) | at least 9.5 mS | 8.06 mS | ss_hot | extracted pair | open |
+| pair_load | at most 220 fF | 207 fF | ss_cold | extracted pair | met |
+| bank_unit_q | at least 50 | 56.4 | ss_hot | extracted bank | met |
+| varactor_q | at least 10 | 11.7 | ff_hot | extracted varactor | met |
+| gate_bias_noise (model, .noise) | at most -119 dBc/Hz | -120.4 dBc/Hz | tt | extracted core | met |
+| pair_gneg, block alone with a 1.6 mA tail | at least 7.4 mS | 7.81 mS | ff_hot | extracted pair | met |
+| varactor_q_block, block alone with fixed biases | at least 10 | 15.2 | ff_hot | extracted varactor | met |
+| bank_unit_q_block, block alone | at least 50 | 56.4 | ss_hot | extracted bank | met |
 
-In the mismatch samples every reading of one search is a separate ngspice run. `scripts/seed_repeat.py` shows that this keeps the sample: on 2026-12-25 at 05:40 UTC it gave 2.485810 GHz twice with seed 1 and 2.486160 GHz with seed 2, at code 8 and tt.
+Each drawn block passes the PDK's DRC deck with no error and matches its schematic in LVS, and `scripts/layout_rules.py` finds no LU.b or wide-metal spacing violation. Two planted faults are caught: a pair drawn without its substrate ties (DRC) and a bank switch sized at 5 fingers in both the schematic and the layout (bank_unit_q_block).
 
-Each testbench was timed at tt through `signoff sim signoff/vco.toml BENCH --corner tt`, with the eight started at once on 8 cores, on 2026-12-25 at 05:10 UTC and on the design before the last varactor change:
+| Block | Size | Area | Picture |
+|---|---|---|---|
+| vco_pair | 46.1 by 10.5 um | 483 um2 | `doc/layout_vco_pair.png` |
+| vco_varactor | 190.1 by 72.7 um | 13814 um2 | `doc/layout_vco_varactor.png` |
+| vco_bank | 337.9 by 35.2 um | 11895 um2 | `doc/layout_vco_bank.png` |
 
-| Testbench | Runs | Time |
-|---|---|---|
-| osc | 1 | 31 s |
-| band | 2 | 60 s |
-| startup | 1 | 59 s |
-| pushing | 2 | 56 s |
-| kvco | 2 | 62 s |
-| trim | 4 or 5 | 105 s |
-| tuning | 12 or 13 | 250 s |
-| pair | AC only | 1 s |
-| bank | AC only | not timed |
+The pictures are generated by `make pictures` from the drawn blocks.
+
+Each drawn block's testbench was run at tt on its schematic and on its extraction (`signoff sim CONFIG BENCH --corner tt`, with and without `--schematic`, on 2026-12-25):
+
+| Block | Figure | Schematic | Extracted |
+|---|---|---|---|
+| vco_pair | load per side | 271.4 fF | 205.9 fF |
+| vco_pair | negative conductance per side | 8.70 mS | 8.71 mS |
+| vco_varactor | swing per side, vcont 0.2 to 1.0 V | 487.4 fF | 464.6 fF |
+| vco_varactor | worst Q | 17.4 | 18.2 |
+| vco_bank | code 0 per side | 664.6 fF | 815.8 fF |
+| vco_bank | step | 38.3 fF | 37.3 fF |
+| vco_bank | Q of each bit | 123.0 | 108.3 |
+
+The schematic of the pair carries the PDK's pre-layout fringe terms, which the extraction replaces by the drawn wiring. The bank's extra capacitance at code 0 is mostly the tank tracks, which the band centring takes up.
+
+In the mismatch samples every reading of one search is a separate ngspice run. `scripts/seed_repeat.py` shows that this keeps the sample: on 2026-12-25 at 05:40 UTC, on the first cut, it gave 2.485810 GHz twice with seed 1 and 2.486160 GHz with seed 2, at code 8 and tt.
 
 ## Using it
 
-You need ngspice 45 with the PDK's OSDI models, Python 3.9 or newer with pytest and numpy, GNU make, and `signoff`, the sign-off command installed on the design machines. `.ci/run` installs the Python packages and runs the same steps as CI.
+You need ngspice 45 with the PDK's OSDI models, KLayout with the PDK's PCells, Magic and Netgen, Python 3.9 or newer with pytest, numpy and the klayout module, GNU make, and `signoff`, the sign-off command installed on the design machines. `.ci/run` installs the Python packages and runs the same steps as CI.
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the whole VCO at the typical corner and prints its frequency, swing and power |
-| `make test` | builds the gm/ID tables, runs pytest, then `signoff run` on every configuration in `signoff/` |
+| `make test` | builds the gm/ID tables, the layout and the merged extractions, runs pytest and the own layout rule check, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws vco_pair, vco_varactor and vco_bank into `build/gds/` |
+| `make merged` | extracts the drawn blocks with Magic through signoff and merges their fingers into `build/merged/` |
+| `make rules` | checks LU.b and the wide-metal spacing rules on the drawn blocks |
+| `make pictures` | renders the drawn blocks into `doc/layout_*.png` |
+| `make crossings` | runs the whole-VCO testbenches at the seven crossing corners, outside CI |
 | `make gmid` | sweeps sg13_lv NMOS and PMOS into `build/gmid/` |
 | `python3 scripts/gmid_tables.py lookup nmos 0.13 ss_hot --gmid 12` | reads one row of the tables |
 
@@ -117,9 +139,10 @@ The tester calls `lcvco-trim` (or `python3 -m lcvco`), which takes frequency rea
 | Path | Contents |
 |---|---|
 | `spice/` | the six blocks and vco_core |
+| `layout/` | the KLayout script that draws the pair, the varactor and the bank, and the picture script |
 | `benches/` | ngspice decks and the command testbenches (trim, tuning) |
 | `python/lcvco/` | the trim procedure, its command line and the testbench helpers |
-| `scripts/` | the gm/ID table generator and the seed check |
+| `scripts/` | the gm/ID table generator, the seed check, the finger merge, the own layout rule check and the crossings runner |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests, with their inputs in `tests/cases/` |
+| `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the design review table and the design notes |

@@ -19,7 +19,7 @@ Findings on the plan
      - ff code at -10 C, 1.26 V and vcont 1.0 V, and ss code at 100 C and vcont 0.2 V: the varactor transition moves with the PMOS threshold and rppd while the trim only recentres the frequency, leaving 0.2 to 0.7% of tuning margin or less.
      - serious
      - The varactor gate biases come from the reference diode through rppd and a replica of the varactor PMOS, and the frequency span is symmetric about vcont 0.6 V. The high step follows the PMOS threshold through the replica, but the low bias sits near ground and does not (see C4).
-     - tuning_low and tuning_high at every corner (CI), with 1.9% and 1.3% of margin at the worst corners. The crossing runs are still open.
+     - tuning_low and tuning_high at every corner (CI), and the crossing runs of 2026-12-25 (design notes).
    * - R2
      - ss transistors with bcs passives at -10 C: the old corners paired ff transistors with bcs passives, so the real frequency extremes were in no corner.
      - serious
@@ -33,7 +33,7 @@ Findings on the plan
    * - R4
      - ss_hot at 0.7 mA: 90 fF per side allows only about 30 um of pair and 8 mS.
      - serious
-     - The pair budget is 220 fF per side. At l = 0.13 um the tables need 118 um for 9.5 mS, which exceeds 220 fF, so the pair is 80 um (8.3 mS and 202 fF per side at ss_hot).
+     - The pair budget is 220 fF per side. At l = 0.13 um the tables need 118 um for 9.5 mS, which exceeds 220 fF. After the repairs of P8 the pair is 36 fingers of 2 um per device on a 1.6 mA tail (8.06 mS and 197 fF per side at ss_hot, extracted).
      - The pair testbench at ss_hot (CI prints gm_ms and c_side_ff), and startup_time at ss_hot (CI).
    * - R5
      - ss_hot with enable by charge sharing: closing a pass switch drops the tail gate and 15 to 29% of the tail current for several filter time constants.
@@ -135,7 +135,7 @@ Changes to the architecture
      - ss transistors with bcs passives, trimmed at 27 C: with vblow near ground and vbhigh one PMOS VGS above it, the high C-V step moves about twice as far as the PMOS threshold, and a half-split varactor swings 377 to 438 fF against the 520 fF of the plan. Stacking the plan's allowances for trim, temperature and supply leaves about zero tuning margin.
      - serious
      - vbhigh was lowered by a larger rppd (110 kohm), which moves both steps down and balances the span about vcont 0.6 V. The whole-VCO tuning runs, which include temperature and supply, now meet both rows with 1.9% and 1.3% of margin. A 10% larger varactor was tried and took the slope row over 450 MHz/V at ss_cold, so the size was kept.
-     - tuning_low and tuning_high at every corner (CI), and the crossing runs, which are still open.
+     - tuning_low and tuning_high at every corner (CI), and the crossing runs of 2026-12-25 (design notes).
    * - C5
      - ss_cold near vcont 0.2 V: the high half's gate at 0.52 V sits above its well, so that half moves towards accumulation. At code 8 the frequency is 2.7239, 2.7253 and 2.7225 GHz at vcont 0.10, 0.15 and 0.20 V, so Kvco falls to about 55 MHz/V at 0.2 V and reverses below 0.15 V.
      - serious
@@ -189,8 +189,8 @@ The first cut was reviewed after it landed, by running it as a new user would an
    * - P7
      - ff transistors, bcs passives, -10 C, 1.26 V: kvco_centre read 459.5 MHz/V against its 450 maximum.
      - serious
-     - The crossings were run again on the repaired and drawn core (design notes).
-     - The crossing runs, recorded in the design notes.
+     - The crossings were run again on the repaired and drawn core. The same case now gives 418 MHz/V, and every row held at all seven crossings, so no crossing row was added.
+     - ``make crossings`` on 2026-12-25 at 08:57 UTC, recorded in the design notes.
    * - P8
      - ss_hot: 9.5 mS of pair conductance and 220 fF of pair load cannot both hold at 1.4 mA.
      - serious

@@ -103,3 +103,19 @@ With 11 switch fingers, each bit added a Q of only 47.8 at ss_hot on the extract
 ## Extracted runs were five times slower
 
 With the pair and varactor extracted by signoff (one device per finger), one osc run at tt took 152 s instead of about 30 s. scripts/merge_fingers.py merges fingers that share gate, bulk, size and diffusion nets into one instance of the kit's device with m set to their count, keeping each net's junction areas and every wiring capacitor. On the same layout the merged netlist gave 2.58668 GHz and 438.33 mVpp in 34 s, against 2.58666 GHz and 438.32 mVpp in 152 s with the fingers separate. The whole-VCO configuration and the bank's own configuration sign off on the merged netlists (the `extracted` key), which signoff checks against the schematic.
+
+## Crossing corners
+
+After the repairs and the layout, `make crossings` ran osc, band, startup, pushing, kvco, trim and tuning once at the seven crossing corners, on the extracted pair, varactor and bank, on 2026-12-25 from 08:57 to 09:08 UTC. Every specification row and the project's kvco_centre row held, so no crossing row was added. The trim and tuning testbenches set their own supply and temperature, so the two ff corners with bcs passives give the same tuning figures.
+
+| Corner | Process, passives, vdd, temperature | f at code 8 | Swing | Band reach | Trim error | Tuning low | Tuning high | Pushing | Kvco | t90 | Ripple |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_wcs | ss, wcs, 1.14 V, -10 C | 2.464 GHz | 466 mVpp | 7.63% | 0.43% | 2.393 GHz | 2.596 GHz | 17.9 MHz/V | 352 MHz/V | 7.04 ns | 0.26% |
+| ff_cold_bcs | ff, bcs, 1.26 V, -10 C | 2.521 GHz | 426 mVpp | 4.61% | 0.00% | 2.374 GHz | 2.618 GHz | 10.2 MHz/V | 418 MHz/V | 5.23 ns | 0.09% |
+| ff_hot_low_bcs | ff, bcs, 1.14 V, 100 C | 2.492 GHz | 394 mVpp | 5.53% | 0.31% | 2.374 GHz | 2.618 GHz | 10.5 MHz/V | 388 MHz/V | 7.69 ns | 0.14% |
+| ff_hot_low_wcs | ff, wcs, 1.14 V, 100 C | 2.375 GHz | 462 mVpp | 3.07% | 0.19% | 2.365 GHz | 2.619 GHz | 9.5 MHz/V | 349 MHz/V | 8.90 ns | 0.40% |
+| ss_hot_bcs | ss, bcs, 1.14 V, 100 C | 2.566 GHz | 383 mVpp | 3.01% | 0.10% | 2.387 GHz | 2.585 GHz | 11.5 MHz/V | 347 MHz/V | 7.89 ns | 0.12% |
+| tt_bcs | tt, bcs, 1.2 V, 27 C | 2.551 GHz | 406 mVpp | 3.54% | 0.37% | 2.386 GHz | 2.615 GHz | 11.9 MHz/V | 396 MHz/V | 6.37 ns | 0.11% |
+| tt_wcs | tt, wcs, 1.2 V, 27 C | 2.428 GHz | 475 mVpp | 5.80% | 0.12% | 2.376 GHz | 2.609 GHz | 11.7 MHz/V | 357 MHz/V | 7.10 ns | 0.31% |
+
+The case of the first cut that missed kvco_centre (ff transistors, bcs passives, -10 C, 1.26 V, 459.5 MHz/V) now gives 418 MHz/V. The tightest margin is tuning_high at ss_hot_bcs (2.585 GHz against 2.575 GHz), the same as at the locked ss_cold corner.

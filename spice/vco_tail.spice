@@ -2,7 +2,7 @@
 .subckt vco_tail tail nref enq vss
 
 * gate filter
-* rppd 3.8 kohm with 0.5 pF here and 0.6 pF of mirror gates (nmos l=1 tt table) puts the corner near 38 MHz
+* rppd 3.8 kohm with 0.5 pF here and 0.7 pF of mirror gates (nmos l=1 tt table) puts the corner near 35 MHz
 XRF nref ngate vss rppd w=1u l=14.5u
 XCF ngate vss cap_cmim w=18.3u l=18.3u
 

@@ -46,7 +46,7 @@ The tank devices (the pair, the varactors and the bank switches) use the PDK's R
 
 ## Results
 
-The pair, the varactor and the bank are extracted from their layout (capacitance only), with their fingers merged by `scripts/merge_fingers.py`. The tail, the bias and the buffer are schematics with estimated wire loads, so signoff labels every whole-VCO row "on the schematic". Every figure below comes from `make signoff` on 2026-12-25 at 08:39 UTC (the four configurations in 10 min 57 s on 8 cores, 74 min of CPU), whose whole-VCO run ended SIGNOFF OPEN and whose three block runs ended SIGNOFF PASS. The worst value over the four corners is given, with its corner.
+The pair, the varactor and the bank are extracted from their layout (capacitance only), with their fingers merged by `scripts/merge_fingers.py`. The tail, the bias and the buffer are schematics with estimated wire loads, so signoff labels every whole-VCO row "on the schematic". Every figure below comes from `.ci/run` on a clean clone with an empty HOME, started on 2026-12-25 at 09:09 UTC. It took 11 min 38 s on 8 cores (78 min of CPU), its whole-VCO run ended SIGNOFF OPEN, and its three block runs ended SIGNOFF PASS. A machine with 2 cores needs about 40 minutes. The worst value over the four corners is given, with its corner.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|

@@ -35,6 +35,10 @@ def value(text: str) -> float:
     return float(match.group(1)) * scale
 
 
+def is_mos(words: List[str]) -> bool:
+    return len(words) > 5 and words[0][:1] in "Xx" and words[5] in MOS_MODELS
+
+
 def parse_device(line: str) -> Tuple[str, List[str], str, "OrderedDict[str, str]"]:
     words = line.split()
     if len(words) < 6:
@@ -58,7 +62,7 @@ def radio_sizes(lines: List[str]) -> Dict[tuple, bool]:
     sizes: Dict[tuple, bool] = {}
     for line in lines:
         words = line.split("$")[0].split()
-        if len(words) > 5 and words[0][:1] in "Xx" and words[5] in MOS_MODELS:
+        if is_mos(words):
             _, _, model, parameters = parse_device(" ".join(words))
             key = size_key(model, parameters)
             radio = parameters.get("rfmode", "0") == "1"
@@ -73,9 +77,7 @@ def merge(lines: List[str], radio: Optional[Dict[tuple, bool]] = None) -> List[s
     out: List[str] = []
     groups: Dict[tuple, dict] = OrderedDict()
     for line in lines:
-        words = line.split()
-        is_mos = len(words) > 5 and words[0][:1] in "Xx" and words[5] in MOS_MODELS
-        if not is_mos:
+        if not is_mos(line.split()):
             if line.strip().lower().startswith(".ends"):
                 out += emit(groups)
                 groups = OrderedDict()
@@ -84,12 +86,13 @@ def merge(lines: List[str], radio: Optional[Dict[tuple, bool]] = None) -> List[s
 
         # group the finger
         name, (drain, gate, source, bulk), model, parameters = parse_device(line)
-        for size in ("w", "l"):
-            if size not in parameters or value(parameters[size]) <= 0:
-                raise NetlistError(f"{name} has no valid {size}")
-        if radio is not None and size_key(model, parameters) in radio:
+        for dimension in ("w", "l"):
+            if dimension not in parameters or value(parameters[dimension]) <= 0:
+                raise NetlistError(f"{name} has no valid {dimension}")
+        size = size_key(model, parameters)
+        if radio is not None and size in radio:
             parameters.pop("rfmode", None)
-            if radio[size_key(model, parameters)]:
+            if radio[size]:
                 parameters["rfmode"] = "1"
         if "m" in parameters and value(parameters["m"]) != 1:
             raise NetlistError(f"{name} already has m={parameters['m']}")
@@ -147,8 +150,8 @@ def main(argv: List[str]) -> int:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1
 
-    before = sum(1 for line in lines if line.split()[5:6] and line.split()[5] in MOS_MODELS)
-    after = sum(1 for line in merged if line.split()[5:6] and line.split()[5] in MOS_MODELS)
+    before = sum(is_mos(line.split()) for line in lines)
+    after = sum(is_mos(line.split()) for line in merged)
     with open(target, "w") as stream:
         stream.write("* fingers merged by scripts/merge_fingers.py from Magic's extraction\n")
         stream.write("\n".join(merged) + "\n")

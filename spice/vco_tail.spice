@@ -7,7 +7,7 @@ XRF nref ngate vss rppd w=1u l=14.5u
 XCF ngate vss cap_cmim w=18.3u l=18.3u
 
 * mirror, eight units of the reference diode
-* The eighth unit (1.6 mA) raises the pair's negative conductance at ss_hot from 7.6 to 8.3 mS.
+* The eighth unit (1.6 mA) raises the pair's negative conductance at ss_hot by about 10%.
 * w=12u l=1u: 16.7 uA/um, gm/ID 6.0 and VGS 0.57 V in the nmos l=1 tt table, long for matching
 XMT1 sink ngate vss vss sg13_lv_nmos w=12u l=1u ng=2
 XMT2 sink ngate vss vss sg13_lv_nmos w=12u l=1u ng=2

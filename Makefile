@@ -52,7 +52,7 @@ sim:
 test: all pytest rules signoff
 
 pytest:
-	PYTHONPATH=python $(PYTHON) -m pytest -v tests
+	PYTHONPATH=python:benches $(PYTHON) -m pytest -v tests
 
 signoff:
 	@echo "pending rows (signoff/pending):"

@@ -3,8 +3,8 @@
 
 import sys
 
-from lcvco.measure import error_pct
-from lcvco.simulate import Setting, SimulationError, steady_frequency
+from vcobench.measure import error_pct
+from vcobench.simulate import Setting, SimulationError, steady_frequency
 from lcvco.trim import TrimError, trim
 
 TARGET_GHZ = 2.5

@@ -4,8 +4,8 @@
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from lcvco.measure import MeasureError, tuning_figures
-from lcvco.simulate import Setting, SimulationError, steady_frequency
+from vcobench.measure import MeasureError, tuning_figures
+from vcobench.simulate import Setting, SimulationError, steady_frequency
 from lcvco.trim import TrimError, trim
 
 TARGET_GHZ = 2.5

@@ -11,8 +11,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from lcvco.simulate import Setting, steady_frequency  # noqa: E402
+from vcobench.simulate import Setting, steady_frequency  # noqa: E402
 
 MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
 CELLS = ["vco_pair", "vco_varactor", "vco_bank", "vco_tail", "vco_bias", "vco_buffer"]

@@ -6,9 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from lcvco import envelope
-from lcvco.envelope import cycle_peaks, read_waveform, startup_figures
-from lcvco.measure import MeasureError
+from vcobench import envelope
+from vcobench.envelope import cycle_peaks, read_waveform, startup_figures
+from vcobench.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
 PERIOD = 0.4e-9

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from lcvco.measure import (
+from vcobench.measure import (
     MeasureError,
     error_pct,
     figure,

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from lcvco.simulate import Setting, SimulationError, steady_frequency
+from vcobench.simulate import Setting, SimulationError, steady_frequency
 
 CASES = Path(__file__).parent / "cases"
 

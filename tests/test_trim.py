@@ -208,3 +208,13 @@ def test_python_m_lcvco_runs_the_cli():
     assert done.stdout.splitlines()[-4:] == [
         "code = 0", "freq_ghz = 2.720000", "error_pct = 0.3690", "status = ok",
     ]
+
+
+# Tester's package
+
+def test_tester_package_needs_no_simulator():
+    package = Path(__file__).parent.parent / "python" / "lcvco"
+    for source in sorted(package.glob("*.py")):
+        text = source.read_text()
+        assert "ngspice" not in text, source.name
+        assert "vcobench" not in text, source.name

@@ -9,7 +9,7 @@ import subprocess
 import sys
 from typing import Callable, Dict, List, Optional
 
-from lcvco._num import parse_number
+from lcvco.reading import parse_number
 from lcvco.trim import CODE_MAX, CODE_MIN, TrimResult, trim
 
 PROG = "lcvco-trim"

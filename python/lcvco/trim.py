@@ -8,8 +8,7 @@ from dataclasses import dataclass
 from decimal import Decimal
 from typing import Any, Callable, Dict, List, Optional, Tuple
 
-from lcvco._num import parse_number
-from lcvco.measure import error_pct
+from lcvco.reading import parse_number
 
 CODE_MIN = 0
 CODE_MAX = 15
@@ -71,7 +70,7 @@ def trim(read: Callable[[int], Any], target_ghz: float = 2.5) -> TrimResult:
 
     def result(code: int, status: str) -> TrimResult:
         freq = known[code]
-        err = error_pct(freq, target) if status == OK else None
+        err = abs(freq - target) / target * 100.0 if status == OK else None
         return TrimResult(code, freq, err, status, list(taken), target)
 
     # Successive approximation, trim3 to trim0

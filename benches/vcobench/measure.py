@@ -7,7 +7,7 @@ import numbers
 import re
 from typing import Any, Dict, Iterable, Sequence, Tuple
 
-from lcvco._num import parse_number
+from lcvco.reading import parse_number
 
 # `name = value ...` at the start of a line; the value is the first word after '='
 _FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=(.*)$")

@@ -3,7 +3,7 @@
 import math
 from typing import List, Sequence, Tuple
 
-from lcvco.measure import MeasureError, figure
+from vcobench.measure import MeasureError, figure
 
 
 def read_waveform(path: str) -> Tuple[List[float], List[float]]:

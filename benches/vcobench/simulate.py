@@ -6,7 +6,7 @@ import subprocess
 from dataclasses import dataclass
 from typing import Optional
 
-from lcvco.measure import MeasureError, figure
+from vcobench.measure import MeasureError, figure
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 

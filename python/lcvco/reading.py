@@ -3,7 +3,7 @@
 import re
 from typing import Optional
 
-# One decimal number, as ngspice and instruments print it: 2.5, -0, 4.000000e-10
+# One decimal number, as instruments print it: 2.5, -0, 4.000000e-10
 _NUMBER = re.compile(r"[+-]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][+-]?[0-9]+)?")
 # Spelled non-finite values parse, so that the caller can reject them as not finite
 _NONFINITE = re.compile(r"[+-]?(?:nan|inf|infinity)", re.IGNORECASE)

@@ -1,0 +1,1 @@
+"""Testbench helpers of the LC VCO macro"""

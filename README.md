@@ -141,7 +141,8 @@ The tester calls `lcvco-trim` (or `python3 -m lcvco`), which takes frequency rea
 | `spice/` | the six blocks and vco_core |
 | `layout/` | the KLayout script that draws the pair, the varactor and the bank, and the picture script |
 | `benches/` | ngspice decks and the command testbenches (trim, tuning) |
-| `python/lcvco/` | the trim procedure, its command line and the testbench helpers |
+| `python/lcvco/` | the trim procedure and its command line, the package that a tester installs |
+| `benches/vcobench/` | the testbench helpers: the ngspice runner and the figure and envelope readers |
 | `scripts/` | the gm/ID table generator, the seed check, the finger merge, the own layout rule check and the crossings runner |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |

@@ -4,9 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid layout merged pictures rules crossings sim test pytest signoff clean
+.PHONY: all gmid layout merged model pictures rules crossings sim test pytest signoff clean
 
-all: gmid layout merged
+all: gmid layout merged model
 
 # gm/ID tables of the sg13_lv devices
 gmid: build/gmid/gmid_summary.md
@@ -32,6 +32,14 @@ build/merged/%.spice: build/gds/%.gds spice/%.spice scripts/merge_fingers.py
 	grep -v '^extracted' signoff/$*.toml > build/merged/$*.magic.toml
 	$(SIGNOFF) extract build/merged/$*.magic.toml
 	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice spice/$*.spice $@
+
+# behavioural model
+OPENVAF ?= openvaf
+model: build/model/lcvco.osdi
+
+build/model/lcvco.osdi: model/lcvco.va
+	@mkdir -p build/model
+	$(OPENVAF) $< -o $@
 
 # layout pictures for the documents, generated from the drawn blocks
 pictures: layout

@@ -74,5 +74,5 @@ def test_code_outside_the_bank_is_refused(fake_ngspice):
 
 def test_missing_signoff_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    with pytest.raises(SimulationError, match="SIGNOFF_DIR"):
+    with pytest.raises(SimulationError, match="is not set"):
         steady_frequency(Setting(code=8))

@@ -72,7 +72,6 @@ def steady_frequency(setting: Setting) -> float:
     """Frequency in GHz of one settled run at the corner that signoff set."""
     if not 0 <= setting.code <= 15:
         raise ValueError(f"code {setting.code} is outside 0 to 15")
-    folder = environment("SIGNOFF_DIR")
     label = setting.label()
     bits = [(setting.code >> bit) & 1 for bit in range(4)]
 
@@ -87,6 +86,17 @@ def steady_frequency(setting: Setting) -> float:
         vcont=f"{setting.vcont:g}",
         b0=bits[0], b1=bits[1], b2=bits[2], b3=bits[3],
     )
+    text = run_deck(deck, label, setting.temp)
+
+    try:
+        return figure(text, "f_ghz")
+    except MeasureError as error:
+        raise SimulationError(f"{label}: {error}") from None
+
+
+def run_deck(deck: str, label: str, temp: Optional[float] = None) -> str:
+    """Run one deck in $SIGNOFF_DIR and return its log; SimulationError if ngspice failed."""
+    folder = environment("SIGNOFF_DIR")
     path = os.path.join(folder, f"{label}.sp")
     with open(path, "w") as stream:
         stream.write(deck)
@@ -103,12 +113,8 @@ def steady_frequency(setting: Setting) -> float:
         raise SimulationError(f"ngspice failed on {label}, see {log_path}")
 
     # check the temperature it ran at
-    if setting.temp is not None:
+    if temp is not None:
         temperatures = {float(value) for value in _TEMPERATURE.findall(text)}
-        if temperatures != {float(setting.temp)}:
-            raise SimulationError(f"{label} ran at {sorted(temperatures)} C, not {setting.temp} C")
-
-    try:
-        return figure(text, "f_ghz")
-    except MeasureError as error:
-        raise SimulationError(f"{label}: {error}") from None
+        if temperatures != {float(temp)}:
+            raise SimulationError(f"{label} ran at {sorted(temperatures)} C, not {temp} C")
+    return text

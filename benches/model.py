@@ -106,13 +106,14 @@ def main() -> int:
         table = tables.read_tables(path)
 
         # model at the judged point
-        f_model = model_frequency(table, coil)
+        f_model, model_amplitude = model_run(table, coil)
         f_transistor = transistor.result()
 
     print(f"c_core_ff = {table.c_core * 1e15:.3f}")
     print(f"c_var_ff = {table.c_var[VCONT_INDEX] * 1e15:.3f}")
     print(f"c_bank_ff = {table.c_bank[CODE] * 1e15:.3f}")
     print(f"amplitude_v = {table.amplitude:.4f}")
+    print(f"model_amplitude_v = {model_amplitude:.4f}")
     print(f"harmonic_ppm = {table.harmonic * 1e6:.1f}")
     print(f"f_model_ghz = {f_model:.5f}")
     print(f"f_transistor_ghz = {f_transistor:.5f}")
@@ -165,8 +166,8 @@ def build_tables(core, var, bank, result, point, coil) -> tables.Tables:
     )
 
 
-def model_frequency(table: tables.Tables, coil, code: int = CODE, vcont: float = VCONT) -> float:
-    """Frequency of the Verilog-A model in ngspice, in GHz."""
+def model_run(table: tables.Tables, coil, code: int = CODE, vcont: float = VCONT):
+    """Frequency in GHz and differential tank amplitude in V of the Verilog-A model in ngspice."""
     bits = [(code >> bit) & 1 for bit in range(4)]
     deck = DECK.format(
         code=code, vcont=f"{vcont:g}", b0=bits[0], b1=bits[1], b2=bits[2], b3=bits[3],
@@ -174,8 +175,7 @@ def model_frequency(table: tables.Tables, coil, code: int = CODE, vcont: float =
         card=tables.model_card(table, coil),
     )
     text = run_deck(deck, f"model_code{code}_vc{vcont:g}")
-    print(f"model amplitude {figure(text, 'amplitude_v'):.4f} V differential peak", flush=True)
-    return figure(text, "f_ghz")
+    return figure(text, "f_ghz"), figure(text, "amplitude_v")
 
 
 def interpolate(points, x):

@@ -48,8 +48,8 @@ Findings on the plan
    * - R7
      - The model's capacitance sum left out the pair, buffer and wiring, so it read 4.6% high at tt.
      - serious
-     - The model is to take a core term from block runs and tables from driven block transients.
-     - Not built yet. model_agreement is on the pending list.
+     - The model sums the coil's capacitance, a core term (pair, buffer input and tank bus), a varactor table against vcont and a bank table against code, all from driven runs at the tank amplitude at the same corner, with a harmonic correction (see P1).
+     - model_agreement at every corner (CI), 0.013 to 0.028% in the model testbench runs of 2026-12-25, and tests/test_tables.py.
    * - R8
      - Repeated trims and idle start-ups took most of the CI time.
      - serious
@@ -139,7 +139,7 @@ Changes to the architecture
    * - C5
      - ss_cold near vcont 0.2 V: the high half's gate at 0.52 V sits above its well, so that half moves towards accumulation. At code 8 the frequency is 2.7239, 2.7253 and 2.7225 GHz at vcont 0.10, 0.15 and 0.20 V, so Kvco falls to about 55 MHz/V at 0.2 V and reverses below 0.15 V.
      - serious
-     - vbhigh is now 0.46 V at ss_cold. The same sweep gives 2.7422, 2.7426 and 2.7389 GHz, so the slope at 0.2 V is 74 MHz/V and the curve is monotonic over the specified 0.2 to 1.0 V, but it still reverses by 0.4 MHz below 0.15 V. The case stands on the pending list.
+     - vbhigh is now 0.46 V at ss_cold. The same sweep gives 2.7422, 2.7426 and 2.7389 GHz, so the slope at 0.2 V is 74 MHz/V and the curve is monotonic over the specified 0.2 to 1.0 V. On the drawn core the curve is flat below 0.15 V at ss_cold (52 MHz/V at 0.2 V). vcont below 0.2 V is outside the operating conditions, and the datasheet says so.
      - A vcont sweep from 0.1 to 0.3 V at ss_cold, run outside CI.
 
 Review of the first cut
@@ -159,8 +159,8 @@ The first cut was reviewed after it landed, by running it as a new user would an
    * - P1
      - ss_cold: the pair's capacitance at the tank amplitude is 36 to 42 fF per side below its small-signal value, so a model with a small-signal core term reads 1.13% low.
      - serious
-     - Belongs to the behavioural model, which is not built yet. Its core term is to come from a driven block transient of the pair with its tail and the buffer input.
-     - Open: model_agreement stands on the pending list with the model.
+     - The core term is sensed in a run of the whole tank on its coil with the differential voltage forced at the balanced amplitude, because the tank's common-mode swing at twice the frequency (34 to 48 mV over the corners) lowers the pair's capacitance by a further 24 fF at tt, which an isolated block with a clamped common mode cannot show. The varactor and bank are driven alone with the same differential and common-mode waveform. The core term is 192.8 fF at ss_cold and 206.8 fF at tt.
+     - model_agreement at every corner (CI), and the design notes.
    * - P2
      - The pair at tt: extraction changes the devices (pre_layout=0, one device per finger), not only the wiring, and device probes do not reach the extracted netlist.
      - serious
@@ -179,8 +179,8 @@ The first cut was reviewed after it landed, by running it as a new user would an
    * - P5
      - The benches drive vcont through 10 kohm, which alone gives about -109.6 dBc/Hz, and gate noise was referred to ground.
      - serious
-     - The gatenoise testbench drives vcont through a 1 nF loop-filter capacitor and takes .noise across each varactor (gate against vcont). The phase-noise bench with its separate vcont line belongs to the next step and is not built yet.
-     - gate_bias_noise at tt (CI). The noise bench stands on the pending list.
+     - The gatenoise and noise testbenches drive vcont from a noiseless source with a loop-filter capacitor and take .noise across each varactor (gate against vcont). The noise testbench prints Kvco times a stated vcont density (12.9 nV per root hertz, the noise of 10 kohm) as a line of its own, -109.2 dBc/Hz at tt, outside the sum.
+     - gate_bias_noise and phase_noise at tt (CI), and the datasheet.
    * - P6
      - tt, code 8: 100 kohm gate resistors give about -109 dBc/Hz at 1 MHz from the varactor biases.
      - serious
@@ -199,10 +199,10 @@ The first cut was reviewed after it landed, by running it as a new user would an
    * - P9
      - .noise at the balanced operating point counts the pair at its small-signal gm and sees no tail noise near twice the oscillation frequency.
      - minor
-     - Belongs to the phase-noise bench and the datasheet, which are not built yet.
-     - Open: the noise bench stands on the pending list.
+     - The noise testbench's log and the datasheet label the figure as an estimate from .noise and the tank and state both limits. The Leeson term is checked by hand in the design notes.
+     - phase_noise at tt (CI), -114.7 dBc/Hz in the noise testbench run of 2026-12-25.
    * - P10
      - Above the gate-bias corner the in-loop Kvco is about 0.85 of its DC value.
      - minor
-     - Belongs to the datasheet, which is not written yet. With 1.5 Mohm gate resistors the corner is now near 50 kHz.
-     - Open: the datasheet stands on the pending list.
+     - The datasheet gives Kvco against modulation frequency at tt, from an AC run of the varactor with its bias generator weighted by the measured gate sensitivities. With 1.5 Mohm gate resistors the corner is near 50 kHz.
+     - ``make datasheet``, recorded in the datasheet records.

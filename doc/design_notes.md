@@ -119,3 +119,28 @@ After the repairs and the layout, `make crossings` ran osc, band, startup, pushi
 | tt_wcs | tt, wcs, 1.2 V, 27 C | 2.428 GHz | 475 mVpp | 5.80% | 0.12% | 2.376 GHz | 2.609 GHz | 11.7 MHz/V | 357 MHz/V | 7.10 ns | 0.31% |
 
 The case of the first cut that missed kvco_centre (ff transistors, bcs passives, -10 C, 1.26 V, 459.5 MHz/V) now gives 418 MHz/V. The tightest margin is tuning_high at ss_hot_bcs (2.585 GHz against 2.575 GHz), the same as at the locked ss_cold corner.
+
+## Model tables from isolated blocks read 1.2% low
+
+The first model testbench drove each block alone (core, varactor, bank) with a pure differential sine about vdd, found the amplitude where the net conductance crossed zero, and summed the capacitances. At tt it balanced at 0.687 V and read 2.4581 GHz against 2.4869 GHz on the transistors (`signoff sim signoff/vco.toml model --corner tt`, 09:43 UTC). Three faults were behind it. Every isolated copy of vco_core kept the 40 fF tank bus, so the bus was counted three times. The varactor and bank copies left the divider inputs with no DC path, so the operating point failed and ngspice fell back to a transient one, which left the varactor gates 80 mV away from their bias (the gates hold that charge for microseconds behind 1.5 Mohm). The third fault was physical. The transistor tank swings 43.7 mV in common mode at twice the frequency, which the clamped drive removed. A whole-tank run with the differential voltage forced and the common mode left free on the coil balanced exactly at the transistor frequency, and its sensed currents showed the pair's capacitance 24 fF per side below the isolated value (207.0 against 231.0 fF at tt) and the varactor's 6 fF above it.
+
+The testbench now balances the whole tank on its coil at four amplitudes and senses the core's current (pair, buffer input and bus) at the balance. The varactor and bank tables come from isolated runs driven with the tank's differential fundamental plus its measured common-mode second harmonic, which rises over five periods because a step would leave its charge on the gate coupling capacitors. Each driven run fails if its operating point falls back to a transient one. The agreement is now 0.028% at tt, 0.013% at ss_cold, 0.025% at ss_hot and 0.027% at ff_hot (model testbench, 09:55 to 09:59 UTC). With the driven blocks the varactor reads 625.5 fF at tt against 625.5 fF sensed in the whole tank, and the bank 1114.1 fF against 1114.0 fF.
+
+## Phase-noise estimate
+
+The noise testbench (`signoff sim signoff/vco.toml noise --corner tt`, extracted pair, varactor and bank) gives -114.7 dBc/Hz at 1 MHz as the power sum of three terms. The figure is an estimate from .noise and the tank, because ngspice has no periodic noise analysis.
+
+| Term | How | At 1 MHz |
+|---|---|---|
+| tank and pair | Leeson, F from .noise at the tank, QL and amplitude from the settled run | -117.95 dBc/Hz |
+| varactor gate biases | .noise across each varactor times its measured gate sensitivity (128 and 71 MHz/V) | -120.38 dBc/Hz |
+| tail current | 96.9 pA per root hertz from .noise times 13.8 MHz/mA | -120.47 dBc/Hz |
+| vcont, 12.9 nV per root hertz (10 kohm), not in the sum | 380 MHz/V | -109.22 dBc/Hz |
+
+The Leeson term checks by hand. The settled run gives 2.4869 GHz and 0.6076 V differential peak, and an AC run of the tank without the pair and the tail gives 516.5 ohm of differential loss across 4.011 nH, so QL = 516.5 / (2 pi 2.4869 GHz 4.011 nH) = 8.24. The signal power is 0.6076^2 / (2 516.5 ohm) = 357 uW. The pair makes 67.1% of the noise power at the tank and the tail none, so F = 1 + 67.1 / 32.9 = 3.04. Then 10 log10(2 3.04 kT / 357 uW (2.4869 GHz / (2 8.24 1 MHz))^2) = -117.95 dBc/Hz, as printed. .noise at the balanced operating point counts the pair at its small-signal gm for the whole cycle, so this term is about 2 dB pessimistic, and it sees no tail noise near twice the oscillation frequency, so it cannot show the tail filter.
+
+The tail term comes mostly from the 3.8 kohm rppd of the mirror gate filter (64% of the tail noise power), whose thermal noise reaches the mirror gates unfiltered at 1 MHz, far below the filter's 35 MHz corner. The reference diode gives most of the rest. A lower filter resistance with a proportionally larger capacitor would lower this term. The stretch row holds by 4.7 dB without it, so the tail was left as it is. The vcont line shows that the loop filter must keep its noise at 1 MHz well below that of 10 kohm, because 10 kohm alone gives -109.2 dBc/Hz against the -110 dBc/Hz of the stretch row.
+
+## A bank unit left out of bit 2
+
+The third planted fault leaves one unit of bit 2 out of both the schematic and the layout, a slip in typing the repeated unit list that LVS cannot see. It moves the bank table that the model takes at codes 4 to 7 and 12 to 15 by one unit (about 37 fF per side). The bank's own configuration now holds the bank's linearity with the row bank_dnl (at most 0.5 steps from the line through codes 0 and 15, measured at codes 1, 2, 4, 7 and 8), which the fault misses with 0.796 steps at code 4 at every corner against 0.02 without it. The row does not by itself prove a monotonic code at the steps from 3 to 4 and from 11 to 12, since bits 1 and 2 could err in the same direction by 0.5 steps each. The measured errors are below 0.03 steps.

@@ -4,12 +4,12 @@
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from typing import Dict, Tuple
 
+from vcobench import tables
 from vcobench.measure import MeasureError, figure
 from vcobench.noise import (
     DeckError,
@@ -24,9 +24,8 @@ from vcobench.noise import (
     tank_reactance,
     thermal_density,
     with_header,
-    without_instances,
 )
-from vcobench.simulate import ROOT, SimulationError, environment
+from vcobench.simulate import ROOT, SimulationError, environment, run_deck
 
 OFFSET_HZ = 1e6
 VCONT = 0.6
@@ -144,26 +143,6 @@ print g_mid b_low b_high
 _TEMPERATURE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
 
 
-def run_deck(name: str, text: str) -> str:
-    """Log of one ngspice run in the bench's folder; SimulationError if it failed."""
-    folder = environment("SIGNOFF_DIR")
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as stream:
-        stream.write(text)
-
-    # run ngspice
-    log_path = os.path.join(folder, f"{name}.log")
-    with open(log_path, "w") as log:
-        result = subprocess.run(
-            ["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT
-        )
-    with open(log_path) as log:
-        log_text = log.read()
-    if result.returncode != 0 or "\nError" in log_text or log_text.startswith("Error"):
-        raise SimulationError(f"ngspice failed on {name}, see {log_path}")
-    return log_text
-
-
 def check_solver(name: str, log: str) -> None:
     if "Using KLU" in log or "Using SPARSE" not in log:
         raise SimulationError(f"{name} did not run on the sparse solver")
@@ -171,7 +150,7 @@ def check_solver(name: str, log: str) -> None:
 
 def small_signal_log(name: str, text: str) -> str:
     """Log of a run whose operating point must be a true one, on the sparse solver."""
-    log = run_deck(name, text)
+    log = run_deck(text, name)
     if "Transient op" in log:
         raise SimulationError(f"{name}: the operating point fell back to a transient one")
     check_solver(name, log)
@@ -192,7 +171,7 @@ def steady(label: str, vcont: float = VCONT, extra: float = 0.0) -> Tuple[float,
     deck = STEADY.format(
         label=label, extra=extra, fixture=FIXTURE.format(root=ROOT, vcont=vcont), **names
     )
-    log = run_deck(f"noise_{label}", deck)
+    log = run_deck(deck, f"noise_{label}")
     try:
         frequency = figure(log, "f_hz")
         amplitude = figure(log, "amplitude_v")
@@ -207,7 +186,7 @@ def gate_bias_noise() -> Dict[str, float]:
     names = deck_files()
     with open(os.path.join(ROOT, "benches", "gatenoise.sp")) as stream:
         deck = with_header(stream.read(), names["header"], names["netlist"], ROOT)
-    log = run_deck("noise_gatenoise", deck)
+    log = run_deck(deck, "noise_gatenoise")
     check_solver("gatenoise", log)
     figures = {}
     for name in ("f_base_ghz", "k_low_mhz_per_v", "k_high_mhz_per_v", "dv_low_mv",
@@ -260,7 +239,7 @@ def main() -> int:
             folder=folder, f0=f0, offset=OFFSET_HZ, **names,
         )
         tank_deck = TANK.format(
-            core=write_file("noise_core_tank.spice", without_instances(core, ("XPAIR", "XTAIL"))),
+            core=write_file("noise_core_tank.spice", tables.drop_instances(core, ("XPAIR", "XTAIL"))),
             fixture=fixture, f_low=f0 * (1 - TANK_SPAN), f_high=f0 * (1 + TANK_SPAN), **names,
         )
         for name in ("noise_tank.txt", "noise_tail.txt"):

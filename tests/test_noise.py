@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from vcobench.measure import MeasureError
+from vcobench import tables
 from vcobench.noise import (
     DeckError,
     fm_dbc,
@@ -19,7 +20,6 @@ from vcobench.noise import (
     tank_reactance,
     thermal_density,
     with_header,
-    without_instances,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -178,12 +178,12 @@ def test_sensed_core_breaks_the_tail_at_the_pair():
 
 def test_core_rewrites_raise_on_a_missing_instance():
     core = (ROOT / "spice" / "vco_core.spice").read_text()
-    tank = without_instances(core, ("XPAIR", "XTAIL"))
+    tank = tables.drop_instances(core, ("XPAIR", "XTAIL"))
     assert "XPAIR" not in tank and "XTAIL" not in tank and "XVAR" in tank
     with pytest.raises(DeckError):
         sensed_core(tank)
-    with pytest.raises(DeckError):
-        without_instances(tank, ("XPAIR",))
+    with pytest.raises(MeasureError):
+        tables.drop_instances(tank, ("XPAIR",))
 
 
 def test_with_header_roots_the_includes():

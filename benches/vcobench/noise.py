@@ -251,14 +251,6 @@ def sensed_core(core: str, pair: str = "XPAIR", tail_node: str = "tail") -> str:
     return "\n".join(lines) + "\n"
 
 
-def without_instances(core: str, names: Sequence[str]) -> str:
-    """The core with the named instance lines left out."""
-    lines = core.splitlines()
-    for name in names:
-        del lines[_instance_line(lines, name)]
-    return "\n".join(lines) + "\n"
-
-
 def with_header(deck: str, header: str, netlist: str, root: str) -> str:
     """A project deck with the corner header and the cells after its title, its includes rooted."""
     lines = deck.splitlines()

@@ -204,6 +204,15 @@ def _spice_number(word: str) -> float:
 
 def keep_instances(core: str, names: Sequence[str]) -> str:
     """vco_core with only the named instances; every other line is kept."""
+    return _select_instances(core, names, keep=True)
+
+
+def drop_instances(core: str, names: Sequence[str]) -> str:
+    """vco_core without the named instances."""
+    return _select_instances(core, names, keep=False)
+
+
+def _select_instances(core: str, names: Sequence[str], keep: bool) -> str:
     wanted = {name.upper() for name in names}
     found = set()
     lines = []
@@ -211,9 +220,10 @@ def keep_instances(core: str, names: Sequence[str]) -> str:
         words = line.split()
         name = words[0].upper() if words else ""
         if name.startswith("X"):
-            if name not in wanted:
+            if name in wanted:
+                found.add(name)
+            if (name in wanted) != keep:
                 continue
-            found.add(name)
         lines.append(line)
     if found != wanted:
         raise MeasureError(f"vco_core has no instance {', '.join(sorted(wanted - found))}")

@@ -18,6 +18,8 @@ VCONT = 0.6
 # first guess of the tank, then the amplitudes that bracket the balance
 FIRST_FREQ = 2.5e9
 AMPLITUDES = (0.35, 0.5, 0.65, 0.8)
+# step above the balance for the amplitude slopes of the core and the varactor
+AMPLITUDE_STEP = 0.1
 VCONT_INDEX = round((VCONT - tables.VCONT_START) / tables.VCONT_STEP)
 # reference source of the testbench fixture
 IREF = 200e-6
@@ -81,26 +83,34 @@ def main() -> int:
         freq = tables.resonance(inductance, interpolate([(a, c) for a, _, c in net], amplitude))
         print(f"balance at {amplitude:.4f} V, {freq / 1e9:.5f} GHz", flush=True)
 
-        # core term and common-mode swing at the operating point
-        point = Point("tank", amplitude, freq, VCONT, CODE)
-        result = run(point, variants)
-        core = window(result, point, "core_p", "core_n")
-        columns = result["columns"]
-        common = tables.phasor(columns["time"], columns["common"], freq, result["start"],
-                               WINDOW_PERIODS, 2)
-        print(f"core {core.capacitance(freq) * 1e15:.2f} fF, {core.conductance * 1e3:+.4f} mS; "
-              f"common mode {abs(common) * 1e3:.1f} mV at twice the frequency", flush=True)
+        # core term against vcont and at a step above the balance, with the common-mode swing
+        # that each tank run sets
+        grid = [tables.VCONT_START + i * tables.VCONT_STEP for i in range(tables.VCONT_POINTS)]
+        points = [Point("tank", amplitude, freq, vcont, CODE) for vcont in grid]
+        points.append(Point("tank", amplitude * (1 + AMPLITUDE_STEP), freq, VCONT, CODE))
+        results = list(pool.map(lambda point: run(point, variants), points))
+        cores, commons = [], []
+        for point, result in zip(points, results):
+            cores.append(window(result, point, "core_p", "core_n"))
+            columns = result["columns"]
+            commons.append(tables.phasor(columns["time"], columns["common"], freq, result["start"],
+                                         WINDOW_PERIODS, 2))
+            print(f"core at {point.amplitude:.4f} V, vcont {point.vcont:.1f} V: "
+                  f"{cores[-1].capacitance(freq) * 1e15:.2f} fF, {cores[-1].conductance * 1e3:+.4f} mS, "
+                  f"common mode {abs(commons[-1]) * 1e3:.1f} mV at twice the frequency", flush=True)
 
-        # varactor and bank tables driven with the tank's waveform
-        var_points = [Point("varactor", amplitude, freq, tables.VCONT_START + i * tables.VCONT_STEP,
-                            CODE, common) for i in range(tables.VCONT_POINTS)]
-        bank_points = [Point("bank", amplitude, freq, VCONT, code, common)
+        # varactor and bank tables driven with the tank's waveform at each vcont
+        stepped = points[-1].amplitude
+        var_points = [Point("varactor", a, freq, vcont, CODE, common)
+                      for a in (amplitude, stepped) for vcont, common in zip(grid, commons)]
+        bank_points = [Point("bank", amplitude, freq, VCONT, code, commons[VCONT_INDEX])
                        for code in range(tables.CODES)]
         drives = list(pool.map(lambda p: window(run(p, variants), p), var_points + bank_points))
-        var = drives[:len(var_points)]
-        bank = drives[len(var_points):]
+        var = drives[:tables.VCONT_POINTS]
+        var_step = drives[tables.VCONT_POINTS:2 * tables.VCONT_POINTS]
+        bank = drives[2 * tables.VCONT_POINTS:]
 
-        table = build_tables(core, var, bank, result, point, coil)
+        table = build_tables(cores, var, var_step, bank, results[VCONT_INDEX], points, coil)
         path = os.path.join(environment("SIGNOFF_DIR"), "model_tables.txt")
         tables.write_tables(path, table)
         table = tables.read_tables(path)
@@ -109,7 +119,7 @@ def main() -> int:
         f_model, model_amplitude = model_run(table, coil)
         f_transistor = transistor.result()
 
-    print(f"c_core_ff = {table.c_core * 1e15:.3f}")
+    print(f"c_core_ff = {table.c_core[VCONT_INDEX] * 1e15:.3f}")
     print(f"c_var_ff = {table.c_var[VCONT_INDEX] * 1e15:.3f}")
     print(f"c_bank_ff = {table.c_bank[CODE] * 1e15:.3f}")
     print(f"amplitude_v = {table.amplitude:.4f}")
@@ -128,19 +138,27 @@ def tank_capacitance(total: tables.Drive, freq: float, inductance: float) -> flo
     return (total.admittance.imag + 1 / (omega * inductance)) / omega
 
 
-def build_tables(core, var, bank, result, point, coil) -> tables.Tables:
-    """The model's parameters from the driven runs at one corner."""
+def build_tables(cores, var, var_step, bank, result, points, coil) -> tables.Tables:
+    """The model's parameters from the driven runs at one corner.
+
+    cores and points hold the tank runs at each vcont of the grid and, last, the one a step
+    above the balanced amplitude at the judged vcont; result is the run at the judged point.
+    """
     columns = result["columns"]
-    freq, amplitude = point.freq, point.amplitude
+    core = cores[VCONT_INDEX]
+    freq, amplitude = points[0].freq, points[0].amplitude
+    step = points[-1].amplitude - amplitude
 
     def average(name):
         return tables.mean(columns["time"], columns[name], freq, result["start"], WINDOW_PERIODS)
 
-    # tail current and the pair's share of a fully switched current
+    # tail current, and the pair's fundamental relative to a square wave of it, set so that
+    # the model's loss sum gives the balanced amplitude
     i_tail = core.dc_current
     if not i_tail > 0:
         raise MeasureError(f"the core draws {i_tail!r} A from the tank")
-    eta = -core.conductance * amplitude / 2 / (2 / math.pi * i_tail)
+    g_loss = coil[2] + var[VCONT_INDEX].conductance + bank[CODE].conductance
+    eta = amplitude * g_loss / (4 / math.pi * i_tail)
 
     # harmonic correction on the whole tank at the judged point
     c_tank = coil[1] + core.capacitance(freq) + var[VCONT_INDEX].capacitance(freq) \
@@ -158,9 +176,13 @@ def build_tables(core, var, bank, result, point, coil) -> tables.Tables:
     i_supply = average("supply") - i_iref
 
     return tables.Tables(
-        freq=freq, amplitude=amplitude, c_core=core.capacitance(freq), i_tail=i_tail, eta=eta,
-        harmonic=harmonic,
+        freq=freq, amplitude=amplitude,
+        c_core=[c.capacitance(freq) for c in cores[:tables.VCONT_POINTS]],
+        dc_core=(cores[-1].capacitance(freq) - core.capacitance(freq)) / step,
+        i_tail=i_tail, eta=eta, harmonic=harmonic,
         c_var=[d.capacitance(freq) for d in var], g_var=[d.conductance for d in var],
+        dc_var=[(high.capacitance(freq) - low.capacitance(freq)) / step
+                for low, high in zip(var, var_step)],
         c_bank=[d.capacitance(freq) for d in bank], g_bank=[d.conductance for d in bank],
         out_drop=out_drop, out_swing=swing, r_iref=v_iref / i_iref, i_supply=i_supply,
     )

@@ -112,6 +112,15 @@ noise v(tankp, tankn) itest lin 1 {f0:.10g} {f0:.10g} 1
 print all > {folder}/noise_tank.txt
 noise v(xdut.isense) itest lin 1 {offset:g} {offset:g} 1
 print all > {folder}/noise_tail.txt
+alter @vvc[acmag] = 1
+ac lin 1 {offset:g} {offset:g}
+let follow_low = v(xdut.xvar.gatepl) / v(vcont)
+let follow_high = v(xdut.xvar.gateph) / v(vcont)
+let follow_low_re = real(follow_low)
+let follow_low_im = imag(follow_low)
+let follow_high_re = real(follow_high)
+let follow_high_im = imag(follow_high)
+print follow_low_re follow_low_im follow_high_re follow_high_im
 .endc
 .end
 """
@@ -276,14 +285,13 @@ def main() -> int:
         q_loaded = r_diff / (omega * l_diff)
         c_side = 2 / (omega ** 2 * l_diff)
 
-        # noise factor from the device groups
+        # noise factor against the thermal noise of Rdiff, because the tank's own devices
+        # (the varactor's induced gate noise above all) make more noise than its loss alone
         powers, tank_power = group_power(at_tank.devices, ACTIVE)
-        factor = noise_factor(sum(powers.values()), tank_power)
-
-        # tank noise over the thermal noise of Rdiff, which F leaves out
         impedance = at_tank.output / at_tank.input
         tank_current = math.sqrt(tank_power) / impedance
         excess = (tank_current / (thermal_density(r_diff, temp_c) / r_diff)) ** 2
+        factor = noise_factor(sum(powers.values()), tank_power) * excess
         pn_tank = leeson_dbc(f0, amplitude, r_diff, q_loaded, factor, OFFSET_HZ, temp_c)
 
         # tail current term
@@ -295,9 +303,15 @@ def main() -> int:
         pn_gate = gate["pn_all_1mhz_dbc"]
 
         # vcont, outside the sum
+        # vcont, outside the sum, with the share of vcont that the gates follow at the offset
         kvco = slope(VCONT - VCONT_STEP, f_vcont_low, VCONT + VCONT_STEP, f_vcont_high)
+        follow = {half: complex(figure(noise_log, f"follow_{half}_re"),
+                                figure(noise_log, f"follow_{half}_im")) for half in ("low", "high")}
+        k_low, k_high = gate["k_low_mhz_per_v"], gate["k_high_mhz_per_v"]
+        kvco_offset = abs(kvco) * abs(k_low * (1 - follow["low"]) + k_high * (1 - follow["high"])) \
+            / (k_low + k_high)
         vcont_density = thermal_density(VCONT_RESISTOR, VCONT_RESISTOR_TEMP)
-        pn_vcont = fm_dbc(kvco, vcont_density, OFFSET_HZ)
+        pn_vcont = fm_dbc(kvco_offset, vcont_density, OFFSET_HZ)
 
         total = power_sum_dbc([pn_tank, pn_gate, pn_tail])
         splits = [(title, reading, group_power(reading.devices, BLOCKS))
@@ -336,6 +350,9 @@ def main() -> int:
     print(f"pn_tail_dbc = {pn_tail:.2f}")
     print(f"pn_1mhz_dbc = {total:.2f}")
     print(f"kvco_mhz_per_v = {abs(kvco) / 1e6:.2f}")
+    print(f"gate_follow_low = {abs(follow['low']):.4f}")
+    print(f"gate_follow_high = {abs(follow['high']):.4f}")
+    print(f"kvco_1mhz_mhz_per_v = {kvco_offset / 1e6:.2f}")
     print(f"vcont_noise_nv = {vcont_density * 1e9:.2f}")
     print(f"pn_vcont_dbc = {pn_vcont:.2f}")
     print(f"the noise bench took {time.monotonic() - started:.0f} s with {WORKERS} workers")

@@ -16,16 +16,21 @@ module lcvco(vdd, vss, iref, en, vcont, trim3, trim2, trim1, trim0, outp, outn);
   parameter real g_coil = 1/314.0 from [0:inf);
 
   // core: pair with its tail, buffer input and tank bus
-  parameter real c_core = 200e-15 from [0:inf);
+  parameter real a_ref = 0.6 from (0:inf);
+  parameter real dc_core = 0;
   parameter real i_tail = 1.6e-3 from [0:inf);
   parameter real eta = 0.8 from [0:inf);
 
   // fractional frequency shift from the harmonic currents
   parameter real harmonic = 0 from (-0.1:0.1);
 
-  // varactor per side against vcont, a uniform grid from vc_start
+  // core and varactor per side against vcont at amplitude a_ref, a uniform grid from vc_start
   parameter real vc_start = 0.0;
   parameter real vc_step = 0.1 from (0:inf);
+  parameter real c_core0 = 200e-15, c_core1 = 200e-15, c_core2 = 200e-15, c_core3 = 200e-15,
+                 c_core4 = 200e-15, c_core5 = 200e-15, c_core6 = 200e-15, c_core7 = 200e-15,
+                 c_core8 = 200e-15, c_core9 = 200e-15, c_core10 = 200e-15, c_core11 = 200e-15,
+                 c_core12 = 200e-15;
   parameter real c_var0 = 500e-15, c_var1 = 500e-15, c_var2 = 500e-15, c_var3 = 500e-15,
                  c_var4 = 500e-15, c_var5 = 500e-15, c_var6 = 500e-15, c_var7 = 500e-15,
                  c_var8 = 500e-15, c_var9 = 500e-15, c_var10 = 500e-15, c_var11 = 500e-15,
@@ -33,6 +38,9 @@ module lcvco(vdd, vss, iref, en, vcont, trim3, trim2, trim1, trim0, outp, outn);
   parameter real g_var0 = 0, g_var1 = 0, g_var2 = 0, g_var3 = 0, g_var4 = 0, g_var5 = 0,
                  g_var6 = 0, g_var7 = 0, g_var8 = 0, g_var9 = 0, g_var10 = 0, g_var11 = 0,
                  g_var12 = 0;
+  parameter real dc_var0 = 0, dc_var1 = 0, dc_var2 = 0, dc_var3 = 0, dc_var4 = 0, dc_var5 = 0,
+                 dc_var6 = 0, dc_var7 = 0, dc_var8 = 0, dc_var9 = 0, dc_var10 = 0, dc_var11 = 0,
+                 dc_var12 = 0;
 
   // bank per side against code, centring capacitor included
   parameter real c_bank0 = 800e-15, c_bank1 = 800e-15, c_bank2 = 800e-15, c_bank3 = 800e-15,
@@ -54,7 +62,7 @@ module lcvco(vdd, vss, iref, en, vcont, trim3, trim2, trim1, trim0, outp, outn);
   (* desc = "tank capacitance per side", units = "F" *) real c_tank;
   (* desc = "band code read from the trim pins" *) integer code;
 
-  real s, c_var, g_var, c_bank, g_bank, g_loss, enable, threshold, start;
+  real s, c_core, c_var, g_var, dc_var, c_bank, g_bank, g_loss, enable, threshold, start;
 
   // Catmull-Rom interpolation kernel on a uniform grid
   analog function real keys;
@@ -99,8 +107,13 @@ module lcvco(vdd, vss, iref, en, vcont, trim3, trim2, trim1, trim0, outp, outn);
       default: begin c_bank = c_bank15; g_bank = g_bank15; end
     endcase
 
-    // interpolate the varactor table, held at its ends
+    // interpolate the tables against vcont, held at their ends
     s = min(max((V(vcont, vss) - vc_start)/vc_step, 0.0), 12.0);
+    c_core = (2*c_core0 - c_core1)*keys(s + 1)
+      + c_core0*keys(s) + c_core1*keys(s - 1) + c_core2*keys(s - 2) + c_core3*keys(s - 3)
+      + c_core4*keys(s - 4) + c_core5*keys(s - 5) + c_core6*keys(s - 6) + c_core7*keys(s - 7)
+      + c_core8*keys(s - 8) + c_core9*keys(s - 9) + c_core10*keys(s - 10) + c_core11*keys(s - 11)
+      + c_core12*keys(s - 12) + (2*c_core12 - c_core11)*keys(s - 13);
     c_var = (2*c_var0 - c_var1)*keys(s + 1)
       + c_var0*keys(s) + c_var1*keys(s - 1) + c_var2*keys(s - 2) + c_var3*keys(s - 3)
       + c_var4*keys(s - 4) + c_var5*keys(s - 5) + c_var6*keys(s - 6) + c_var7*keys(s - 7)
@@ -111,15 +124,20 @@ module lcvco(vdd, vss, iref, en, vcont, trim3, trim2, trim1, trim0, outp, outn);
       + g_var4*keys(s - 4) + g_var5*keys(s - 5) + g_var6*keys(s - 6) + g_var7*keys(s - 7)
       + g_var8*keys(s - 8) + g_var9*keys(s - 9) + g_var10*keys(s - 10) + g_var11*keys(s - 11)
       + g_var12*keys(s - 12) + (2*g_var12 - g_var11)*keys(s - 13);
-
-    // resonance of the coil with the tank
-    c_tank = c_coil + c_core + c_var + c_bank;
-    freq = (1 + harmonic)/(2*`M_PI*sqrt(l_coil*c_tank));
+    dc_var = (2*dc_var0 - dc_var1)*keys(s + 1)
+      + dc_var0*keys(s) + dc_var1*keys(s - 1) + dc_var2*keys(s - 2) + dc_var3*keys(s - 3)
+      + dc_var4*keys(s - 4) + dc_var5*keys(s - 5) + dc_var6*keys(s - 6) + dc_var7*keys(s - 7)
+      + dc_var8*keys(s - 8) + dc_var9*keys(s - 9) + dc_var10*keys(s - 10) + dc_var11*keys(s - 11)
+      + dc_var12*keys(s - 12) + (2*dc_var12 - dc_var11)*keys(s - 13);
 
     // current-limited amplitude on the loaded tank
     g_loss = g_coil + g_var + g_bank;
     amplitude = 4/`M_PI*eta*i_tail/g_loss;
     enable = 0.5*(1 + tanh((V(en, vss) - threshold)/25e-3));
+
+    // resonance of the coil with the tank, the core and varactor taken at that amplitude
+    c_tank = c_coil + c_core + c_var + c_bank + (amplitude - a_ref)*(dc_core + dc_var);
+    freq = (1 + harmonic)/(2*`M_PI*sqrt(l_coil*c_tank));
 
     // integrate phase in cycles; the source is held at zero for the operating point
     start = min(1.0, $abstime/1e-12);

@@ -1,5 +1,6 @@
 """Verilog-A model tests"""
 
+import math
 import shutil
 import subprocess
 from pathlib import Path
@@ -63,7 +64,11 @@ def run_model(osdi, tmp_path, code=8, vcont=0.6, enable=1.2):
 
 
 def expected_ghz(table, code, vcont_index):
-    capacitance = COIL[1] + table.c_core + table.c_var[vcont_index] + table.c_bank[code]
+    """The model's frequency on a table point, worked out from its tables."""
+    loss = COIL[2] + table.g_var[vcont_index] + table.g_bank[code]
+    amplitude = 4 / math.pi * table.eta * table.i_tail / loss
+    capacitance = COIL[1] + table.c_core[vcont_index] + table.c_var[vcont_index] + table.c_bank[code] \
+        + (amplitude - table.amplitude) * (table.dc_core + table.dc_var[vcont_index])
     return tables.resonance(COIL[0], capacitance, table.harmonic) / 1e9
 
 

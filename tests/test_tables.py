@@ -1,6 +1,7 @@
 """Model table tests"""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -94,11 +95,11 @@ def test_balance_amplitude_without_a_crossing_fails(points):
 
 
 def test_groszkowski_shift_known_answer():
-    # |I3| / (w C V1) = 0.02: df/f = -0.5 * 3/8 * 4e-4
+    # |I3| / (w C V1) = 0.02: df/f = -0.5 * 9/8 * 4e-4
     omega = 2 * math.pi * FREQ
     current = 0.02 * omega * 2e-12 * 0.3
     shift = tables.groszkowski({3: complex(0, current)}, FREQ, 2e-12, 0.6)
-    assert shift == pytest.approx(-7.5e-5, rel=1e-9)
+    assert shift == pytest.approx(-2.25e-4, rel=1e-9)
 
 
 def test_resonance_of_the_coil_with_its_tank():
@@ -152,7 +153,7 @@ def test_core_copies_keep_and_sense_the_named_instances():
 
 def test_table_file_reads_back():
     table = tables.read_tables(str(CASES / "model_tables_tt.txt"))
-    assert table.c_core == pytest.approx(206.82e-15, rel=1e-4)
+    assert table.c_core[6] == pytest.approx(206.82e-15, rel=1e-4)
     assert table.c_var[6] == pytest.approx(625.463e-15, rel=1e-5)
     assert table.c_bank[8] == pytest.approx(1114.06e-15, rel=1e-5)
     assert len(table.g_var) == tables.VCONT_POINTS and len(table.g_bank) == tables.CODES
@@ -166,12 +167,14 @@ def test_table_file_round_trip(tmp_path):
 
 
 @pytest.mark.parametrize("edit, message", [
-    (lambda text: text.replace("bank 7 ", "# bank 7 "), "bank 7"),
-    (lambda text: text.replace("c_core 2.068200668e-13", "c_core 2.06x8e-13"), "c_core"),
-    (lambda text: text.replace("var 0.300", "var 0.350"), "off the grid"),
+    (lambda text: re.sub(r"(?m)^bank 7 ", "# bank 7 ", text), "bank 7"),
+    (lambda text: re.sub(r"(?m)^dc_core \S+", "dc_core -7.5x3e-15", text), "dc_core"),
+    (lambda text: re.sub(r"(?m)^vcont 0.300", "vcont 0.350", text), "off the grid"),
     (lambda text: text + "bank 3 1e-13 1e-5\n", "repeated"),
-    (lambda text: text.replace("bank 2 8.9", "bank 2 -8.9"), "positive"),
-    (lambda text: text.replace("eta 1.152280969e+00", "eta"), "eta"),
+    (lambda text: re.sub(r"(?m)^bank 2 ", "bank 2 -", text), "positive"),
+    (lambda text: re.sub(r"(?m)^eta .*$", "eta", text), "eta"),
+    (lambda text: re.sub(r"(?m)^(vcont 0.500 \S+ \S+ \S+) \S+$", r"\1", text), "vcont 0.500"),
+    (lambda text: re.sub(r"(?m)^vcont 0.400 ", "vcont 0.400 -", text), "positive"),
     (lambda text: "", "lacks"),
 ])
 def test_missing_or_garbled_table_fails(tmp_path, edit, message):
@@ -190,9 +193,10 @@ def test_model_card_sets_every_table_entry():
     table = tables.read_tables(str(CASES / "model_tables_tt.txt"))
     card = tables.model_card(table, (2e-9, 100e-15, 1 / 314))
     assert card.startswith(".model vco lcvco\n")
-    for name in ["c_var12", "g_var0", "c_bank15", "g_bank0", "c_core", "harmonic", "l_coil"]:
+    for name in ["c_var12", "g_var0", "dc_var3", "c_core0", "c_bank15", "g_bank0", "dc_core",
+                 "harmonic", "l_coil", "a_ref"]:
         assert f"+ {name}=" in card
-    assert card.count("\n+ ") == 9 + 2 * tables.VCONT_POINTS + 2 * tables.CODES + 4
+    assert card.count("\n+ ") == 10 + 4 * tables.VCONT_POINTS + 2 * tables.CODES + 4
 
 
 # Waveform file

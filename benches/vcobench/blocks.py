@@ -18,8 +18,8 @@ BLOCKS = {
 CORE = ("XPAIR", "XBUF", "XCWP", "XCWN")
 
 # settling before the window, then whole periods of measurement
-SETTLE_PERIODS = 15
-WINDOW_PERIODS = 20
+SETTLE_PERIODS = 10
+WINDOW_PERIODS = 10
 # periods over which the common-mode drive of an isolated block rises
 RAMP_PERIODS = 5
 

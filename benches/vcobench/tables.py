@@ -144,8 +144,9 @@ def groszkowski(harmonics: Dict[int, complex], freq: float, c_side: float,
                 amplitude: float) -> float:
     """Fractional frequency shift from harmonic currents into the tank, per side.
 
-    Reactive power balance over the harmonics gives
-    df/f = -1/2 sum n/(n^2 - 1) (|I_n| / (w C V1))^2, with V1 = amplitude/2.
+    The harmonics' reactive powers, weighted by their order, balance that of the
+    fundamental, which gives df/f = -1/2 sum n^2/(n^2 - 1) (|I_n| / (w C V1))^2, with
+    V1 = amplitude/2.
     """
     if not (freq > 0 and c_side > 0 and amplitude > 0):
         raise MeasureError("harmonic correction needs a positive frequency, capacitance and amplitude")
@@ -154,7 +155,7 @@ def groszkowski(harmonics: Dict[int, complex], freq: float, c_side: float,
     for order, current in harmonics.items():
         if order < 2:
             raise MeasureError(f"harmonic order {order} is not a harmonic")
-        shift -= 0.5 * order / (order * order - 1) * (abs(current) / reference) ** 2
+        shift -= 0.5 * order * order / (order * order - 1) * (abs(current) / reference) ** 2
     return shift
 
 
@@ -258,16 +259,22 @@ def sense_instances(core: str, names: Sequence[str]) -> str:
 
 @dataclass
 class Tables:
-    """Everything the model takes from the block runs at one corner (per side, SI units)."""
+    """Everything the model takes from the driven runs at one corner (per side, SI units).
+
+    The core and varactor capacitances are tabulated against vcont at the reference
+    amplitude, with their slopes against amplitude (dc_core, dc_var).
+    """
 
     freq: float
     amplitude: float
-    c_core: float
+    dc_core: float
     i_tail: float
     eta: float
     harmonic: float
+    c_core: List[float]
     c_var: List[float]
     g_var: List[float]
+    dc_var: List[float]
     c_bank: List[float]
     g_bank: List[float]
     out_drop: float
@@ -275,18 +282,20 @@ class Tables:
     r_iref: float
     i_supply: float
 
-    SCALARS = ("freq", "amplitude", "c_core", "i_tail", "eta", "harmonic",
+    SCALARS = ("freq", "amplitude", "dc_core", "i_tail", "eta", "harmonic",
                "out_drop", "out_swing", "r_iref", "i_supply")
 
 
 def write_tables(path: str, tables: Tables) -> None:
-    """Write the tables as `name value` lines and `var`/`bank` rows."""
+    """Write `name value` lines, `vcont` rows (vcont, C core, C varactor, G varactor,
+    dC/dA varactor) and `bank` rows (code, C, G)."""
     with open(path, "w") as stream:
         for name in Tables.SCALARS:
             stream.write(f"{name} {getattr(tables, name):.9e}\n")
         for index in range(VCONT_POINTS):
             vcont = VCONT_START + index * VCONT_STEP
-            stream.write(f"var {vcont:.3f} {tables.c_var[index]:.9e} {tables.g_var[index]:.9e}\n")
+            row = (tables.c_core[index], tables.c_var[index], tables.g_var[index], tables.dc_var[index])
+            stream.write(f"vcont {vcont:.3f} " + " ".join(f"{value:.9e}" for value in row) + "\n")
         for code in range(CODES):
             stream.write(f"bank {code} {tables.c_bank[code]:.9e} {tables.g_bank[code]:.9e}\n")
 
@@ -300,8 +309,7 @@ def read_tables(path: str) -> Tables:
         raise MeasureError(f"table {path}: {error.strerror}") from None
 
     scalars: Dict[str, float] = {}
-    var: Dict[int, Tuple[float, float]] = {}
-    bank: Dict[int, Tuple[float, float]] = {}
+    rows: Dict[str, Dict[int, Tuple[float, ...]]] = {"vcont": {}, "bank": {}}
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words or words[0].startswith("#"):
@@ -316,34 +324,37 @@ def read_tables(path: str) -> Tables:
             if words[0] in scalars:
                 raise MeasureError(f"{where}: {words[0]} repeated")
             scalars[words[0]] = values[0]
-        elif words[0] in ("var", "bank") and len(values) == 3:
-            if words[0] == "var":
-                index = round((values[0] - VCONT_START) / VCONT_STEP)
-                if not 0 <= index < VCONT_POINTS or abs(VCONT_START + index * VCONT_STEP - values[0]) > 1e-6:
-                    raise MeasureError(f"{where}: vcont {values[0]} is off the grid")
-                table = var
-            else:
-                index = int(values[0])
-                if index != values[0] or not 0 <= index < CODES:
-                    raise MeasureError(f"{where}: code {values[0]} is not 0 to {CODES - 1}")
-                table = bank
-            if index in table:
-                raise MeasureError(f"{where}: entry repeated")
-            if values[1] <= 0 or values[2] < 0:
-                raise MeasureError(f"{where}: capacitance must be positive and loss not negative")
-            table[index] = (values[1], values[2])
+            continue
+        if (words[0], len(values)) == ("vcont", 5):
+            index = round((values[0] - VCONT_START) / VCONT_STEP)
+            if not 0 <= index < VCONT_POINTS or abs(VCONT_START + index * VCONT_STEP - values[0]) > 1e-6:
+                raise MeasureError(f"{where}: vcont {values[0]} is off the grid")
+            capacitances, loss = values[1:3], values[3]
+        elif (words[0], len(values)) == ("bank", 3):
+            index = int(values[0])
+            if index != values[0] or not 0 <= index < CODES:
+                raise MeasureError(f"{where}: code {values[0]} is not 0 to {CODES - 1}")
+            capacitances, loss = values[1:2], values[2]
         else:
             raise MeasureError(f"{where}: {line.strip()!r}")
+        if index in rows[words[0]]:
+            raise MeasureError(f"{where}: entry repeated")
+        if min(capacitances) <= 0 or loss < 0:
+            raise MeasureError(f"{where}: capacitance must be positive and loss not negative")
+        rows[words[0]][index] = tuple(values[1:])
 
     # check that every entry is there
+    vcont, bank = rows["vcont"], rows["bank"]
     missing = [name for name in Tables.SCALARS if name not in scalars]
-    missing += [f"var {VCONT_START + i * VCONT_STEP:.1f}" for i in range(VCONT_POINTS) if i not in var]
+    missing += [f"vcont {VCONT_START + i * VCONT_STEP:.1f}" for i in range(VCONT_POINTS) if i not in vcont]
     missing += [f"bank {code}" for code in range(CODES) if code not in bank]
     if missing:
         raise MeasureError(f"table {path} lacks {', '.join(missing)}")
     return Tables(
-        c_var=[var[i][0] for i in range(VCONT_POINTS)],
-        g_var=[var[i][1] for i in range(VCONT_POINTS)],
+        c_core=[vcont[i][0] for i in range(VCONT_POINTS)],
+        c_var=[vcont[i][1] for i in range(VCONT_POINTS)],
+        g_var=[vcont[i][2] for i in range(VCONT_POINTS)],
+        dc_var=[vcont[i][3] for i in range(VCONT_POINTS)],
         c_bank=[bank[i][0] for i in range(CODES)],
         g_bank=[bank[i][1] for i in range(CODES)],
         **scalars,
@@ -355,11 +366,12 @@ def model_card(tables: Tables, coil_values: Tuple[float, float, float], name: st
     inductance, capacitance, conductance = coil_values
     values = [
         ("l_coil", inductance), ("c_coil", capacitance), ("g_coil", conductance),
-        ("c_core", tables.c_core), ("i_tail", tables.i_tail), ("eta", tables.eta),
+        ("a_ref", tables.amplitude), ("dc_core", tables.dc_core),
+        ("i_tail", tables.i_tail), ("eta", tables.eta),
         ("harmonic", tables.harmonic), ("vc_start", VCONT_START), ("vc_step", VCONT_STEP),
     ]
-    values += [(f"c_var{i}", c) for i, c in enumerate(tables.c_var)]
-    values += [(f"g_var{i}", g) for i, g in enumerate(tables.g_var)]
+    for prefix in ("c_core", "c_var", "g_var", "dc_var"):
+        values += [(f"{prefix}{i}", value) for i, value in enumerate(getattr(tables, prefix))]
     values += [(f"c_bank{i}", c) for i, c in enumerate(tables.c_bank)]
     values += [(f"g_bank{i}", g) for i, g in enumerate(tables.g_bank)]
     values += [("out_drop", tables.out_drop), ("out_swing", tables.out_swing),

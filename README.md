@@ -1,6 +1,6 @@
 # 2.5 GHz LC VCO macro on IHP SG13G2
 
-This is a differential LC voltage-controlled oscillator for the clock PLL of an optical-link SerDes, built on the IHP SG13G2 PDK. A cross-coupled sg13_lv NMOS pair sustains oscillation in a tank formed by an external centre-tapped coil (2 nH per side, Q of 10, 100 fF) and the capacitance of the core. A 4-bit binary cap_cmim bank sets the band, and AC-coupled PMOS varactors tune within the band from vcont. The tail current is a mirror of the 200 uA reference whose gate is RC-filtered, with a tail capacitor that shorts the second harmonic. A resistively loaded differential pair buffers the tank onto a 30 fF divider input per side. A production tester sets the band code with the Python trim procedure in `python/lcvco`.
+This is a differential LC voltage-controlled oscillator for the clock PLL of an optical-link SerDes, built on the IHP SG13G2 PDK. A cross-coupled sg13_lv NMOS pair sustains oscillation in a tank formed by an external centre-tapped coil (2 nH per side, Q of 10, 100 fF) and the capacitance of the core. A 4-bit binary cap_cmim bank sets the band, and AC-coupled PMOS varactors tune within the band from vcont. The tail current is a mirror of the 200 uA reference whose gate is RC-filtered, with a tail capacitor that shorts the second harmonic. A resistively loaded differential pair buffers the tank onto a 30 fF divider input per side. A production tester sets the band code with the Python trim procedure in `python/lcvco`. A Verilog-A model in `model/` gives the frequency and amplitude of the whole VCO from tables that its testbench takes from the circuit at each corner, and `doc/datasheet.md` is the user's guide to the macro.
 
 ```
                    vdd
@@ -107,7 +107,7 @@ In the mismatch samples every reading of one search is a separate ngspice run. `
 
 ## Using it
 
-You need ngspice 45 with the PDK's OSDI models, KLayout with the PDK's PCells, Magic and Netgen, Python 3.9 or newer with pytest, numpy and the klayout module, GNU make, and `signoff`, the sign-off command installed on the design machines. `.ci/run` installs the Python packages and runs the same steps as CI.
+You need ngspice 45 with the PDK's OSDI models, OpenVAF, KLayout with the PDK's PCells, Magic and Netgen, Python 3.9 or newer with pytest, numpy and the klayout module, GNU make, and `signoff`, the sign-off command installed on the design machines. `.ci/run` installs the Python packages and runs the same steps as CI.
 
 | Command | What it does |
 |---|---|
@@ -118,6 +118,9 @@ You need ngspice 45 with the PDK's OSDI models, KLayout with the PDK's PCells, M
 | `make rules` | checks LU.b and the wide-metal spacing rules on the drawn blocks |
 | `make pictures` | renders the drawn blocks into `doc/layout_*.png` |
 | `make crossings` | runs the whole-VCO testbenches at the seven crossing corners, outside CI |
+| `make model` | compiles the Verilog-A model with OpenVAF into `build/model/lcvco.osdi` |
+| `make datasheet` | makes the datasheet's runs and writes its records and plots into `doc/`, outside CI (needs matplotlib) |
+| `signoff sim signoff/vco.toml model --corner tt` | builds the model's tables at one corner and compares the model with the transistors |
 | `make gmid` | sweeps sg13_lv NMOS and PMOS into `build/gmid/` |
 | `python3 scripts/gmid_tables.py lookup nmos 0.13 ss_hot --gmid 12` | reads one row of the tables |
 
@@ -140,10 +143,11 @@ The tester calls `lcvco-trim` (or `python3 -m lcvco`), which takes frequency rea
 |---|---|
 | `spice/` | the six blocks and vco_core |
 | `layout/` | the KLayout script that draws the pair, the varactor and the bank, and the picture script |
-| `benches/` | ngspice decks and the command testbenches (trim, tuning) |
+| `benches/` | ngspice decks and the command testbenches (trim, tuning, model, noise) |
 | `python/lcvco/` | the trim procedure and its command line, the package that a tester installs |
-| `benches/vcobench/` | the testbench helpers: the ngspice runner and the figure and envelope readers |
+| `benches/vcobench/` | the testbench helpers: the ngspice runner, the figure and envelope readers, the model's driven runs and tables, and the phase-noise formulas |
 | `scripts/` | the gm/ID table generator, the seed check, the finger merge, the own layout rule check and the crossings runner |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the design review table and the design notes |
+| `model/` | the Verilog-A model |
+| `doc/` | the datasheet with its records and plots, the design review table and the design notes |

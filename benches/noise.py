@@ -14,6 +14,7 @@ from vcobench.measure import MeasureError, figure
 from vcobench.noise import (
     DeckError,
     fm_dbc,
+    kvco_at_offset,
     group_power,
     leeson_dbc,
     noise_factor,
@@ -112,6 +113,7 @@ noise v(tankp, tankn) itest lin 1 {f0:.10g} {f0:.10g} 1
 print all > {folder}/noise_tank.txt
 noise v(xdut.isense) itest lin 1 {offset:g} {offset:g} 1
 print all > {folder}/noise_tail.txt
+alter @itest[acmag] = 0
 alter @vvc[acmag] = 1
 ac lin 1 {offset:g} {offset:g}
 let follow_low = v(xdut.xvar.gatepl) / v(vcont)
@@ -308,8 +310,7 @@ def main() -> int:
         follow = {half: complex(figure(noise_log, f"follow_{half}_re"),
                                 figure(noise_log, f"follow_{half}_im")) for half in ("low", "high")}
         k_low, k_high = gate["k_low_mhz_per_v"], gate["k_high_mhz_per_v"]
-        kvco_offset = abs(kvco) * abs(k_low * (1 - follow["low"]) + k_high * (1 - follow["high"])) \
-            / (k_low + k_high)
+        kvco_offset = kvco_at_offset(kvco, k_low, k_high, follow["low"], follow["high"])
         vcont_density = thermal_density(VCONT_RESISTOR, VCONT_RESISTOR_TEMP)
         pn_vcont = fm_dbc(kvco_offset, vcont_density, OFFSET_HZ)
 

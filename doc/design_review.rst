@@ -159,7 +159,7 @@ The first cut was reviewed after it landed, by running it as a new user would an
    * - P1
      - ss_cold: the pair's capacitance at the tank amplitude is 36 to 42 fF per side below its small-signal value, so a model with a small-signal core term reads 1.13% low.
      - serious
-     - The core term is sensed in a run of the whole tank on its coil with the differential voltage forced at the balanced amplitude, because the tank's common-mode swing at twice the frequency (34 to 48 mV over the corners) lowers the pair's capacitance by a further 24 fF at tt, which an isolated block with a clamped common mode cannot show. The varactor and bank are driven alone with the same differential and common-mode waveform. The core term is 192.8 fF at ss_cold and 206.8 fF at tt.
+     - The core term is sensed in runs of the whole tank on its coil with the differential voltage forced at the balanced amplitude, one at each vcont of the table, because the tank's common-mode swing at twice the frequency (34 to 51 mV) lowers the pair's capacitance by a further 24 fF at tt and depends on vcont. An isolated block with a clamped common mode cannot show either. The varactor and bank are driven alone with the same differential and common-mode waveform.
      - model_agreement at every corner (CI), and the design notes.
    * - P2
      - The pair at tt: extraction changes the devices (pre_layout=0, one device per finger), not only the wiring, and device probes do not reach the extracted netlist.
@@ -179,7 +179,7 @@ The first cut was reviewed after it landed, by running it as a new user would an
    * - P5
      - The benches drive vcont through 10 kohm, which alone gives about -109.6 dBc/Hz, and gate noise was referred to ground.
      - serious
-     - The gatenoise and noise testbenches drive vcont from a noiseless source with a loop-filter capacitor and take .noise across each varactor (gate against vcont). The noise testbench prints Kvco times a stated vcont density (12.9 nV per root hertz, the noise of 10 kohm) as a line of its own, -109.2 dBc/Hz at tt, outside the sum.
+     - The gatenoise and noise testbenches drive vcont from a noiseless source with a loop-filter capacitor and take .noise across each varactor (gate against vcont). The noise testbench prints Kvco times a stated vcont density (12.9 nV per root hertz, the noise of 10 kohm) as a line of its own, with Kvco at the offset (321 MHz/V at 1 MHz against 380 MHz/V at DC), -110.7 dBc/Hz at tt, outside the sum.
      - gate_bias_noise and phase_noise at tt (CI), and the datasheet.
    * - P6
      - tt, code 8: 100 kohm gate resistors give about -109 dBc/Hz at 1 MHz from the varactor biases.
@@ -200,9 +200,59 @@ The first cut was reviewed after it landed, by running it as a new user would an
      - .noise at the balanced operating point counts the pair at its small-signal gm and sees no tail noise near twice the oscillation frequency.
      - minor
      - The noise testbench's log and the datasheet label the figure as an estimate from .noise and the tank and state both limits. The Leeson term is checked by hand in the design notes.
-     - phase_noise at tt (CI), -114.7 dBc/Hz in the noise testbench run of 2026-12-25.
+     - phase_noise at tt (CI), -114.46 dBc/Hz in the noise testbench run of 2026-12-25 at 11:12 UTC.
    * - P10
      - Above the gate-bias corner the in-loop Kvco is about 0.85 of its DC value.
      - minor
      - The datasheet gives Kvco against modulation frequency at tt, from an AC run of the varactor with its bias generator weighted by the measured gate sensitivities. With 1.5 Mohm gate resistors the corner is near 50 kHz.
      - ``make datasheet``, recorded in the datasheet records.
+
+Review of the model and the noise estimate
+------------------------------------------
+
+The model, its testbench, the phase-noise estimate and the third planted fault were reviewed by a reviewer who had no part in them, with the specification, the plan and the project. The reviewer ran the model and transistors at 29 points off the judged one, the faulted model testbench and the noise testbench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The harmonic correction weighted each harmonic by n/(n^2 - 1) instead of n^2/(n^2 - 1), three times too small at tt (-78.6 against -247.1 ppm), and its unit test certified the wrong value. A numerical tank with a tanh limiter gave -1275.6 ppm against -1274.9 ppm from the corrected formula.
+     - serious
+     - Corrected, with the test's known answer changed to -2.25e-4.
+     - tests/test_tables.py, and model_agreement at every corner (CI).
+   * - M2
+     - The third planted fault (a unit of bit 2 left out) leaves model_agreement at 0.028%, because code 8 does not use bit 2. It is caught only by the bank's own linearity row.
+     - serious
+     - Kept as it is. The fault moves the model's bank table (codes 3 and 4 both at 907.2 fF per side at tt in the faulted model run) and is caught by a short testbench (bank_dnl, 0.796 steps against 0.5), as the plan asks. Aiming it at the model testbench would rerun about 40 minutes of CPU in every CI run.
+     - bank_dnl in the bank's configuration (CI), and the faulted model run of the review.
+   * - M3
+     - Off the judged point the model read up to 0.60% high at vcont 0.2 V (ss_cold, code 0), because the tank amplitude and the core's capacitance change with vcont.
+     - minor
+     - The core term is a table against vcont, the core and varactor carry amplitude slopes, and the model applies them at its own amplitude. At tt the model now lies within -0.06 and +0.14% of 14 transistor points.
+     - The design notes, and the datasheet's transistor points beside the model curves.
+   * - M4
+     - The Leeson term took F against the tank's own .noise power, 1.10 times the thermal noise of its loss, so it read 0.4 dB low.
+     - minor
+     - F is now referred to the thermal noise of the differential loss.
+     - phase_noise at tt (CI).
+   * - M5
+     - The vcont line used the DC Kvco at 1 MHz, where the gates follow vcont by 0.20 (low halves) and 0.08 (high halves), so the line read 1.5 dB high.
+     - minor
+     - The noise testbench measures how far each gate follows vcont at the offset in the same AC run and weights the gate sensitivities by it.
+     - The noise testbench at tt (kvco_1mhz_mhz_per_v, pn_vcont_dbc).
+   * - M6
+     - The model's amplitude at the judged point was 0.8% below the balance, because its pair factor came from the core's sensed conductance and not from the loss sum that the model uses.
+     - minor
+     - The pair factor is set from the model's own loss sum, so the model gives the balanced amplitude at the judged point.
+     - tests/test_model.py and the model testbench (model_amplitude_v).
+   * - M7
+     - The pending list still named the model, the noise estimate and the third fault as not built.
+     - minor
+     - The pending list was updated.
+     - signoff/pending, which CI prints.

@@ -8,6 +8,7 @@ import pytest
 from vcobench.measure import MeasureError
 from vcobench import tables
 from vcobench.noise import (
+    kvco_at_offset,
     DeckError,
     fm_dbc,
     group_power,
@@ -194,3 +195,12 @@ def test_with_header_roots_the_includes():
     assert ".include /abs/cells.spice" in text
     with pytest.raises(DeckError):
         with_header("", "/run/header.spice", "/run/cells.spice", "/project")
+
+
+def test_kvco_at_offset_weights_each_gate_by_what_it_does_not_follow():
+    # gates following by 0.2 and 0.1 with sensitivities of 120 and 80: (96 + 72) / 200
+    kvco = kvco_at_offset(-400e6, 120, 80, complex(0.2, 0), complex(0.1, 0))
+    assert kvco == pytest.approx(400e6 * 168 / 200, rel=1e-9)
+    assert kvco_at_offset(400e6, 120, 80, 0j, 0j) == pytest.approx(400e6)
+    with pytest.raises(MeasureError):
+        kvco_at_offset(400e6, 0, 80, 0j, 0j)

@@ -117,6 +117,19 @@ def tank_reactance(
     return capacitance, 1 / inverse_inductance
 
 
+def kvco_at_offset(kvco: float, k_low: float, k_high: float, follow_low: complex,
+                   follow_high: complex) -> float:
+    """Kvco at a modulation frequency where each gate follows vcont by the given share.
+
+    The varactor halves see vcont less their gate, so each gate's sensitivity counts by
+    one less its share; the DC Kvco is scaled by that weighted sum over the plain sum.
+    """
+    low = _positive("k_low", k_low)
+    high = _positive("k_high", k_high)
+    return abs(_finite("kvco", kvco)) * abs(low * (1 - follow_low) + high * (1 - follow_high)) \
+        / (low + high)
+
+
 def noise_factor(active_power: float, tank_power: float) -> float:
     """1 plus the active devices' noise power over the tank loss's, both at the tank."""
     active = _finite("active_power", active_power)

@@ -124,22 +124,30 @@ The case of the first cut that missed kvco_centre (ff transistors, bcs passives,
 
 The first model testbench drove each block alone (core, varactor, bank) with a pure differential sine about vdd, found the amplitude where the net conductance crossed zero, and summed the capacitances. At tt it balanced at 0.687 V and read 2.4581 GHz against 2.4869 GHz on the transistors (`signoff sim signoff/vco.toml model --corner tt`, 09:43 UTC). Three faults were behind it. Every isolated copy of vco_core kept the 40 fF tank bus, so the bus was counted three times. The varactor and bank copies left the divider inputs with no DC path, so the operating point failed and ngspice fell back to a transient one, which left the varactor gates 80 mV away from their bias (the gates hold that charge for microseconds behind 1.5 Mohm). The third fault was physical. The transistor tank swings 43.7 mV in common mode at twice the frequency, which the clamped drive removed. A whole-tank run with the differential voltage forced and the common mode left free on the coil balanced exactly at the transistor frequency, and its sensed currents showed the pair's capacitance 24 fF per side below the isolated value (207.0 against 231.0 fF at tt) and the varactor's 6 fF above it.
 
-The testbench now balances the whole tank on its coil at four amplitudes and senses the core's current (pair, buffer input and bus) at the balance. The varactor and bank tables come from isolated runs driven with the tank's differential fundamental plus its measured common-mode second harmonic, which rises over five periods because a step would leave its charge on the gate coupling capacitors. Each driven run fails if its operating point falls back to a transient one. The agreement is now 0.028% at tt, 0.013% at ss_cold, 0.025% at ss_hot and 0.027% at ff_hot (model testbench, 09:55 to 09:59 UTC). With the driven blocks the varactor reads 625.5 fF at tt against 625.5 fF sensed in the whole tank, and the bank 1114.1 fF against 1114.0 fF.
+The testbench now balances the whole tank on its coil at four amplitudes and senses the core's current (pair, buffer input and bus) in whole-tank runs at the balance. The varactor and bank tables come from isolated runs driven with the tank's differential fundamental plus its measured common-mode second harmonic, which rises over five periods because a step would leave its charge on the gate coupling capacitors. Each driven run fails if its operating point falls back to a transient one. With these repairs the agreement at the judged point was 0.013 to 0.028% at the four corners (model testbench, 09:55 to 09:59 UTC).
+
+## Model off the judged point
+
+An independent review ran the model against the transistors away from code 8 and vcont 0.6 V and found it up to 0.60% high at vcont 0.2 V (ss_cold, code 0), although within 0.08% between vcont 0.4 and 0.8 V. The same review found the harmonic correction weighted by n/(n^2 - 1) instead of n^2/(n^2 - 1), which made it three times too small (-78.6 against -247.1 ppm at tt), and a unit test that certified the wrong value. Two effects were behind the error at the low end. The tank amplitude is 9 to 12% larger at vcont 0.2 V, where the varactor loses less, and the varactor's capacitance rises with amplitude there (80 fF/V at tt). The core term also depends on vcont: sensed in whole-tank runs at tt it is 218.1 fF at vcont 0.2 V against 206.8 fF at 0.6 V, while another code or a frequency 5% higher moved it by less than 0.5 fF. The tank's common-mode swing, which the varactor loads, is what changes.
+
+The core term is now a table against vcont, sensed in a whole-tank run at each vcont point of the grid at the balanced amplitude, and each varactor point is driven with the common-mode waveform of the tank run at its own vcont. The core and the varactor are also run 10% above the balanced amplitude, and the model corrects both by their slopes at the amplitude that it works out from the tail current and the loaded tank. The correction weighs each harmonic by n^2/(n^2 - 1). The driven runs settle for 10 periods and measure over 10, which moved the tables by less than 1 fF and cut the testbench from 15.6 to 10.8 minutes of CPU at tt. Against the transistor points of the review at tt (codes 0, 4, 8, 12 and 15, vcont 0.2 to 1.0 V) the model now lies within -0.06 and +0.14% (model testbench of 10:53 UTC, with the transistor runs of the review).
 
 ## Phase-noise estimate
 
-The noise testbench (`signoff sim signoff/vco.toml noise --corner tt`, extracted pair, varactor and bank) gives -114.7 dBc/Hz at 1 MHz as the power sum of three terms. The figure is an estimate from .noise and the tank, because ngspice has no periodic noise analysis.
+The noise testbench (`signoff sim signoff/vco.toml noise --corner tt`, extracted pair, varactor and bank, run at 11:12 UTC) gives -114.46 dBc/Hz at 1 MHz as the power sum of three terms. The figure is an estimate from .noise and the tank, because ngspice has no periodic noise analysis.
 
 | Term | How | At 1 MHz |
 |---|---|---|
-| tank and pair | Leeson, F from .noise at the tank, QL and amplitude from the settled run | -117.95 dBc/Hz |
+| tank and pair | Leeson, F from .noise at the tank, QL and amplitude from the settled run | -117.53 dBc/Hz |
 | varactor gate biases | .noise across each varactor times its measured gate sensitivity (128 and 71 MHz/V) | -120.38 dBc/Hz |
 | tail current | 96.9 pA per root hertz from .noise times 13.8 MHz/mA | -120.47 dBc/Hz |
-| vcont, 12.9 nV per root hertz (10 kohm), not in the sum | 380 MHz/V | -109.22 dBc/Hz |
+| vcont, 12.9 nV per root hertz (10 kohm), not in the sum | 321 MHz/V at 1 MHz | -110.69 dBc/Hz |
 
-The Leeson term checks by hand. The settled run gives 2.4869 GHz and 0.6076 V differential peak, and an AC run of the tank without the pair and the tail gives 516.5 ohm of differential loss across 4.011 nH, so QL = 516.5 / (2 pi 2.4869 GHz 4.011 nH) = 8.24. The signal power is 0.6076^2 / (2 516.5 ohm) = 357 uW. The pair makes 67.1% of the noise power at the tank and the tail none, so F = 1 + 67.1 / 32.9 = 3.04. Then 10 log10(2 3.04 kT / 357 uW (2.4869 GHz / (2 8.24 1 MHz))^2) = -117.95 dBc/Hz, as printed. .noise at the balanced operating point counts the pair at its small-signal gm for the whole cycle, so this term is about 2 dB pessimistic, and it sees no tail noise near twice the oscillation frequency, so it cannot show the tail filter.
+The Leeson term checks by hand. The settled run gives 2.4869 GHz and 0.6076 V differential peak, and an AC run of the tank without the pair and the tail gives 516.5 ohm of differential loss across 4.011 nH, so QL = 516.5 / (2 pi 2.4869 GHz 4.011 nH) = 8.24. The signal power is 0.6076^2 / (2 516.5 ohm) = 357 uW. At the tank the pair makes 67.1% of the noise power and the tail none, and the tank's own devices make 1.10 times the thermal noise of 516.5 ohm (the varactor's induced gate noise above all), so F = (1 + 67.1 / 32.9) 1.10 = 3.35. Then 10 log10(2 3.35 kT / 357 uW (2.4869 GHz / (2 8.24 1 MHz))^2) = -117.53 dBc/Hz, as printed. .noise at the balanced operating point counts the pair at its small-signal gm for the whole cycle, so this term is about 2 dB pessimistic, and it sees no tail noise near twice the oscillation frequency, so it cannot show the tail filter.
 
-The tail term comes mostly from the 3.8 kohm rppd of the mirror gate filter (64% of the tail noise power), whose thermal noise reaches the mirror gates unfiltered at 1 MHz, far below the filter's 35 MHz corner. The reference diode gives most of the rest. A lower filter resistance with a proportionally larger capacitor would lower this term. The stretch row holds by 4.7 dB without it, so the tail was left as it is. The vcont line shows that the loop filter must keep its noise at 1 MHz well below that of 10 kohm, because 10 kohm alone gives -109.2 dBc/Hz against the -110 dBc/Hz of the stretch row.
+The tail term comes mostly from the 3.8 kohm rppd of the mirror gate filter (64% of the tail noise power), whose thermal noise reaches the mirror gates unfiltered at 1 MHz, far below the filter's 35 MHz corner. The reference diode gives most of the rest. A lower filter resistance with a proportionally larger capacitor would lower this term. The stretch row holds by 4.5 dB without it, so the tail was left as it is.
+
+At 1 MHz the varactor gates follow vcont through their coupling capacitors by 0.199 (low halves) and 0.079 (high halves), so Kvco there is 321 MHz/V against 380 MHz/V at DC. The vcont line uses the value at 1 MHz. It shows that the loop filter must keep its noise at 1 MHz below that of 10 kohm, which alone gives -110.7 dBc/Hz against the -110 dBc/Hz of the stretch row.
 
 ## A bank unit left out of bit 2
 

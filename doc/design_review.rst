@@ -200,7 +200,7 @@ The first cut was reviewed after it landed, by running it as a new user would an
      - .noise at the balanced operating point counts the pair at its small-signal gm and sees no tail noise near twice the oscillation frequency.
      - minor
      - The noise testbench's log and the datasheet label the figure as an estimate from .noise and the tank and state both limits. The Leeson term is checked by hand in the design notes.
-     - phase_noise at tt (CI), -114.46 dBc/Hz in the noise testbench run of 2026-12-25 at 11:12 UTC.
+     - phase_noise at tt (CI), -114.46 dBc/Hz in the noise testbench run of 2026-12-25 at 11:10 UTC.
    * - P10
      - Above the gate-bias corner the in-loop Kvco is about 0.85 of its DC value.
      - minor

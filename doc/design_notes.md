@@ -134,7 +134,7 @@ The core term is now a table against vcont, sensed in a whole-tank run at each v
 
 ## Phase-noise estimate
 
-The noise testbench (`signoff sim signoff/vco.toml noise --corner tt`, extracted pair, varactor and bank, run at 11:12 UTC) gives -114.46 dBc/Hz at 1 MHz as the power sum of three terms. The figure is an estimate from .noise and the tank, because ngspice has no periodic noise analysis.
+The noise testbench (`signoff sim signoff/vco.toml noise --corner tt`, extracted pair, varactor and bank, run at 11:10 UTC) gives -114.46 dBc/Hz at 1 MHz as the power sum of three terms. The figure is an estimate from .noise and the tank, because ngspice has no periodic noise analysis.
 
 | Term | How | At 1 MHz |
 |---|---|---|

@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid layout merged model pictures rules crossings sim test pytest signoff clean
+.PHONY: all gmid layout merged model pictures rules crossings sim test pytest signoff datasheet clean
 
 all: gmid layout merged model
 
@@ -69,6 +69,11 @@ signoff:
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# datasheet runs, records and plots; SIGNOFF_RUN names a finished whole signoff run
+# (default build/signoff)
+datasheet:
+	PYTHONPATH=python:benches $(PYTHON) scripts/datasheet.py $(SIGNOFF_RUN)
 
 clean:
 	rm -rf build

@@ -10,7 +10,9 @@ from concurrent.futures import ThreadPoolExecutor
 from vcobench import tables
 from vcobench.blocks import WINDOW_PERIODS, Point, run, window, write_variants
 from vcobench.measure import MeasureError, figure
-from vcobench.simulate import ROOT, Setting, SimulationError, environment, run_deck, steady_frequency
+from vcobench.simulate import (
+    ROOT, STEADY, Setting, SimulationError, environment, run_deck, steady_frequency,
+)
 
 # judged point
 CODE = 8
@@ -41,14 +43,7 @@ NVCO vdd 0 iref en vcont trim3 trim2 trim1 trim0 outp outn vco
 .control
 pre_osdi {osdi}
 set num_threads=1
-save outp outn
-tran 2p 30n 0 2p
-let outd = v(outp) - v(outn)
-meas tran tstart when outd=0 rise=1 td=20n
-meas tran tstop when outd=0 rise=21 td=20n
-let f_ghz = 20 / (tstop - tstart) / 1e9
-echo "f_ghz = $&f_ghz"
-let amplitude_v = @nvco[amplitude]
+{steady}let amplitude_v = @nvco[amplitude]
 echo "amplitude_v = $&amplitude_v"
 .endc
 .end
@@ -194,7 +189,7 @@ def model_run(table: tables.Tables, coil, code: int = CODE, vcont: float = VCONT
     deck = DECK.format(
         code=code, vcont=f"{vcont:g}", b0=bits[0], b1=bits[1], b2=bits[2], b3=bits[3],
         header=environment("SIGNOFF_HEADER"), root=ROOT, osdi=OSDI,
-        card=tables.model_card(table, coil),
+        card=tables.model_card(table, coil), steady=STEADY,
     )
     text = run_deck(deck, f"model_code{code}_vc{vcont:g}")
     return figure(text, "f_ghz"), figure(text, "amplitude_v")

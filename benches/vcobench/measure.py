@@ -68,8 +68,8 @@ def figure(text: str, name: str) -> float:
 
 def error_pct(freq_ghz: float, target_ghz: float) -> float:
     """Absolute error of freq_ghz from target_ghz in percent."""
-    freq = _positive("freq_ghz", freq_ghz)
-    target = _positive("target_ghz", target_ghz)
+    freq = positive("freq_ghz", freq_ghz)
+    target = positive("target_ghz", target_ghz)
     return abs(freq - target) / target * 100.0
 
 
@@ -77,10 +77,10 @@ def pushing_mhz_per_v(
     freq_low_ghz: float, vdd_low: float, freq_high_ghz: float, vdd_high: float
 ) -> float:
     """Supply pushing: absolute frequency change in MHz per volt between two supplies."""
-    f_low = _positive("freq_low_ghz", freq_low_ghz)
-    v_low = _positive("vdd_low", vdd_low)
-    f_high = _positive("freq_high_ghz", freq_high_ghz)
-    v_high = _positive("vdd_high", vdd_high)
+    f_low = positive("freq_low_ghz", freq_low_ghz)
+    v_low = positive("vdd_low", vdd_low)
+    f_high = positive("freq_high_ghz", freq_high_ghz)
+    v_high = positive("vdd_high", vdd_high)
     if v_high == v_low:
         raise MeasureError(f"pushing needs two supplies, got {vdd_low!r} V twice")
     return abs((f_high - f_low) * 1000.0 / (v_high - v_low))
@@ -103,8 +103,8 @@ def tuning_figures(points: Iterable[Sequence[Any]]) -> Tuple[float, float]:
             raise MeasureError(
                 f"tuning point {point!r} is not (label, f_0p2, f_1p0)"
             ) from None
-        f_a = _positive(f"{label} freq at vcont 0.2 V", f_a)
-        f_b = _positive(f"{label} freq at vcont 1.0 V", f_b)
+        f_a = positive(f"{label} freq at vcont 0.2 V", f_a)
+        f_b = positive(f"{label} freq at vcont 1.0 V", f_b)
         lows.append(min(f_a, f_b))
         highs.append(max(f_a, f_b))
 
@@ -114,12 +114,19 @@ def tuning_figures(points: Iterable[Sequence[Any]]) -> Tuple[float, float]:
     return max(lows), min(highs)
 
 
-def _positive(what: str, value: Any) -> float:
+def finite(what: str, value: Any) -> float:
+    """value as a float; MeasureError unless a finite real number."""
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
         raise MeasureError(f"{what} = {value!r} is not a number")
     number = float(value)
     if not math.isfinite(number):
         raise MeasureError(f"{what} = {value!r} is not finite")
+    return number
+
+
+def positive(what: str, value: Any) -> float:
+    """value as a float; MeasureError unless a finite positive number."""
+    number = finite(what, value)
     if number <= 0:
         raise MeasureError(f"{what} = {value!r} is not positive")
     return number

@@ -3,14 +3,13 @@
 from __future__ import annotations
 
 import math
-import numbers
 import os
 import re
 from dataclasses import dataclass
-from typing import Any, Dict, Iterable, List, Sequence, Tuple
+from typing import Dict, Iterable, List, Sequence, Tuple
 
 from lcvco.reading import parse_number
-from vcobench.measure import MeasureError
+from vcobench.measure import MeasureError, finite, positive
 
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
@@ -40,12 +39,12 @@ def leeson_dbc(
     temp_c: float,
 ) -> float:
     """Leeson's phase noise in dBc/Hz for a peak differential amplitude across Rdiff."""
-    f0 = _positive("f0_hz", f0_hz)
-    amplitude = _positive("amplitude_v", amplitude_v)
-    r_diff = _positive("r_diff_ohm", r_diff_ohm)
-    q = _positive("q_loaded", q_loaded)
-    offset = _positive("offset_hz", offset_hz)
-    factor = _finite("noise_factor", noise_factor)
+    f0 = positive("f0_hz", f0_hz)
+    amplitude = positive("amplitude_v", amplitude_v)
+    r_diff = positive("r_diff_ohm", r_diff_ohm)
+    q = positive("q_loaded", q_loaded)
+    offset = positive("offset_hz", offset_hz)
+    factor = finite("noise_factor", noise_factor)
     if factor < 1:
         raise MeasureError(f"noise_factor = {noise_factor!r} is below 1")
 
@@ -57,17 +56,17 @@ def leeson_dbc(
 
 def fm_dbc(sensitivity: float, density: float, offset_hz: float) -> float:
     """Phase noise in dBc/Hz of a small noise (density per root hertz) through K in Hz per unit."""
-    gain = _finite("sensitivity", sensitivity)
+    gain = finite("sensitivity", sensitivity)
     if gain == 0:
         raise MeasureError("sensitivity is exactly zero, so its runs did not move the frequency")
-    noise = _positive("density", density)
-    offset = _positive("offset_hz", offset_hz)
+    noise = positive("density", density)
+    offset = positive("offset_hz", offset_hz)
     return 10 * math.log10((gain * noise) ** 2 / (2 * offset ** 2))
 
 
 def power_sum_dbc(terms: Iterable[float]) -> float:
     """Sum of dB terms as powers."""
-    values = [_finite("term", term) for term in terms]
+    values = [finite("term", term) for term in terms]
     if not values:
         raise MeasureError("no terms to sum")
     return 10 * math.log10(sum(10 ** (value / 10) for value in values))
@@ -75,12 +74,12 @@ def power_sum_dbc(terms: Iterable[float]) -> float:
 
 def thermal_density(resistance_ohm: float, temp_c: float) -> float:
     """Open-circuit thermal noise of a resistor in V per root hertz."""
-    resistance = _positive("resistance_ohm", resistance_ohm)
+    resistance = positive("resistance_ohm", resistance_ohm)
     return math.sqrt(4 * BOLTZMANN * kelvin(temp_c) * resistance)
 
 
 def kelvin(temp_c: float) -> float:
-    value = _finite("temp_c", temp_c) + ZERO_CELSIUS
+    value = finite("temp_c", temp_c) + ZERO_CELSIUS
     if value <= 0:
         raise MeasureError(f"temperature {temp_c!r} C is below absolute zero")
     return value
@@ -88,23 +87,23 @@ def kelvin(temp_c: float) -> float:
 
 def slope(x_low: float, y_low: float, x_high: float, y_high: float) -> float:
     """Finite difference (y_high - y_low) / (x_high - x_low)."""
-    low = _finite("x_low", x_low)
-    high = _finite("x_high", x_high)
+    low = finite("x_low", x_low)
+    high = finite("x_high", x_high)
     if high == low:
         raise MeasureError(f"a slope needs two points, got x = {x_low!r} twice")
-    return (_finite("y_high", y_high) - _finite("y_low", y_low)) / (high - low)
+    return (finite("y_high", y_high) - finite("y_low", y_low)) / (high - low)
 
 
 def tank_reactance(
     f_low_hz: float, b_low: float, f_high_hz: float, b_high: float
 ) -> Tuple[float, float]:
     """(C, L) of a parallel LC whose susceptance is b_low and b_high at two frequencies."""
-    w_low = 2 * math.pi * _positive("f_low_hz", f_low_hz)
-    w_high = 2 * math.pi * _positive("f_high_hz", f_high_hz)
+    w_low = 2 * math.pi * positive("f_low_hz", f_low_hz)
+    w_high = 2 * math.pi * positive("f_high_hz", f_high_hz)
     if w_high <= w_low:
         raise MeasureError(f"tank frequencies {f_low_hz!r} and {f_high_hz!r} Hz are not ascending")
-    b_low = _finite("b_low", b_low)
-    b_high = _finite("b_high", b_high)
+    b_low = finite("b_low", b_low)
+    b_high = finite("b_high", b_high)
 
     # solve w C - 1/(w L) = b at both points
     capacitance = (b_high * w_high - b_low * w_low) / (w_high ** 2 - w_low ** 2)
@@ -124,18 +123,18 @@ def kvco_at_offset(kvco: float, k_low: float, k_high: float, follow_low: complex
     The varactor halves see vcont less their gate, so each gate's sensitivity counts by
     one less its share; the DC Kvco is scaled by that weighted sum over the plain sum.
     """
-    low = _positive("k_low", k_low)
-    high = _positive("k_high", k_high)
-    return abs(_finite("kvco", kvco)) * abs(low * (1 - follow_low) + high * (1 - follow_high)) \
+    low = positive("k_low", k_low)
+    high = positive("k_high", k_high)
+    return abs(finite("kvco", kvco)) * abs(low * (1 - follow_low) + high * (1 - follow_high)) \
         / (low + high)
 
 
 def noise_factor(active_power: float, tank_power: float) -> float:
     """1 plus the active devices' noise power over the tank loss's, both at the tank."""
-    active = _finite("active_power", active_power)
+    active = finite("active_power", active_power)
     if active < 0:
         raise MeasureError(f"active noise power {active_power!r} is negative")
-    return 1 + active / _positive("tank_power", tank_power)
+    return 1 + active / positive("tank_power", tank_power)
 
 
 # Per-device noise output
@@ -276,19 +275,3 @@ def with_header(deck: str, header: str, netlist: str, root: str) -> str:
             line = match.group(1) + os.path.join(root, match.group(2))
         body.append(line)
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
-
-
-def _finite(what: str, value: Any) -> float:
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise MeasureError(f"{what} = {value!r} is not a number")
-    number = float(value)
-    if not math.isfinite(number):
-        raise MeasureError(f"{what} = {value!r} is not finite")
-    return number
-
-
-def _positive(what: str, value: Any) -> float:
-    number = _finite(what, value)
-    if number <= 0:
-        raise MeasureError(f"{what} = {value!r} is not positive")
-    return number

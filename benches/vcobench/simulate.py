@@ -10,6 +10,16 @@ from vcobench.measure import MeasureError, figure
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
+# settled run of 30 ns, frequency from 20 rising crossings of outp minus outn after 20 ns
+STEADY = """save outp outn
+tran 2p 30n 0 2p
+let outd = v(outp) - v(outn)
+meas tran tstart when outd=0 rise=1 td=20n
+meas tran tstop when outd=0 rise=21 td=20n
+let f_ghz = 20 / (tstop - tstart) / 1e9
+echo "f_ghz = $&f_ghz"
+"""
+
 DECK = """steady run {label}
 .include {header}
 {temperature}
@@ -27,14 +37,7 @@ Ikick tankn tankp pulse(0 1u 0 10p 10p 0.48n 1)
 .option method=gear reltol=1e-4 chgtol=1e-13
 .control
 set num_threads=1
-save outp outn
-tran 2p 30n 0 2p
-let outd = v(outp) - v(outn)
-meas tran tstart when outd=0 rise=1 td=20n
-meas tran tstop when outd=0 rise=21 td=20n
-let f_ghz = 20 / (tstop - tstart) / 1e9
-echo "f_ghz = $&f_ghz"
-.endc
+{steady}.endc
 .end
 """
 
@@ -84,7 +87,7 @@ def steady_frequency(setting: Setting) -> float:
         temperature="" if setting.temp is None else f".temp {setting.temp:g}",
         vsup="{vdd}" if setting.vdd is None else f"{setting.vdd:g}",
         vcont=f"{setting.vcont:g}",
-        b0=bits[0], b1=bits[1], b2=bits[2], b3=bits[3],
+        b0=bits[0], b1=bits[1], b2=bits[2], b3=bits[3], steady=STEADY,
     )
     text = run_deck(deck, label, setting.temp)
 

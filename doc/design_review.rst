@@ -49,7 +49,7 @@ Findings on the plan
      - The model's capacitance sum left out the pair, buffer and wiring, so it read 4.6% high at tt.
      - serious
      - The model sums the coil's capacitance, a core term (pair, buffer input and tank bus), a varactor table against vcont and a bank table against code, all from driven runs at the tank amplitude at the same corner, with a harmonic correction (see P1).
-     - model_agreement at every corner (CI), 0.013 to 0.028% in the model testbench runs of 2026-12-25, and tests/test_tables.py.
+     - model_agreement at every corner (CI of 2026-12-25 at 11:42 UTC, 0.008 to 0.032%), tests/test_tables.py and tests/test_model.py.
    * - R8
      - Repeated trims and idle start-ups took most of the CI time.
      - serious
@@ -205,7 +205,7 @@ The first cut was reviewed after it landed, by running it as a new user would an
      - Above the gate-bias corner the in-loop Kvco is about 0.85 of its DC value.
      - minor
      - The datasheet gives Kvco against modulation frequency at tt, from an AC run of the varactor with its bias generator weighted by the measured gate sensitivities. With 1.5 Mohm gate resistors the corner is near 50 kHz.
-     - ``make datasheet``, recorded in the datasheet records.
+     - ``make datasheet`` of 2026-12-25 (runs G1, A1 and K1 in the datasheet records): 374.1 MHz/V at DC and 316.4 MHz/V above 300 kHz at tt, 0.85 of the DC value, with at most 4.7 degrees of lag near 40 kHz.
 
 Review of the model and the noise estimate
 ------------------------------------------

@@ -44,7 +44,7 @@ The third spacing, one replica PMOS VGS, gave 259 to 355 MHz/V at the four corne
 
 ## Varactor curve at the bottom of the range
 
-With vbhigh at 0.52 V at ss_cold, the high half's gate sits above its well when vcont is near 0.2 V, so that half moves towards accumulation and its capacitance rises again as vcont falls. A sweep at ss_cold and code 8 gave 2.7239, 2.7253 and 2.7225 GHz at vcont 0.10, 0.15 and 0.20 V, so the slope at 0.2 V was only 55 MHz/V and it reversed below 0.15 V. The rppd that sets vbhigh was raised from 40 to 110 kohm, which puts vbhigh at 0.42 V at tt and 0.46 V at ss_cold. The same sweep then gave 2.7422, 2.7426 and 2.7389 GHz, a slope of 74 MHz/V at 0.2 V, and a reversal of 0.4 MHz between 0.10 and 0.15 V, outside the specified range. The closer spacing raised the slope at vcont 0.6 V to 320 to 409 MHz/V. A try with 10% larger varactors in the same run reached 453 MHz/V at ss_cold, above the project's 450 MHz/V row, so the varactors kept their size. On the redrawn core (0.4 um varactor fingers, extracted pair, varactor and bank) the same sweep at ss_cold gave 2.7008, 2.7008 and 2.6982 GHz at vcont 0.10, 0.15 and 0.20 V (`signoff sim signoff/vco.toml osc --corner ss_cold --at vc=0.1,0.15,0.2`), so the curve is flat within the printed resolution below 0.15 V and its slope at 0.2 V is about 52 MHz/V. The flat low end stays on the pending list.
+With vbhigh at 0.52 V at ss_cold, the high half's gate sits above its well when vcont is near 0.2 V, so that half moves towards accumulation and its capacitance rises again as vcont falls. A sweep at ss_cold and code 8 gave 2.7239, 2.7253 and 2.7225 GHz at vcont 0.10, 0.15 and 0.20 V, so the slope at 0.2 V was only 55 MHz/V and it reversed below 0.15 V. The rppd that sets vbhigh was raised from 40 to 110 kohm, which puts vbhigh at 0.42 V at tt and 0.46 V at ss_cold. The same sweep then gave 2.7422, 2.7426 and 2.7389 GHz, a slope of 74 MHz/V at 0.2 V, and a reversal of 0.4 MHz between 0.10 and 0.15 V, outside the specified range. The closer spacing raised the slope at vcont 0.6 V to 320 to 409 MHz/V. A try with 10% larger varactors in the same run reached 453 MHz/V at ss_cold, above the project's 450 MHz/V row, so the varactors kept their size. On the redrawn core (0.4 um varactor fingers, extracted pair, varactor and bank) the same sweep at ss_cold gave 2.7008, 2.7008 and 2.6982 GHz at vcont 0.10, 0.15 and 0.20 V (`signoff sim signoff/vco.toml osc --corner ss_cold --at vc=0.1,0.15,0.2`), so the curve is flat within the printed resolution below 0.15 V and its slope at 0.2 V is about 52 MHz/V. vcont below 0.2 V is outside the operating conditions, and the datasheet says so, so the flat low end left the pending list once the datasheet was written.
 
 ## Band centre after the varactor changes
 

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while the schematic was brought up, with its cause and the fix. Figures come from `signoff sim` runs on the schematic with estimated wire loads, at the corner named.
+Each entry is a failure met while the macro was brought up, with its cause and the fix. Figures come from `signoff sim` runs at the corner named. Entries from before the layout was drawn are on the schematic with estimated wire loads, and later ones name their netlist.
 
 ## Enable switch below the mirror pulled the tail gate down
 

@@ -31,13 +31,13 @@ The curves and tables behind this guide are in `doc/datasheet_records.md`, which
 |---|---|
 | supply | 1.14 to 1.26 V |
 | temperature | -10 to 100 C |
-| reference | 200 uA into iref, source resistance 100 kohm or more |
+| reference | 200 uA into iref (tested with 100 kohm and 1 pF across the source) |
 | coil | 2 nH per side to vdd, Q of 10 at 2.5 GHz (314 ohm across each half), 100 fF per side |
 | load | up to 30 fF per side on outp and outn |
 | vcont | 0.2 to 1.0 V from the loop filter |
-| en and trim pins | static CMOS levels, driven through up to 1 kohm |
+| en and trim pins | static CMOS levels (tested through 1 kohm with 100 ps edges) |
 
-The tuning rows are guaranteed over vcont 0.2 to 1.0 V only. Below 0.2 V the high varactor half of each side leaves depletion at ss_cold, and the curve is flat within 0.1 MHz between 0.10 and 0.15 V.
+The tuning rows are guaranteed over vcont 0.2 to 1.0 V only. Below 0.2 V the high varactor half of each side moves towards accumulation at ss_cold, and the curve is flat within 0.1 MHz between vcont 0.10 and 0.15 V at code 8.
 
 ## Operation
 
@@ -93,7 +93,7 @@ The envelope overshoots once by about 11% near 13 ns at ss_hot (0.64 V against a
 
 ## Power
 
-The macro draws 2.94 mW at tt from the supply and the reference together, against the 5 mW limit: about 1.6 mA of tail current, 0.6 mA in the buffer and the reference branch.
+The macro draws 2.94 mW at tt from the supply and the reference together, against the 5 mW limit: about 1.66 mA of tail current, 0.6 mA in the buffer and 0.2 mA in the reference branch.
 
 ## Phase noise
 
@@ -118,7 +118,7 @@ The estimate assumes a noiseless vcont. Noise on vcont adds Kvco times its densi
 | vco_varactor | 190.1 by 72.7 um | 13813.6 um2 |
 | vco_bank | 337.9 by 35.2 um | 11894.8 um2 |
 
-The areas are signoff's layout figures of the drawn blocks. The tail, the bias and the buffer are not drawn yet, and the tank bus between the blocks is estimated at 40 fF per side.
+The areas are signoff's layout figures of the drawn blocks in the CI run. The tail, the bias and the buffer are not drawn yet, and the tank bus between the blocks is estimated at 40 fF per side.
 
 ## Trim procedure
 
@@ -126,7 +126,7 @@ The tester runs
 
     lcvco-trim --target 2.5 --command "measure-frequency {code}"
 
-which sets each code in turn through the given command and reads its last line as the frequency in GHz, or `lcvco-trim --readings FILE` with one "code GHz" pair a line. The search sets trim3 to trim0 in turn from code 0 and keeps a bit while the reading is still above the target. It then compares the codes on either side of the target, reading only a code that it has not read, and keeps the closer one. An exact tie goes to the lower code. At most five readings are taken. A reading that is missing, not a number, not positive or outside 1 to 5 GHz stops the search with exit status 2, and a target outside the band returns the end code with the status below_band or above_band.
+which runs the given command for each code that the search needs and reads its last line as the frequency in GHz, or `lcvco-trim --readings FILE` with one "code GHz" pair a line. The search sets trim3 to trim0 in turn from code 0 and keeps a bit while the reading is still above the target. It then compares the codes on either side of the target, reading only a code that it has not read, and keeps the closer one. An exact tie goes to the lower code. At most five readings are taken. A reading that is missing, not a number, not positive or outside 1 to 5 GHz stops the search with exit status 2, and a target outside the band returns the end code with the status below_band or above_band.
 
 | Output line | Meaning |
 |---|---|

@@ -146,4 +146,4 @@ which runs the given command for each code that the search needs and reads its l
 | ss_hot | 2.44095 GHz | 2.44041 GHz | 0.022% |
 | ff_hot | 2.37652 GHz | 2.37577 GHz | 0.032% |
 
-These are runs M1 to M4 of `make datasheet` (2026-12-25, 11:12 to 11:20 UTC). Away from that point the model lies within -0.072 and +0.145% of the 27 transistor points of the same run (codes 0, 8 and 15, vcont 0.2, 0.6 and 1.0 V, at tt, ss_cold and ff_hot). The model gives frequency, tank amplitude, output swing, supply current and the iref pin's load. It has no start-up transient, no noise and no supply or temperature dependence of its own: take the tables at the corner that you need.
+These are runs M1 to M4 of `make datasheet` (2026-12-25, 11:12 to 11:20 UTC). Away from that point the model lies within -0.072 and +0.145% of the 27 transistor points of the same run (codes 0, 8 and 15, vcont 0.2, 0.6 and 1.0 V, at tt, ss_cold and ff_hot). The model gives frequency, tank amplitude, output swing, supply current and the iref pin's load. It has no start-up transient, no noise and no supply or temperature dependence of its own, so take the tables at the corner that you need.

@@ -11,7 +11,7 @@ from vcobench import tables
 from vcobench.blocks import WINDOW_PERIODS, Point, run, window, write_variants
 from vcobench.measure import MeasureError, figure
 from vcobench.simulate import (
-    ROOT, STEADY, Setting, SimulationError, environment, run_deck, steady_frequency,
+    ROOT, STEADY, Setting, SimulationError, code_bits, environment, run_deck, steady_frequency,
 )
 
 # judged point
@@ -185,9 +185,8 @@ def build_tables(cores, var, var_step, bank, result, points, coil) -> tables.Tab
 
 def model_run(table: tables.Tables, coil, code: int = CODE, vcont: float = VCONT):
     """Frequency in GHz and differential tank amplitude in V of the Verilog-A model in ngspice."""
-    bits = [(code >> bit) & 1 for bit in range(4)]
     deck = DECK.format(
-        code=code, vcont=f"{vcont:g}", b0=bits[0], b1=bits[1], b2=bits[2], b3=bits[3],
+        code=code, vcont=f"{vcont:g}", **code_bits(code),
         header=environment("SIGNOFF_HEADER"), root=ROOT, osdi=OSDI,
         card=tables.model_card(table, coil), steady=STEADY,
     )

@@ -3,7 +3,6 @@
 
 import math
 import os
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -26,7 +25,7 @@ from vcobench.noise import (
     thermal_density,
     with_header,
 )
-from vcobench.simulate import ROOT, SimulationError, environment, run_deck
+from vcobench.simulate import ROOT, SimulationError, environment, run_deck, temperatures
 
 OFFSET_HZ = 1e6
 VCONT = 0.6
@@ -151,9 +150,6 @@ print g_mid b_low b_high
 .end
 """
 
-_TEMPERATURE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
-
-
 def check_solver(name: str, log: str) -> None:
     if "Using KLU" in log or "Using SPARSE" not in log:
         raise SimulationError(f"{name} did not run on the sparse solver")
@@ -161,9 +157,7 @@ def check_solver(name: str, log: str) -> None:
 
 def small_signal_log(name: str, text: str) -> str:
     """Log of a run whose operating point must be a true one, on the sparse solver."""
-    log = run_deck(text, name)
-    if "Transient op" in log:
-        raise SimulationError(f"{name}: the operating point fell back to a transient one")
+    log = run_deck(text, name, true_op=True)
     check_solver(name, log)
     return log
 
@@ -268,10 +262,10 @@ def main() -> int:
             at_tail = read_noise(stream.read(), "noise_tail.txt")
         if any(device.lower() == "rvc" for device in at_tank.devices):
             raise MeasureError("the vcont resistor still makes noise")
-        temperatures = {float(value) for value in _TEMPERATURE.findall(noise_log)}
-        if len(temperatures) != 1:
-            raise MeasureError(f"noise runs at {sorted(temperatures)} C")
-        temp_c = temperatures.pop()
+        ran_at = temperatures(noise_log)
+        if len(ran_at) != 1:
+            raise MeasureError(f"noise runs at {sorted(ran_at)} C")
+        temp_c = ran_at.pop()
 
         # tank loss and loaded Q
         g_mid = figure(tank_log, "g_mid")

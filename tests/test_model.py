@@ -9,6 +9,7 @@ import pytest
 
 from vcobench import tables
 from vcobench.measure import figure
+from vcobench.simulate import code_bits
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -52,9 +53,8 @@ def osdi(tmp_path_factory):
 
 def run_model(osdi, tmp_path, code=8, vcont=0.6, enable=1.2):
     table = tables.read_tables(str(CASES / "model_tables_tt.txt"))
-    bits = [(code >> bit) & 1 for bit in range(4)]
     deck = DECK.format(root=ROOT, osdi=osdi, card=tables.model_card(table, COIL), vcont=vcont,
-                       enable=enable, b0=bits[0], b1=bits[1], b2=bits[2], b3=bits[3])
+                       enable=enable, **code_bits(code))
     path = tmp_path / f"model_{code}_{vcont}_{enable}.sp"
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,

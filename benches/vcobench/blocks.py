@@ -4,10 +4,10 @@ import cmath
 import math
 import os
 from dataclasses import dataclass
-from typing import Dict, Optional
+from typing import Dict
 
 from vcobench import tables
-from vcobench.simulate import ROOT, SimulationError, environment, run_deck
+from vcobench.simulate import ROOT, code_bits, environment, run_deck
 
 # vco_core instances of each isolated block; the bias generator feeds the varactor gates
 BLOCKS = {
@@ -114,14 +114,13 @@ def run(point: Point, variants: Dict[str, str]) -> Dict:
     """Run one driven point and return its columns and the start of its window."""
     folder = environment("SIGNOFF_DIR")
     label = point.label()
-    bits = [(point.code >> bit) & 1 for bit in range(4)]
     start = SETTLE_PERIODS / point.freq
     stop = (SETTLE_PERIODS + WINDOW_PERIODS + 0.5) / point.freq
     values = dict(
         block=point.block, label=label, root=ROOT, stop=stop,
         header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"),
         variant=variants[point.block], vcont=f"{point.vcont:g}",
-        b0=bits[0], b1=bits[1], b2=bits[2], b3=bits[3],
+        **code_bits(point.code),
         amplitude=point.amplitude, freq=point.freq,
     )
 
@@ -147,20 +146,17 @@ def run(point: Point, variants: Dict[str, str]) -> Dict:
             **values,
         )
 
-    log = run_deck(deck, label)
-    if "Transient op started" in log:
-        raise SimulationError(f"{label}: the operating point did not solve")
+    run_deck(deck, label, true_op=True)
     columns = tables.read_columns(os.path.join(folder, f"{label}.txt"))
     return {"columns": columns, "start": start}
 
 
-def window(result: Dict, point: Point, into_p: str = "into_p", into_n: str = "into_n",
-           amplitude: Optional[float] = None) -> tables.Drive:
+def window(result: Dict, point: Point, into_p: str = "into_p", into_n: str = "into_n") -> tables.Drive:
     """Per-side admittance of the chosen current pair over the run's window."""
     columns = result["columns"]
     for name in (into_p, into_n):
         if name not in columns:
             raise tables.MeasureError(f"{point.label()} has no column {name}")
     pair = {"time": columns["time"], "into_p": columns[into_p], "into_n": columns[into_n]}
-    return tables.drive(pair, amplitude or point.amplitude, point.freq, result["start"],
+    return tables.drive(pair, point.amplitude, point.freq, result["start"],
                         WINDOW_PERIODS)

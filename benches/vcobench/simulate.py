@@ -4,7 +4,7 @@ import os
 import re
 import subprocess
 from dataclasses import dataclass
-from typing import Optional
+from typing import Dict, Optional, Set
 
 from vcobench.measure import MeasureError, figure
 
@@ -64,6 +64,16 @@ class Setting:
         return "_".join(parts)
 
 
+def code_bits(code: int) -> Dict[str, int]:
+    """The band code as the decks' parameters b3 to b0."""
+    return {f"b{bit}": (code >> bit) & 1 for bit in range(4)}
+
+
+def temperatures(log: str) -> Set[float]:
+    """Every temperature that an ngspice log says it ran at."""
+    return {float(value) for value in _TEMPERATURE.findall(log)}
+
+
 def environment(name: str) -> str:
     value = os.environ.get(name)
     if not value:
@@ -76,7 +86,6 @@ def steady_frequency(setting: Setting) -> float:
     if not 0 <= setting.code <= 15:
         raise ValueError(f"code {setting.code} is outside 0 to 15")
     label = setting.label()
-    bits = [(setting.code >> bit) & 1 for bit in range(4)]
 
     # write the deck
     deck = DECK.format(
@@ -87,7 +96,7 @@ def steady_frequency(setting: Setting) -> float:
         temperature="" if setting.temp is None else f".temp {setting.temp:g}",
         vsup="{vdd}" if setting.vdd is None else f"{setting.vdd:g}",
         vcont=f"{setting.vcont:g}",
-        b0=bits[0], b1=bits[1], b2=bits[2], b3=bits[3], steady=STEADY,
+        steady=STEADY, **code_bits(setting.code),
     )
     text = run_deck(deck, label, setting.temp)
 
@@ -97,8 +106,11 @@ def steady_frequency(setting: Setting) -> float:
         raise SimulationError(f"{label}: {error}") from None
 
 
-def run_deck(deck: str, label: str, temp: Optional[float] = None) -> str:
-    """Run one deck in $SIGNOFF_DIR and return its log; SimulationError if ngspice failed."""
+def run_deck(deck: str, label: str, temp: Optional[float] = None, true_op: bool = False) -> str:
+    """Run one deck in $SIGNOFF_DIR and return its log; SimulationError if ngspice failed.
+
+    With true_op, an operating point that fell back to a transient one fails as well.
+    """
     folder = environment("SIGNOFF_DIR")
     path = os.path.join(folder, f"{label}.sp")
     with open(path, "w") as stream:
@@ -117,7 +129,9 @@ def run_deck(deck: str, label: str, temp: Optional[float] = None) -> str:
 
     # check the temperature it ran at
     if temp is not None:
-        temperatures = {float(value) for value in _TEMPERATURE.findall(text)}
-        if temperatures != {float(temp)}:
-            raise SimulationError(f"{label} ran at {sorted(temperatures)} C, not {temp} C")
+        ran_at = temperatures(text)
+        if ran_at != {float(temp)}:
+            raise SimulationError(f"{label} ran at {sorted(ran_at)} C, not {temp} C")
+    if true_op and "Transient op" in text:
+        raise SimulationError(f"{label}: the operating point fell back to a transient one")
     return text

@@ -19,8 +19,14 @@ KLAYOUT ?= klayout
 LAYOUT_CELLS := vco_pair vco_varactor vco_bank
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
+# The kit's PCell library writes its preprocessed modules into the temporary folder under
+# fixed names and deletes them once loaded, so two KLayout runs at once (signoff builds the
+# planted faults side by side) can delete each other's files; each run gets a folder of its own.
+KLAYOUT_KIT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT)
+
 build/gds/%.gds: layout/%.py layout/draw.py layout/sg13.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd cells=$* -r layout/draw.py
+	@mkdir -p build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT_KIT) -zz -rd cells=$* -r layout/draw.py
 
 # extracted blocks with their fingers merged, for the whole-VCO runs
 merged: $(LAYOUT_CELLS:%=build/merged/%.spice)
@@ -43,7 +49,8 @@ build/model/lcvco.osdi: model/lcvco.va
 
 # layout pictures for the documents, generated from the drawn blocks
 pictures: layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/picture.py
+	@mkdir -p build/tmp/pictures
+	TMPDIR=$(CURDIR)/build/tmp/pictures $(KLAYOUT_KIT) -zz -r layout/picture.py
 
 # own latch-up tie and wide-metal spacing checks
 rules: layout

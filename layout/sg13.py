@@ -4,6 +4,18 @@ import pya
 
 LIBRARY = "SG13_dev"
 
+
+class DrawError(Exception):
+    """A block that can't be drawn; KLayout exits non-zero on it, unlike on SystemExit."""
+
+
+def kit_library():
+    """The kit's PCell library, which KLayout loads at start-up and may have failed to."""
+    library = pya.Library.library_by_name(LIBRARY)
+    if library is None:
+        raise DrawError(f"the kit's PCell library {LIBRARY} did not load; see the messages above")
+    return library
+
 # drawing layers (layer, datatype)
 LAYERS = {
     "Activ": (1, 0),
@@ -53,7 +65,7 @@ def label(cell, name, text, x, y):
 def device(layout, name, **params):
     cell = layout.create_cell(name, LIBRARY, params)
     if cell is None:
-        raise SystemExit(f"{LIBRARY} has no PCell {name}")
+        raise DrawError(f"{LIBRARY} has no PCell {name}")
     return cell
 
 

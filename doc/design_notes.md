@@ -152,3 +152,7 @@ At 1 MHz the varactor gates follow vcont through their coupling capacitors by 0.
 ## A bank unit left out of bit 2
 
 The third planted fault leaves one unit of bit 2 out of both the schematic and the layout, a slip in typing the repeated unit list that LVS cannot see. It moves the bank table that the model takes at codes 4 to 7 and 12 to 15 by one unit (about 37 fF per side). The bank's own configuration now holds the bank's linearity with the row bank_dnl (at most 0.5 steps from the line through codes 0 and 15, measured at codes 1, 2, 4, 7 and 8), which the fault misses with 0.796 steps at code 4 at every corner against 0.02 without it. The row does not by itself prove a monotonic code at the steps from 3 to 4 and from 11 to 12, since bits 1 and 2 could err in the same direction by 0.5 steps each. The measured errors are below 0.03 steps.
+
+## A planted fault's layout was not redrawn
+
+In the clean-clone CI run of 2026-12-25 started at 12:17 UTC, the build of the bank_unit_missing fault failed, so signoff counted no catch and `.ci/run` ended with an error. Its build log shows the kit's PCell library failing to load (a FileNotFoundError on a file `rfpmosHV_code_pre.py` in /tmp), then KLayout exiting 0 without writing the GDS, so the extraction compared the old bank layout with the patched schematic and LVS failed. There were two causes. The kit's library writes each preprocessed PCell module under a fixed name in the temporary folder and deletes it once loaded, and signoff builds the two bank faults at the same time, so one KLayout run can delete the other's file. Then the layout driver stopped with SystemExit when the library had no PCell, and KLayout exits 0 on SystemExit. Four KLayout draws at once, run 8 times from separate copies with the shared /tmp, reproduced the library failure once in 32 runs. The fix gives each KLayout run in the Makefile its own temporary folder under build/tmp, checks that the kit's library has loaded before drawing, and stops the driver on an exception that KLayout turns into a non-zero exit. Ten rounds of four draws at once with separate temporary folders all loaded the library (this does not prove the race gone, but the fixed file names no longer meet). tests/test_draw.py checks that a missing library and an unknown block fail without a GDS. The redrawn blocks match the earlier ones in strmcmp.

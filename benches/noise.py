@@ -87,10 +87,10 @@ print f_hz amplitude_v
 .end
 """
 
-# The noise runs take vcont from 10 kohm made noiseless and 1 nF of loop filter.
-# KLU breaks .noise, so they ask for the sparse solver, and the log is checked for it.
-NOISE = """noise at the operating point
-.include {header}
+# The noise and tank runs take vcont from 10 kohm and 1 nF of loop filter, and drive the
+# tank with a differential test current. KLU breaks .noise, so they ask for the sparse
+# solver, and the log is checked for it.
+TEST_CURRENT = """.include {header}
 .include {netlist}
 .include {core}
 {fixture}
@@ -103,7 +103,10 @@ Itest tankn tankp dc 0 ac 1
 .control
 set num_threads=1
 set numdgt=10
-alter rvc noisy=0
+"""
+
+# the noise run makes the 10 kohm noiseless
+NOISE = "noise at the operating point\n" + TEST_CURRENT + """alter rvc noisy=0
 op
 let tank_offset_v = v(tankp) - v(tankn)
 let tail_ma = v(xdut.isense) * 1000
@@ -126,21 +129,7 @@ print follow_low_re follow_low_im follow_high_re follow_high_im
 .end
 """
 
-TANK = """tank admittance without the pair and the tail
-.include {header}
-.include {netlist}
-.include {core}
-{fixture}
-CLF vcont 0 1n
-
-* differential test current into the tank
-Itest tankn tankp dc 0 ac 1
-
-.option sparse
-.control
-set num_threads=1
-set numdgt=10
-ac lin 3 {f_low:.10g} {f_high:.10g}
+TANK = "tank admittance without the pair and the tail\n" + TEST_CURRENT + """ac lin 3 {f_low:.10g} {f_high:.10g}
 let admittance = 1 / (v(tankp) - v(tankn))
 let g_mid = real(admittance[1])
 let b_low = imag(admittance[0])
@@ -149,6 +138,7 @@ print g_mid b_low b_high
 .endc
 .end
 """
+
 
 def check_solver(name: str, log: str) -> None:
     if "Using KLU" in log or "Using SPARSE" not in log:

@@ -9,7 +9,7 @@ import pytest
 
 from vcobench import tables
 from vcobench.measure import figure
-from vcobench.simulate import code_bits
+from vcobench.simulate import STEADY, code_bits
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -24,13 +24,7 @@ NVCO vdd 0 iref en vcont trim3 trim2 trim1 trim0 outp outn vco
 .control
 pre_osdi {osdi}
 set num_threads=1
-tran 2p 30n 0 2p
-let outd = v(outp) - v(outn)
-meas tran tstart when outd=0 rise=1 td=20n
-meas tran tstop when outd=0 rise=21 td=20n
-let f_ghz = 20 / (tstop - tstart) / 1e9
-echo "f_ghz = $&f_ghz"
-meas tran top max v(outp) from=20n to=30n
+{steady}meas tran top max v(outp) from=20n to=30n
 meas tran bottom min v(outp) from=20n to=30n
 let swing = top - bottom
 echo "swing_v = $&swing"
@@ -54,7 +48,7 @@ def osdi(tmp_path_factory):
 def run_model(osdi, tmp_path, code=8, vcont=0.6, enable=1.2):
     table = tables.read_tables(str(CASES / "model_tables_tt.txt"))
     deck = DECK.format(root=ROOT, osdi=osdi, card=tables.model_card(table, COIL), vcont=vcont,
-                       enable=enable, **code_bits(code))
+                       enable=enable, steady=STEADY, **code_bits(code))
     path = tmp_path / f"model_{code}_{vcont}_{enable}.sp"
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,

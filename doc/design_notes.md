@@ -156,3 +156,7 @@ The third planted fault leaves one unit of bit 2 out of both the schematic and t
 ## A planted fault's layout was not redrawn
 
 In the clean-clone CI run of 2026-12-25 started at 12:17 UTC, the build of the bank_unit_missing fault failed, so signoff counted no catch and `.ci/run` ended with an error. Its build log shows the kit's PCell library failing to load (a FileNotFoundError on a file `rfpmosHV_code_pre.py` in /tmp), then KLayout exiting 0 without writing the GDS, so the extraction compared the old bank layout with the patched schematic and LVS failed. There were two causes. The kit's library writes each preprocessed PCell module under a fixed name in the temporary folder and deletes it once loaded, and signoff builds the two bank faults at the same time, so one KLayout run can delete the other's file. Then the layout driver stopped with SystemExit when the library had no PCell, and KLayout exits 0 on SystemExit. Four KLayout draws at once, run 8 times from separate copies with the shared /tmp, reproduced the library failure once in 32 runs. The fix gives each KLayout run in the Makefile its own temporary folder under build/tmp, checks that the kit's library has loaded before drawing, and stops the driver on an exception that KLayout turns into a non-zero exit. Ten rounds of four draws at once with separate temporary folders all loaded the library (this does not prove the race gone, but the fixed file names no longer meet). tests/test_draw.py checks that a missing library and an unknown block fail without a GDS. The redrawn blocks match the earlier ones in strmcmp.
+
+## Fingers written with m share one mismatch draw
+
+The pair (36 fingers per side), each varactor half (25 fingers) and the bank unit's switch (13 fingers) are written as one instance of the kit's device with m set to the finger count, and the merged extracted netlists that the whole-VCO rows use are written the same way by `scripts/merge_fingers.py`, which keeps the extracted runs about five times faster. The kit's mismatch library draws its width and length offsets (4 nm and 2 nm) once per instance, whatever m is, so all fingers of such an instance share one draw. The specification's rule, no m on a subcircuit of the project's own, holds, and the mirrors and the bank units that must match are repeated instances. But trim_accuracy_mismatch (0.43% at worst in the CI runs of 2026-12-25) is taken with one draw per finger group. With each finger a repeated instance, the offsets of a group would average over its fingers, so the figure is expected to be pessimistic. No run with repeated fingers has been made, so this expectation is not checked.

@@ -49,7 +49,7 @@ Findings on the plan
      - The model's capacitance sum left out the pair, buffer and wiring, so it read 4.6% high at tt.
      - serious
      - The model sums the coil's capacitance, a core term (pair, buffer input and tank bus), a varactor table against vcont and a bank table against code, all from driven runs at the tank amplitude at the same corner, with a harmonic correction (see P1).
-     - model_agreement at every corner (CI of 2026-12-25 at 11:42 UTC and at 12:47 UTC, 0.008 to 0.032%), tests/test_tables.py and tests/test_model.py.
+     - model_agreement at every corner (CI of 2026-12-25 at 11:42, 12:47 and 13:09 UTC, 0.008 to 0.032%), tests/test_tables.py and tests/test_model.py.
    * - R8
      - Repeated trims and idle start-ups took most of the CI time.
      - serious

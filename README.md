@@ -46,7 +46,7 @@ The tank devices (the pair, the varactors and the bank switches) use the PDK's R
 
 ## Results
 
-The pair, the varactor and the bank are extracted from their layout (capacitance only), with their fingers merged by `scripts/merge_fingers.py`. The tail, the bias and the buffer are schematics with estimated wire loads, so signoff labels every whole-VCO row "on the schematic". Every figure below comes from `.ci/run` on a clean clone with an empty HOME, started on 2026-12-25 at 12:47 UTC (commit e4b88ac). It took 18 min 11 s on 8 cores (129 min of CPU) and exited 0, pytest passed all 203 tests, the whole-VCO run ended SIGNOFF OPEN with only pair_gm failing (it is on the pending list), and the three block runs ended SIGNOFF PASS with the three planted faults caught. An earlier clean-clone run of 2026-12-25 at 11:42 UTC took 24 min 39 s (175 min of CPU) for the same work. A machine with 2 cores would need about 65 to 90 minutes for that CPU time, which has not been tried. The worst value over the four corners is given, with its corner. `doc/datasheet_records.md` gives every row at every corner from the 11:42 UTC run; the worst figure of each row in the 12:47 UTC run's report equals the one there to the digits printed.
+The pair, the varactor and the bank are extracted from their layout (capacitance only), with their fingers merged by `scripts/merge_fingers.py`. The tail, the bias and the buffer are schematics with estimated wire loads, so signoff labels every whole-VCO row "on the schematic". Every figure below comes from `.ci/run` on a clean clone with an empty HOME, started on 2026-12-25 at 13:09 UTC (commit 6676511). It took 18 min 46 s on 8 cores (130 min of CPU) and exited 0, pytest passed all 203 tests, the whole-VCO run ended SIGNOFF OPEN with only pair_gm failing (it is on the pending list), and the three block runs ended SIGNOFF PASS with the three planted faults caught. An earlier clean-clone run of 2026-12-25 at 11:42 UTC took 24 min 39 s (175 min of CPU) for the same work. A machine with 2 cores would need about 65 to 90 minutes for that CPU time, which has not been tried. The worst value over the four corners is given, with its corner. `doc/datasheet_records.md` gives every row at every corner from the 11:42 UTC run; the worst figure of each row in the reports of the clean-clone runs at 12:47 UTC (commit e4b88ac) and 13:09 UTC equals the one there to the digits printed.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|

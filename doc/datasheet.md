@@ -10,7 +10,7 @@ Every figure below names the run that made it and its source:
 | model | the Verilog-A model in `model/lcvco.va` with the tables that its testbench takes from the extracted core at the same corner |
 | .noise estimate | small-signal noise analysis at the balanced operating point, combined by formula |
 
-The curves and tables behind this guide are in `doc/datasheet_records.md`, which `make datasheet` generates together with the plots (runs of 2026-12-25 from 11:12 to 11:42 UTC). Every row at every corner is listed there too, from the CI run on a clean clone that started on 2026-12-25 at 11:42 UTC. The row tables below give the worst corner of that run. The later clean-clone CI run that started at 12:47 UTC the same day gave the same worst figure for every row, to the digits printed in the records.
+The curves and tables behind this guide are in `doc/datasheet_records.md`, which `make datasheet` generates together with the plots (runs of 2026-12-25 from 11:12 to 11:42 UTC). Every row at every corner is listed there too, from the CI run on a clean clone that started on 2026-12-25 at 11:42 UTC. The row tables below give the worst corner of that run. The later clean-clone CI runs that started at 12:47 and 13:09 UTC the same day gave the same worst figure for every row, to the digits printed in the records.
 
 ## Pins
 

@@ -60,8 +60,8 @@ rules: layout
 crossings:
 	$(PYTHON) scripts/crossings.py
 
-# whole VCO at the typical corner
-sim:
+# whole VCO at the typical corner, on the drawn blocks
+sim: merged
 	$(SIGNOFF) sim signoff/vco.toml osc --corner tt
 
 test: all pytest rules signoff

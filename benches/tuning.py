@@ -4,7 +4,7 @@
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from vcobench.measure import MeasureError, tuning_figures
+from vcobench.measure import MeasureError, tuning_figures, tuning_reach
 from vcobench.simulate import Setting, SimulationError, steady_frequency
 from lcvco.trim import TrimError, trim
 
@@ -45,6 +45,7 @@ def main() -> int:
         ]
 
         f_low, f_high = tuning_figures(points)
+        reach_up, reach_down = tuning_reach(result.freq_ghz, points)
     except (SimulationError, TrimError, MeasureError) as error:
         print(f"tuning: {error}", file=sys.stderr)
         return 1
@@ -52,6 +53,9 @@ def main() -> int:
     print(f"code = {result.code}")
     print(f"f_low_ghz = {f_low:.5f}")
     print(f"f_high_ghz = {f_high:.5f}")
+    print(f"trimmed_ghz = {result.freq_ghz:.5f}")
+    print(f"reach_up_pct = {reach_up:.3f}")
+    print(f"reach_down_pct = {reach_down:.3f}")
     return 0
 
 

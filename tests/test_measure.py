@@ -12,6 +12,7 @@ from vcobench.measure import (
     pushing_mhz_per_v,
     read_figures,
     tuning_figures,
+    tuning_reach,
 )
 
 LOG = (Path(__file__).parent / "cases" / "osc_tt.log").read_text()
@@ -107,6 +108,45 @@ def test_tuning_figures_worst_point_first():
 
 def test_tuning_figures_worst_point_last():
     assert tuning_figures(OTHERS + [WORST]) == (2.412, 2.588)
+
+
+# Trimmed at 2.5 GHz, the worst point reaches 3.52% up and 3.52% down
+def test_tuning_reach_worst_point_first():
+    up, down = tuning_reach(2.5, [WORST] + OTHERS)
+    assert up == pytest.approx(3.52)
+    assert down == pytest.approx(3.52)
+
+
+def test_tuning_reach_worst_point_last():
+    up, down = tuning_reach(2.5, OTHERS + [WORST])
+    assert up == pytest.approx(3.52)
+    assert down == pytest.approx(3.52)
+
+
+# Each side has its own worst point, one above and one below the trim
+def test_tuning_reach_takes_each_side_from_its_own_worst_point():
+    points = [("hot", 2.60, 2.45), ("cold", 2.55, 2.40)]
+    up, down = tuning_reach(2.5, points)
+    assert up == pytest.approx(2.0)
+    assert down == pytest.approx(2.0)
+    up, down = tuning_reach(2.5, points[::-1])
+    assert (up, down) == (pytest.approx(2.0), pytest.approx(2.0))
+
+
+# A point that never reaches the trimmed frequency gives a negative reach
+def test_tuning_reach_is_negative_when_a_point_misses_the_trim():
+    up, down = tuning_reach(2.5, [("high", 2.53, 2.62)] + OTHERS)
+    assert down == pytest.approx(-1.2)
+    assert up == pytest.approx(4.0)
+    up, down = tuning_reach(2.5, OTHERS + [("low", 2.38, 2.47)])
+    assert up == pytest.approx(-1.2)
+    assert down == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("trimmed", [0.0, -2.5, math.nan, "2.5"], ids=["zero", "negative", "nan", "string"])
+def test_tuning_reach_raises_on_bad_trimmed_frequency(trimmed):
+    with pytest.raises(MeasureError):
+        tuning_reach(trimmed, OTHERS)
 
 
 @pytest.mark.parametrize(

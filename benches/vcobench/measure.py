@@ -114,6 +114,19 @@ def tuning_figures(points: Iterable[Sequence[Any]]) -> Tuple[float, float]:
     return max(lows), min(highs)
 
 
+def tuning_reach(trimmed_ghz: float, points: Iterable[Sequence[Any]]) -> Tuple[float, float]:
+    """Worst-point reach above and below the trimmed frequency, in percent.
+
+    points: as for tuning_figures. Returns (up_pct, down_pct): the least over points of
+    how far each point's higher frequency lies above trimmed_ghz, and of how far its lower
+    frequency lies below it. A point that does not reach past the trimmed frequency gives
+    a negative reach.
+    """
+    trimmed = positive("trimmed frequency", trimmed_ghz)
+    f_low, f_high = tuning_figures(points)
+    return (f_high / trimmed - 1.0) * 100.0, (1.0 - f_low / trimmed) * 100.0
+
+
 def finite(what: str, value: Any) -> float:
     """value as a float; MeasureError unless a finite real number."""
     if isinstance(value, bool) or not isinstance(value, numbers.Real):

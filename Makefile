@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid layout merged model pictures rules crossings sim test pytest signoff datasheet clean
+.PHONY: all gmid layout merged model pictures rules paths crossings sim test pytest signoff datasheet clean
 
 all: gmid layout merged model
 
@@ -56,6 +56,13 @@ pictures: layout
 rules: layout
 	$(PYTHON) scripts/layout_rules.py $(LAYOUT_CELLS:%=build/gds/%.gds)
 
+# tank wiring resistance, inductance and current density, with the bank's bits judged on
+# its own testbench run at ss_hot
+PATHS_DECLARATIONS ?= layout
+paths: layout build/merged/vco_bank.spice
+	$(SIGNOFF) sim signoff/vco_bank.toml bank --corner ss_hot -j 1 --out build/paths/bank_ss_hot
+	$(PYTHON) scripts/tank_paths.py --declarations $(PATHS_DECLARATIONS)
+
 # crossing corners, outside CI
 crossings:
 	$(PYTHON) scripts/crossings.py
@@ -64,7 +71,7 @@ crossings:
 sim:
 	$(SIGNOFF) sim signoff/vco.toml osc --corner tt
 
-test: all pytest rules signoff
+test: all pytest rules paths signoff
 
 pytest:
 	PYTHONPATH=python:benches $(PYTHON) -m pytest -v tests

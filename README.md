@@ -115,10 +115,11 @@ You need ngspice 45 with the PDK's OSDI models, OpenVAF, KLayout with the PDK's 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the whole VCO at the typical corner and prints its frequency, swing and power |
-| `make test` | builds the gm/ID tables, the layout and the merged extractions, runs pytest and the own layout rule check, then `signoff run` on every configuration in `signoff/` |
+| `make test` | builds the gm/ID tables, the layout and the merged extractions, runs pytest, the own layout rule check and the tank-path check, then `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws vco_pair, vco_varactor and vco_bank into `build/gds/` |
 | `make merged` | extracts the drawn blocks with Magic through signoff and merges their fingers into `build/merged/` |
 | `make rules` | checks LU.b and the wide-metal spacing rules on the drawn blocks |
+| `make paths` | measures the resistance, inductance and DC current density of the tank wiring of the drawn blocks against their budgets and writes `build/paths/table.md` |
 | `make pictures` | renders the drawn blocks into `doc/layout_*.png` |
 | `make crossings` | runs the whole-VCO testbenches at the seven crossing corners, outside CI |
 | `make model` | compiles the Verilog-A model with OpenVAF into `build/model/lcvco.osdi` |
@@ -126,6 +127,8 @@ You need ngspice 45 with the PDK's OSDI models, OpenVAF, KLayout with the PDK's 
 | `signoff sim signoff/vco.toml model --corner tt` | builds the model's tables at one corner and compares the model with the transistors |
 | `make gmid` | sweeps sg13_lv NMOS and PMOS into `build/gmid/` |
 | `python3 scripts/gmid_tables.py lookup nmos 0.13 ss_hot --gmid 12` | reads one row of the tables |
+
+`make paths` reads the `tank_paths()` declaration of each drawn block in `layout/`, a resistor network of straight strips and via arrays in the block's coordinates with the points where the tank current enters, and measures every leg on the drawn GDS. It fails when a pair drain finger is 1 ohm or more from its tank port at the high-resistance corner at 100 C, when a varactor coupling capacitor is 0.1 ohm or more from its port, when a bank bit's Q at ss_hot falls below 50 with its path counted, or when a via or strip carries more DC current than the PDK allows. Bank sources are named after their bit (bit1, bit2, bit4 or bit8). `make paths PATHS_DECLARATIONS=DIR` reads the declarations from another folder.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`, which lists every unmet row and every part not yet built. SIGNOFF FAIL means that a row failed that is not on that list.
 
@@ -149,7 +152,7 @@ The tester calls `lcvco-trim` (or `python3 -m lcvco`), which takes frequency rea
 | `benches/` | ngspice decks and the command testbenches (trim, tuning, model, noise) |
 | `python/lcvco/` | the trim procedure and its command line, the package that a tester installs |
 | `benches/vcobench/` | the testbench helpers: the ngspice runner, the figure and envelope readers, the model's driven runs and tables, and the phase-noise formulas |
-| `scripts/` | the gm/ID table generator, the seed check, the finger merge, the own layout rule check and the crossings runner |
+| `scripts/` | the gm/ID table generator, the seed check, the finger merge, the own layout rule check, the tank-path check and the crossings runner |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `model/` | the Verilog-A model |

@@ -9,7 +9,7 @@ import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
-from typing import Dict, List, Optional
+from typing import List, Optional
 
 import klayout.db as db
 import numpy as np
@@ -128,6 +128,10 @@ def inductance(length, width, thickness):
 
 # measure the layout
 
+def layer_of(name):
+    return METALS[name].layer if name in METALS else CUTS[name].layer
+
+
 class Layers:
     def __init__(self, path):
         try:
@@ -139,8 +143,7 @@ class Layers:
 
     def region(self, name):
         if name not in self.cache:
-            layer, datatype = METALS[name].layer if name in METALS else CUTS[name].layer
-            index = self.layout.find_layer(layer, datatype)
+            index = self.layout.find_layer(*layer_of(name))
             shapes = db.Region() if index is None else db.Region(self.top.begin_shapes_rec(index))
             self.cache[name] = shapes.merged()
         return self.cache[name]
@@ -277,7 +280,7 @@ class Network:
         drive = np.zeros(len(self.nodes))
         drive[index] = [entering[node] for node in entering if node != self.port]
         volts = np.concatenate([self.impedance["hot"] @ drive, [0.0]])
-        where = dict(self.index, **{self.port: len(self.nodes)})
+        where = {**self.index, self.port: len(self.nodes)}
         return [(volts[where[leg.a]] - volts[where[leg.b]]) / leg.ohm("hot") for leg in self.legs]
 
     def route(self, source):
@@ -436,7 +439,8 @@ def analyse(cell, declared, gds, bank=None):
                 groups[bit_of(name)].append(node)
             for bit, nodes in groups.items():
                 if len(nodes) != bit:
-                    raise PathError(f"{cell} {net}: bit{bit} has {len(nodes)} units, expected {bit}")
+                    raise PathError(f"{cell} {net}: bit{bit} has {len(nodes)} units, "
+                                    f"expected {bit}")
                 ohm = network.ohm(nodes, "hot")
                 step = (figures[f"c_code{bit}_ff"] - figures["c_code0_ff"]) / bit * 1e-15
                 alone = figures[f"q_bit{bit}"]
@@ -460,7 +464,8 @@ def tables(block):
             width = f"{leg.narrowest:.3g}" if leg.widest - leg.narrowest < 1e-6 else \
                 f"{leg.narrowest:.3g} to {leg.widest:.3g}"
             shape = f"| {leg.layer} | {width} | {leg.length:.3g} | "
-        lines.append(f"| {net} | {leg.a}-{leg.b} {shape}| {leg.ohm('typ'):.4g} | {leg.ohm('max'):.4g} "
+        lines.append(f"| {net} | {leg.a}-{leg.b} {shape}"
+                     f"| {leg.ohm('typ'):.4g} | {leg.ohm('max'):.4g} "
                      f"| {leg.henry() * 1e12:.3g} | {density:.3g} {unit} | {limit:g} {unit} "
                      f"| {'met' if density <= limit else 'over'} |")
     lines += ["", "| Net | Source | R typ (ohm) | R high (ohm) | R high at 100 C (ohm) | L (pH) "
@@ -471,10 +476,12 @@ def tables(block):
                      f"| {budget or 'see bits'} | {verdict} |")
     if block.bits:
         lines += ["", "| Net | Bit | R per unit at 100 C (ohm) | Step per unit (fF) | Plate (fF) "
-                  "| Q alone | Q with path | Budget | Verdict |", "|---|---|---|---|---|---|---|---|---|"]
+                  "| Q alone | Q with path | Budget | Verdict |",
+                  "|---|---|---|---|---|---|---|---|---|"]
         for net, bit, ohm, step, plate, alone, q, met in block.bits:
             lines.append(f"| {net} | bit{bit} | {ohm:.4g} | {step * 1e15:.4g} | {plate * 1e15:.4g} "
-                         f"| {alone:.4g} | {q:.4g} | at least {Q_MIN:g} | {'met' if met else 'over'} |")
+                         f"| {alone:.4g} | {q:.4g} | at least {Q_MIN:g} "
+                         f"| {'met' if met else 'over'} |")
     return lines
 
 
@@ -483,22 +490,24 @@ NOTES = [
     "",
     "Each source's resistance is taken to its block's tank port through the declared legs, "
     "measured on the drawn GDS with the sheet and via resistances of the SG13G2 process "
-    "specification (sections 2.13 and 2.14). The high column uses the max sheet and via values, and "
-    "the column at 100 C adds the sheets' temperature coefficients. The vias have no temperature "
-    "coefficient in the specification and are taken at their max. The pair and the varactor are "
-    "judged at the high corner at 100 C.",
+    "specification (sections 2.13 and 2.14). The high column uses the max sheet and via "
+    "values, and the column at 100 C adds the sheets' temperature coefficients. The vias have "
+    "no temperature coefficient in the specification and are taken at their max. The pair and "
+    "the varactor are judged at the high corner at 100 C.",
     "",
-    "L is the sum of the partial self-inductances of the strips along the lowest-resistance route, "
-    "L = 0.2 l [ln(2 l / (w + t)) + 0.5 + 0.2235 (w + t) / l] nH with l in mm (Grover, Ruehli), "
-    "where w is the width that gives the strip's resistance and t the metal thickness of section 2.16. "
-    "Mutual terms are left out. DC currents are solved at the high corner at 100 C and compared with "
-    "the limits of section 2.15, per cut or per um of the narrowest width.",
+    "L is the sum of the partial self-inductances of the strips along the lowest-resistance "
+    "route, L = 0.2 l [ln(2 l / (w + t)) + 0.5 + 0.2235 (w + t) / l] nH with l in mm "
+    "(Grover, Ruehli), where w is the width that gives the strip's resistance and t the metal "
+    "thickness of section 2.16. Mutual terms are left out. DC currents are solved at the high "
+    "corner at 100 C and compared with the limits of section 2.15, per cut or per um of the "
+    "narrowest width.",
     "",
     "A bank bit's Q counts its path as 1/Q = 1/Q_bit + 2 pi f R C_plate^2 / C_step at 2.5 GHz. "
-    "R is the resistance per unit at 100 C with every unit of the bit driven at once, so a trunk "
-    "shared by n units counts n times. C_plate is the unit MIM at its max capacitance (section 2.12) "
-    "and C_step the bit's own step per unit at ss_hot. Both sides are taken at the net's own R, and "
-    "the loss of the off state through the same path, which would raise the Q, is left out.",
+    "R is the resistance per unit at 100 C with every unit of the bit driven at once, so a "
+    "trunk shared by n units counts n times. C_plate is the unit MIM at its max capacitance "
+    "(section 2.12) and C_step the bit's own step per unit at ss_hot. Both sides are taken at "
+    "the net's own R, and the loss of the off state through the same path, which would raise "
+    "the Q, is left out.",
     "",
 ]
 
@@ -506,7 +515,8 @@ NOTES = [
 def main(argv: Optional[List[str]] = None) -> int:
     parser = argparse.ArgumentParser(description="Measure the tank wiring of the drawn blocks.")
     parser.add_argument("cells", nargs="*", default=list(CELLS), metavar="CELL")
-    parser.add_argument("--declarations", default="layout", help="folder of the CELL.py declarations")
+    parser.add_argument("--declarations", default="layout",
+                        help="folder of the CELL.py declarations")
     parser.add_argument("--gds", default="build/gds", help="folder of the drawn CELL.gds")
     parser.add_argument("--bank-run", default="build/paths/bank_ss_hot",
                         help="--out folder of the bank testbench run at ss_hot")

@@ -1,6 +1,5 @@
 """Tank path measurement"""
 
-import math
 import sys
 from pathlib import Path
 
@@ -15,7 +14,7 @@ HOT = 1 + 73 * 3800e-6  # TopMetal2 at 100 C
 
 
 def write_gds(folder, cell, boxes, nested=()):
-    """Write CELL.gds with boxes given as (layer name, x1, y1, x2, y2) in um, nested ones in a subcell."""
+    """Write CELL.gds with boxes as (layer, x1, y1, x2, y2) in um, the nested ones in a subcell."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(cell)
@@ -26,8 +25,8 @@ def write_gds(folder, cell, boxes, nested=()):
             target = layout.create_cell("child")
             top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(0, 0)))
         for name, x1, y1, x2, y2 in cell_boxes:
-            spec = tank_paths.METALS[name].layer if name in tank_paths.METALS else tank_paths.CUTS[name].layer
-            target.shapes(layout.layer(*spec)).insert(db.DBox(x1, y1, x2, y2))
+            index = layout.layer(*tank_paths.layer_of(name))
+            target.shapes(index).insert(db.DBox(x1, y1, x2, y2))
     folder.mkdir(parents=True, exist_ok=True)
     layout.write(str(folder / f"{cell}.gds"))
     return folder / f"{cell}.gds"
@@ -105,7 +104,8 @@ def test_diagonal_strip_fails(tmp_path):
 def test_via_array_is_per_cut_over_count(tmp_path):
     outside = [("Via1", 1.1, 0, 1.29, 0.19)]  # straddles the box edge, not counted
     gds = write_gds(tmp_path / "gds", "vco_pair", via_array("Via1", 0, 0, 3, 3) + outside)
-    leg, = tank_paths.measure(tank_paths.Layers(gds), [("via", "a", "b", "Via1", (-0.1, -0.1, 1.2, 1.2))])
+    window = (-0.1, -0.1, 1.2, 1.2)
+    leg, = tank_paths.measure(tank_paths.Layers(gds), [("via", "a", "b", "Via1", window)])
     print(f"via array: {leg.cuts} cuts, {leg.ohm('typ')} ohm")
     assert leg.cuts == 9
     assert leg.ohm("typ") == pytest.approx(9 / 9)
@@ -136,7 +136,8 @@ def test_two_branches_are_in_parallel(tmp_path):
 
 def test_stranded_node_fails(tmp_path):
     gds = write_gds(tmp_path / "gds", "vco_varactor", [("TopMetal2", 0, 0, 10, 2)])
-    legs = tank_paths.measure(tank_paths.Layers(gds), [("strip", "a", "b", "TopMetal2", (0, 1), (10, 1))])
+    strip = ("strip", "a", "b", "TopMetal2", (0, 1), (10, 1))
+    legs = tank_paths.measure(tank_paths.Layers(gds), [strip])
     with pytest.raises(tank_paths.PathError, match="not joined"):
         tank_paths.Network(legs, "port")
 
@@ -210,36 +211,36 @@ def test_narrow_metal1_has_an_absolute_limit():
 
 # layout files
 
+def judge(tmp_path, cell, gds):
+    return tank_paths.main([cell, "--declarations", str(tmp_path / "declared"),
+                            "--gds", str(gds), "--table", str(tmp_path / "table.md")])
+
+
 def test_missing_gds_fails(tmp_path):
-    boxes, paths = varactor(5)
-    declare(tmp_path / "declared", "vco_varactor", paths)
-    assert tank_paths.main(["vco_varactor", "--declarations", str(tmp_path / "declared"),
-                            "--gds", str(tmp_path / "absent"), "--table", str(tmp_path / "table.md")]) == 1
+    declare(tmp_path / "declared", "vco_varactor", varactor(5)[1])
+    assert judge(tmp_path, "vco_varactor", tmp_path / "absent") == 1
 
 
 def test_garbled_gds_fails(tmp_path):
-    boxes, paths = varactor(5)
-    declare(tmp_path / "declared", "vco_varactor", paths)
+    declare(tmp_path / "declared", "vco_varactor", varactor(5)[1])
     (tmp_path / "gds").mkdir()
-    (tmp_path / "gds" / "vco_varactor.gds").write_bytes(b"\x00\x06\x00\x02\x02\x58 not a stream file")
-    assert tank_paths.main(["vco_varactor", "--declarations", str(tmp_path / "declared"),
-                            "--gds", str(tmp_path / "gds"), "--table", str(tmp_path / "table.md")]) == 1
+    garbled = b"\x00\x06\x00\x02\x02\x58 not a stream file"
+    (tmp_path / "gds" / "vco_varactor.gds").write_bytes(garbled)
+    assert judge(tmp_path, "vco_varactor", tmp_path / "gds") == 1
 
 
 def test_missing_declaration_fails(tmp_path):
-    boxes, _ = varactor(5)
-    write_gds(tmp_path / "gds", "vco_varactor", boxes)
+    write_gds(tmp_path / "gds", "vco_varactor", varactor(5)[0])
     (tmp_path / "declared").mkdir()
     (tmp_path / "declared" / "vco_varactor.py").write_text("LAYERS = {}\n")
-    assert tank_paths.main(["vco_varactor", "--declarations", str(tmp_path / "declared"),
-                            "--gds", str(tmp_path / "gds"), "--table", str(tmp_path / "table.md")]) == 1
+    assert judge(tmp_path, "vco_varactor", tmp_path / "gds") == 1
 
 
 # bank
 
 STEP_FF = 40.0
 PLATE_FF = 1.65 * 5.91 * 5.91 + 0.040 * 2 * (5.91 + 5.91)
-BANK_LOG = "".join(f"c_code{code}_ff = {800 + code * STEP_FF}\n" for code in (0, 1, 2, 4, 8, 7, 15)) \
+BANK_LOG = "".join(f"c_code{code}_ff = {800 + code * STEP_FF}\n" for code in (0, 1, 2, 4, 8, 7)) \
     + "".join(f"q_bit{bit} = 56.0\n" for bit in (1, 2, 4, 8))
 NETLIST = """* vco_bank
 X1 tankp a cap_cmim l=5.91u w=5.91u

@@ -1,10 +1,12 @@
 # vco_bank layout
 
-from sg13 import box, device, label, place, um
+import pya
+
+from sg13 import device, label, layer, um
 
 # sizes set by spice/vco_bank.spice
 UNIT_CAP = 5.91  # XCP, XCN w = l
-CENTRE_CAP = 8.5  # XCF1, XCF2 w = l
+CENTRE_CAP = (8.0, 8.2)  # XCF1, XCF2 w, l
 SWITCH_W = 2.0  # XSW, per finger
 SWITCH_L = 0.13
 SWITCH_FINGERS = 13
@@ -18,18 +20,44 @@ BUFFER_P1_W = 1.0
 BUFFER_N2_W = 1.0
 BUFFER_P2_W = 2.0
 
-# unit order about the centre, dummies at both ends
-ROW = ("dummy", 3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3, "dummy")
-UNIT_PITCH = 18.0
+# Two rows mirrored about the tank trunk, the top row over the trunk and the bottom row
+# under it, with the centring capacitors in the middle slot of each row. Bits 3 and 2 sit
+# at the same places in both rows; bit 1 and the lone bit 0 are placed point-symmetrically
+# about the port, so the bottom row carries a dummy opposite bit 0.
+TOP_ROW = ("dummy", 3, 2, 3, 1, "centre", 0, 3, 2, 3, "dummy")
+BOTTOM_ROW = ("dummy", 3, 2, 3, "dummy", "centre", 1, 3, 2, 3, "dummy")
+UNIT_PITCH = 16.7
 
 # Metal5 margin of the cap_cmim PCell around its MIM
 PLATE_MARGIN = 0.6
 
-# tank tracks on TopMetal2, kept at 4.8 um to stay clear of the 5 um wide-line space
-TRACK_W = 4.8
-TRACK_GAP = 2.2
-STRAP_W = 3.9
-NARROW_STRAP_W = 2.0
+# Tank trunk on TopMetal2, tankp above the axis of the rows and tankn below it. The tracks
+# are wider than 5 um, so they keep the 5 um wide-line space between them.
+TRACK_W = 9.74
+TRUNK_GAP = 5.0
+TRACK_P = (TRUNK_GAP / 2, TRUNK_GAP / 2 + TRACK_W)
+TRACK_N = (-TRUNK_GAP / 2 - TRACK_W, -TRUNK_GAP / 2)
+
+# port pads where the macro's tank bus crosses the trunk (bus lines 4.8 um wide, 2.2 um apart)
+BUS_W = 4.8
+BUS_GAP = 2.2
+PAD_P = (-BUS_GAP / 2 - BUS_W, -BUS_GAP / 2)
+PAD_N = (BUS_GAP / 2, BUS_GAP / 2 + BUS_W)
+PAD_SPACE = 2.2
+
+# unit straps, wide enough for three TopVia2 across
+STRAP_W = 5.86
+NARROW_STRAP_W = 5.04  # the top plate TopMetal1 of the unit PCell
+DUMMY_TIE_W = 3.9
+
+# Stop a strap 1.2 um short of the far edge of its far track, so that it stays clear of a
+# dummy's plate tie in the other row.
+FAR_SHORT = 1.2
+
+# centring capacitor MIM, in the top row's slot left of the axis (XCF2 is its image
+# through the port)
+CENTRE_X = -7.5
+CENTRE_TAB = (2.0, PAD_N[1])
 
 # rows below the caps (unit y = 0 at the bottom of the unit MIM)
 EN_BAR = (-0.61, -0.4)
@@ -41,13 +69,14 @@ VDD_RAIL = (-3.9, -3.4)
 WELL_BOTTOM = -4.5
 EN_LINES = {3: -5.1, 2: -5.9, 1: -6.7, 0: -7.5}
 EN_LINE_W = 0.4
+EDGE = -8.2
 
-# trim buffers
-BUFFER_Y = -13.2
-BUFFER_CENTRES = {3: -12.0, 2: -4.0, 1: 4.0, 0: 12.0}
-VSS_STRAP_X = 25.0
-VDD_STRAP_X = 29.0
-BOTTOM = -14.4
+# trim buffers between the rows at their ends, bits 3 and 2 on the left, each with
+# its input and output over the free part of a dummy
+BUFFER_Y = -2.0
+BUFFER_X = {3: -89.0, 2: -81.5, 1: 77.0, 0: 86.0}
+VSS_STRAP_X = 92.8
+VDD_STRAP_X = 94.4
 
 # via size and space
 VIA = {
@@ -65,9 +94,11 @@ class Block:
         self.layout = layout
         self.top = layout.create_cell("vco_bank")
         self.pcells = {}
+        self.trans = pya.DCplxTrans()
 
-    def box(self, layer, x1, y1, x2, y2):
-        box(self.top, layer, x1, y1, x2, y2)
+    def box(self, name, x1, y1, x2, y2):
+        corners = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.top.shapes(layer(self.layout, name)).insert(corners.transformed(self.trans))
 
     def pair(self, layer, centre, x1, y1, x2, y2):
         # draw a box and its mirror image about x = centre
@@ -88,6 +119,7 @@ class Block:
                 x = left + column * pitch
                 y = bottom + row * pitch
                 self.box(layer, x, y, x + size, y + size)
+        return columns * rows
 
     def via(self, layer, x, y):
         size = VIA[layer][0] / 2
@@ -97,7 +129,8 @@ class Block:
         key = (name, tuple(sorted(params.items())))
         if key not in self.pcells:
             self.pcells[key] = device(self.layout, name, **params)
-        place(self.top, self.pcells[key], x, y, rotation, mirror)
+        trans = self.trans * pya.DCplxTrans(1.0, rotation, mirror, x, y)
+        self.top.insert(pya.DCellInstArray(self.pcells[key].cell_index(), trans))
 
     def pin(self, layer, name, x1, y1, x2, y2):
         self.box(layer + ".pin", x1, y1, x2, y2)
@@ -118,6 +151,7 @@ def mos(width, length):
 
 # unit geometry
 CAP_GAP = SWITCH_W / 2 + PLATE_MARGIN
+CAP_CENTRE = CAP_GAP + UNIT_CAP / 2
 SWITCH_PITCH = 0.16 + 2 * 0.11 + SWITCH_L
 SWITCH_LENGTH = 0.14 + 0.16 * (SWITCH_FINGERS + 1) + (0.22 + SWITCH_L) * SWITCH_FINGERS
 
@@ -125,11 +159,12 @@ SWITCH_LENGTH = 0.14 + 0.16 * (SWITCH_FINGERS + 1) + (0.22 + SWITCH_L) * SWITCH_
 # upwards between the plate margins, and the rows below the caps keep their places.
 SWITCH_Y = 0.0
 
-# tank tracks, raised only when the switch comes within 1 um of them
+# Put the near track at least 1 um above the switch.
 TRACK_BOTTOM = max(UNIT_CAP + 3.09, snap(SWITCH_Y + SWITCH_LENGTH + 1.0))
-TRACK_A = (TRACK_BOTTOM, TRACK_BOTTOM + TRACK_W)
-TRACK_B = (TRACK_A[1] + TRACK_GAP, TRACK_A[1] + TRACK_GAP + TRACK_W)
-TOP = TRACK_B[1]
+
+# bottom row's unit origin; the top row is its mirror image about y = 0
+ROW_Y = TRACK_N[0] - TRACK_BOTTOM
+BOTTOM = ROW_Y + EDGE
 
 STRAP_BOTTOM = UNIT_CAP - 1.5  # deep enough to land on any top plate inset
 DRAIN_X = SWITCH_W / 2 - 0.145  # pull device drains sit under the via stacks
@@ -144,7 +179,7 @@ def draw_unit(block, x0, bit):
     half = SWITCH_W / 2
 
     # place the two unit capacitors
-    left_cap = x0 - CAP_GAP - UNIT_CAP
+    left_cap = x0 - CAP_CENTRE - UNIT_CAP / 2
     block.pcell("cmim", left_cap, 0, w=um(UNIT_CAP), l=um(UNIT_CAP))
     block.pcell("cmim", x0 + CAP_GAP, 0, w=um(UNIT_CAP), l=um(UNIT_CAP))
 
@@ -213,18 +248,9 @@ def draw_unit(block, x0, bit):
         block.box("Metal2", x0 - 0.15, line - EN_LINE_W / 2, x0 + 0.15, EN_BAR[1])
         block.via("Via2", x0, line)
 
-    # strap the top plates to the tank tracks, which swap over at the row centre
-    left_centre = left_cap + UNIT_CAP / 2
-    right_centre = x0 + CAP_GAP + UNIT_CAP / 2
     if dummy:
-        for centre in (left_centre, right_centre):
-            tie_dummy_plate(block, centre)
-        return
-    crossing = x0 == 0
-    p_track = TRACK_B if left_centre < 0 else TRACK_A
-    n_track = TRACK_A if right_centre < 0 or crossing else TRACK_B
-    strap(block, left_centre, STRAP_BOTTOM, p_track, vias=not crossing)
-    strap(block, right_centre, STRAP_BOTTOM, n_track)
+        for side in (-1, 1):
+            tie_dummy_plate(block, x0 + side * CAP_CENTRE)
 
 
 def draw_pulls(block, x0):
@@ -257,62 +283,65 @@ def draw_pulls(block, x0):
     )
 
 
-def strap(block, centre, bottom, track, width=NARROW_STRAP_W, vias=True):
-    # keep the strap narrow below its track, to cut the overlap with the other track
-    block.box("TopMetal1", centre - width / 2, bottom, centre + width / 2, track[0])
-    if not vias:
-        return
-    block.box("TopMetal1", centre - STRAP_W / 2, track[0], centre + STRAP_W / 2, track[1])
-    block.fill(
-        "TopVia2",
-        centre - STRAP_W / 2 + 0.5,
-        track[0] + 0.5,
-        centre + STRAP_W / 2 - 0.5,
-        track[1] - 0.5,
-    )
-
-
 def tie_dummy_plate(block, centre):
     # short the dummy top plate to its bottom plate beside the MIM
     top = UNIT_CAP + 2.5
-    block.box("TopMetal1", centre - STRAP_W / 2, STRAP_BOTTOM, centre + STRAP_W / 2, top)
-    block.box("Metal5", centre - STRAP_W / 2, UNIT_CAP, centre + STRAP_W / 2, top)
-    block.fill(
-        "TopVia1",
-        centre - STRAP_W / 2 + 0.42,
-        UNIT_CAP + 0.7,
-        centre + STRAP_W / 2 - 0.42,
-        top - 0.42,
-    )
+    half = DUMMY_TIE_W / 2
+    block.box("TopMetal1", centre - half, STRAP_BOTTOM, centre + half, top)
+    block.box("Metal5", centre - half, UNIT_CAP, centre + half, top)
+    block.fill("TopVia1", centre - half + 0.42, UNIT_CAP + 0.7, centre + half - 0.42, top - 0.42)
 
 
-def draw_centring(block, side, row_end):
-    # XCF2 on the right (tankn top, tankp bottom), XCF1 mirrored on the left
-    gap = 2.0
-    inner = row_end + gap + PLATE_MARGIN
-    bottom = UNIT_CAP - CENTRE_CAP
-    mim_left = inner if side > 0 else -inner - CENTRE_CAP
-    block.pcell("cmim", mim_left, bottom, w=um(CENTRE_CAP), l=um(CENTRE_CAP))
-    centre = side * (inner + CENTRE_CAP / 2)
+def row_y(side, y):
+    # unit y in the top (side 1) or bottom (side -1) row to block y
+    return -side * (ROW_Y + y)
 
-    # strap the top plate to the outer end of the top track
-    strap(block, centre, STRAP_BOTTOM, TRACK_B, width=STRAP_W)
 
-    # bring the bottom plate out beside the MIM and up to TopMetal1
-    outer = inner + CENTRE_CAP
-    tab = (outer + 1.75, outer + 1.75 + STRAP_W)
-    x1, x2 = side * (outer + PLATE_MARGIN - 0.1), side * (tab[1] + 0.1)
-    block.box("Metal5", x1, bottom - PLATE_MARGIN, x2, UNIT_CAP + PLATE_MARGIN)
-    tab_centre = side * (tab[0] + STRAP_W / 2)
-    block.fill(
-        "TopVia1",
-        tab_centre - STRAP_W / 2 + 0.42,
-        bottom + 0.42,
-        tab_centre + STRAP_W / 2 - 0.42,
-        UNIT_CAP + PLATE_MARGIN - 0.1,
-    )
-    strap(block, tab_centre, bottom, TRACK_A, width=STRAP_W)
-    return tab[1] + 0.1
+def draw_straps(block, columns):
+    # run each top plate strap from its cap over the trunk to its own track
+    for x, (net, sides) in sorted(columns.items()):
+        track = TRACK_P if net == "tankp" else TRACK_N
+        low, high = track[1], track[0]
+        for side in sides:
+            cap_edge = row_y(side, UNIT_CAP + PLATE_MARGIN)
+            block.box("TopMetal1", x - NARROW_STRAP_W / 2, row_y(side, STRAP_BOTTOM),
+                      x + NARROW_STRAP_W / 2, cap_edge)
+            near = (side > 0) == (net == "tankp")
+            if near:
+                end = track[0] if side > 0 else track[1]
+            else:
+                end = track[0] + FAR_SHORT if side > 0 else track[1] - FAR_SHORT
+            block.box("TopMetal1", x - STRAP_W / 2, cap_edge, x + STRAP_W / 2, end)
+            low = max(track[0], min(low, end, cap_edge))
+            high = min(track[1], max(high, end, cap_edge))
+        block.fill("TopVia2", x - STRAP_W / 2 + 0.5, low + 0.5, x + STRAP_W / 2 - 0.5, high - 0.5)
+
+
+def draw_centring(block, side, inner_column):
+    # XCF1 in the top row, XCF2 its image through the port
+    block.trans = pya.DCplxTrans(1.0, 0 if side > 0 else 180, False, 0, 0)
+    width, length = CENTRE_CAP
+    bottom = TRACK_P[1] + FAR_SHORT + 0.5
+    top = bottom + length
+    block.pcell("cmim", CENTRE_X, bottom, w=um(width), l=um(length))
+
+    # drop the top plate straight onto the tankp pad above it
+    block.fill("TopVia2", PAD_P[0] + 0.5, bottom + 1.0, PAD_P[1] - 0.5, top - 1.0)
+
+    # bring the bottom plate out beside the MIM and up to the tankn pad
+    right = CENTRE_X + width
+    block.box("Metal5", right, bottom - PLATE_MARGIN, CENTRE_TAB[1] + 0.1, top + PLATE_MARGIN)
+    block.box("TopMetal1", CENTRE_TAB[0], bottom, CENTRE_TAB[1], top)
+    block.fill("TopVia1", CENTRE_TAB[0] + 0.42, bottom + 0.42, CENTRE_TAB[1] - 0.42, top - 0.42)
+    block.fill("TopVia2", PAD_N[0] + 1.4, bottom + 1.0, PAD_N[1] - 0.5, top - 1.0)
+
+    # bridge tankp under the tankn pad, from the tankp pad to the first tankp strap on the right
+    low, high = TRACK_P[0], TRACK_P[1] - FAR_SHORT
+    left = -inner_column + STRAP_W / 2 + 1.7
+    block.box("TopMetal1", left, low, inner_column + STRAP_W / 2, high)
+    block.fill("TopVia2", left + 0.5, low + 0.5, PAD_P[1] - 0.5, high - 0.5)
+    block.trans = pya.DCplxTrans()
+    return top
 
 
 def draw_buffer(block, x0, bit):
@@ -343,14 +372,15 @@ def draw_buffer(block, x0, bit):
     # join the first drain to the second gate pad
     block.box("Metal1", x0 + 0.58, pad - 0.13, x0 + second - 0.02, pad + 0.13)
 
-    # take the output up to its enable line
+    # take the output to its enable line in both rows
     out_x = x0 + second + 0.66
     out_y = y0 + p_row + BUFFER_P2_W / 2
     block.box("Metal1", out_x - 0.145, out_y - 0.145, out_x + 0.145, out_y + 0.145)
     block.via("Via1", out_x, out_y)
-    line = EN_LINES[bit]
-    block.box("Metal2", out_x - 0.145, out_y - 0.145, out_x + 0.145, line + EN_LINE_W / 2)
-    block.via("Via2", out_x, line)
+    lines = [row_y(side, EN_LINES[bit]) for side in (-1, 1)]
+    block.box("Metal2", out_x - 0.145, lines[0] - EN_LINE_W / 2, out_x + 0.145, lines[1] + EN_LINE_W / 2)
+    for line in lines:
+        block.via("Via2", out_x, line)
 
     # tie the well and the substrate beside the inverters
     tie_x = x0 + second + 1.7
@@ -365,66 +395,91 @@ def draw_buffer(block, x0, bit):
     return vss_rail, vdd_rail
 
 
+def row_units(row):
+    count = len(row)
+    return [((index - (count - 1) / 2) * UNIT_PITCH, bit) for index, bit in enumerate(row)]
+
+
+def strap_columns():
+    # top plate straps by x: tankp on the left cap and tankn on the right cap of every unit
+    columns = {}
+    for side, row in ((1, TOP_ROW), (-1, BOTTOM_ROW)):
+        for x0, bit in row_units(row):
+            if bit in ("dummy", "centre"):
+                continue
+            for x, net in ((x0 - CAP_CENTRE, "tankp"), (x0 + CAP_CENTRE, "tankn")):
+                columns.setdefault(round(x, 3), (net, []))[1].append(side)
+    return columns
+
+
 def draw(layout):
     block = Block(layout)
-    count = len(ROW)
-    centres = [(index - (count - 1) / 2) * UNIT_PITCH for index in range(count)]
+    columns = strap_columns()
 
-    # place the units
-    for x0, bit in zip(centres, ROW):
-        draw_unit(block, x0, bit)
+    # place the units of both rows
+    for side, row in ((1, TOP_ROW), (-1, BOTTOM_ROW)):
+        block.trans = pya.DCplxTrans(1.0, 0, side > 0, 0, row_y(side, 0))
+        for x0, bit in row_units(row):
+            if bit != "centre":
+                draw_unit(block, x0, bit)
+    block.trans = pya.DCplxTrans()
+    draw_straps(block, columns)
 
-    # place the centring capacitors at the row ends
-    row_end = centres[-1] + CAP_GAP + UNIT_CAP + PLATE_MARGIN
-    edge = draw_centring(block, 1, row_end)
-    draw_centring(block, -1, row_end)
+    # place the centring capacitors and the bridges beside the port
+    inner = min(x for x in columns if x > 0)
+    top = draw_centring(block, 1, inner)
+    draw_centring(block, -1, inner)
 
-    # run the tank tracks: tankp on B and tankn on A to the left, swapped to the right
-    step = (CAP_GAP + UNIT_CAP / 2 - STRAP_W / 2, CAP_GAP + UNIT_CAP / 2 + STRAP_W / 2)
-    block.box("TopMetal2", -edge, TRACK_A[0], step[1], TRACK_A[1])
-    block.box("TopMetal2", step[0], TRACK_A[0], step[1], TOP)
-    block.box("TopMetal2", step[0], TRACK_B[0], edge, TOP)
-    block.box("TopMetal2", -edge, TRACK_B[0], step[0] - TRACK_GAP, TOP)
-    block.box("TopMetal2", step[1] + TRACK_GAP, TRACK_A[0], edge, TRACK_A[1])
+    # run the trunk and the port pads on TopMetal2
+    end = max(columns) + STRAP_W / 2
+    block.box("TopMetal2", -end, TRACK_P[0], PAD_P[1], TRACK_P[1])
+    block.box("TopMetal2", PAD_N[1] + PAD_SPACE, TRACK_P[0], end, TRACK_P[1])
+    block.box("TopMetal2", PAD_N[0], TRACK_N[0], end, TRACK_N[1])
+    block.box("TopMetal2", -end, TRACK_N[0], PAD_P[0] - PAD_SPACE, TRACK_N[1])
+    block.box("TopMetal2", PAD_P[0], -top, PAD_P[1], top)
+    block.box("TopMetal2", PAD_N[0], -top, PAD_N[1], top)
+    block.pin("TopMetal2", "tankp", PAD_P[0], -1.0, PAD_P[1], 1.0)
+    block.pin("TopMetal2", "tankn", PAD_N[0], -1.0, PAD_N[1], 1.0)
 
-    # carry tankp under the tankn step, from unit 0's strap to unit 1's
-    bar_left = -(CAP_GAP + UNIT_CAP / 2) - NARROW_STRAP_W / 2
-    joint = UNIT_PITCH - CAP_GAP - UNIT_CAP / 2
-    bar_top = TRACK_B[0] + 2.4
-    block.box("TopMetal1", bar_left, TRACK_B[0], joint + STRAP_W / 2, bar_top)
-    block.box("TopMetal1", joint - STRAP_W / 2, TRACK_A[1], joint + STRAP_W / 2, TRACK_B[0])
-    block.fill("TopVia2", bar_left + 0.5, TRACK_B[0] + 0.5, step[0] - TRACK_GAP - 0.5, bar_top - 0.5)
-    block.pin("TopMetal2", "tankp", step[0] - TRACK_GAP - 4.8, TOP - 2.0, step[0] - TRACK_GAP, TOP)
-    block.pin("TopMetal2", "tankn", step[0], TOP - 2.0, step[1], TOP)
-
-    # run the supply rails, the well and the enable lines along the row
-    units = [x0 for x0, bit in zip(centres, ROW) if bit != "dummy"]
-    rail_end = centres[-1] + UNIT_PITCH / 2
+    # run the supply rails, the well and the enable lines along both rows
+    units = [x0 for x0, bit in row_units(TOP_ROW) if bit not in ("dummy", "centre")]
     well_end = units[-1] + UNIT_PITCH / 2 + 1.0
-    block.box("Metal1", -rail_end, VSS_RAIL[0], rail_end, VSS_RAIL[1])
-    block.box("Metal1", -well_end, VDD_RAIL[0], well_end, VDD_RAIL[1])
-    block.box("NWell", -well_end, WELL_BOTTOM, well_end, WELL_TOP)
-    for line in EN_LINES.values():
-        block.box("Metal3", units[0] - 0.5, line - EN_LINE_W / 2, units[-1] + 0.5, line + EN_LINE_W / 2)
+    line_end = max(BUFFER_X.values()) + 3.0
+    for side in (-1, 1):
+        block.box("Metal1", -VSS_STRAP_X - 0.5, row_y(side, VSS_RAIL[0]), VSS_STRAP_X + 0.5,
+                  row_y(side, VSS_RAIL[1]))
+        block.box("Metal1", -VDD_STRAP_X - 0.5, row_y(side, VDD_RAIL[0]), VDD_STRAP_X + 0.5,
+                  row_y(side, VDD_RAIL[1]))
+        block.box("NWell", -well_end, row_y(side, WELL_BOTTOM), well_end, row_y(side, WELL_TOP))
+        for line in EN_LINES.values():
+            block.box("Metal3", -line_end, row_y(side, line - EN_LINE_W / 2), line_end,
+                      row_y(side, line + EN_LINE_W / 2))
 
-    # tie the well between units
-    for boundary in [x0 - UNIT_PITCH / 2 for x0 in units] + [units[-1] + UNIT_PITCH / 2]:
-        block.pcell("ntap1", boundary - 0.5, sum(VDD_RAIL) / 2 - 0.5, w="1u", l="1u")
+    # tie the wells between units
+    for side, row in ((1, TOP_ROW), (-1, BOTTOM_ROW)):
+        active = [x0 for x0, bit in row_units(row) if bit not in ("dummy", "centre")]
+        boundaries = sorted({round(x0 + step * UNIT_PITCH / 2, 3) for x0 in active for step in (-1, 1)})
+        for boundary in boundaries:
+            block.pcell("ntap1", boundary - 0.5, row_y(side, sum(VDD_RAIL) / 2) - 0.5, w="1u", l="1u")
 
-    # place the trim buffers below the enable lines
-    for bit, centre in BUFFER_CENTRES.items():
-        vss_rail, vdd_rail = draw_buffer(block, centre - 2.06, bit)
-    block.box("Metal1", -VSS_STRAP_X - 0.5, vss_rail[0], VSS_STRAP_X + 0.5, vss_rail[0] + vss_rail[1])
-    block.box("Metal1", -VDD_STRAP_X - 0.5, vdd_rail[0], VDD_STRAP_X + 0.5, vdd_rail[0] + vdd_rail[1])
+    # place the trim buffers between the rows at their ends
+    for bit, x0 in BUFFER_X.items():
+        vss_rail, vdd_rail = draw_buffer(block, x0, bit)
+    for rail in (vss_rail, vdd_rail):
+        strap_x = VSS_STRAP_X if rail is vss_rail else VDD_STRAP_X
+        block.box("Metal1", -strap_x - 0.5, rail[0], strap_x + 0.5, rail[0] + rail[1])
 
-    # strap the supplies down to the bottom edge
+    # strap the supplies at both ends and down to the bottom edge
     for side in (-1, 1):
         for x, rails in (
-            (side * VSS_STRAP_X, (VSS_RAIL, (vss_rail[0], vss_rail[0] + vss_rail[1]))),
-            (side * VDD_STRAP_X, (VDD_RAIL, (vdd_rail[0], vdd_rail[0] + vdd_rail[1]))),
+            (side * VSS_STRAP_X, [(row_y(s, VSS_RAIL[0]), row_y(s, VSS_RAIL[1])) for s in (-1, 1)]
+             + [(vss_rail[0], vss_rail[0] + vss_rail[1])]),
+            (side * VDD_STRAP_X, [(row_y(s, VDD_RAIL[0]), row_y(s, VDD_RAIL[1])) for s in (-1, 1)]
+             + [(vdd_rail[0], vdd_rail[0] + vdd_rail[1])]),
         ):
-            block.box("Metal2", x - 0.5, BOTTOM, x + 0.5, rails[0][1])
-            for low, high in rails:
+            block.box("Metal2", x - 0.5, BOTTOM, x + 0.5, max(max(rail) for rail in rails))
+            for rail in rails:
+                low, high = sorted(rail)
                 block.fill("Via1", x - 0.45, low + 0.05, x + 0.45, high - 0.05)
     block.pin("Metal2", "vss", -VSS_STRAP_X - 0.5, BOTTOM, -VSS_STRAP_X + 0.5, BOTTOM + 0.5)
     block.pin("Metal2", "vdd", -VDD_STRAP_X - 0.5, BOTTOM, -VDD_STRAP_X + 0.5, BOTTOM + 0.5)

@@ -54,7 +54,8 @@ XU3G tankp tankn en3 vdd vss vco_bank_unit
 XU3H tankp tankn en3 vdd vss vco_bank_unit
 
 * band centring capacitor
-* w=l=8.5u: 109 fF each, antiparallel, puts 2.5 GHz between codes 7 and 8 at tt
-XCF1 tankp tankn cap_cmim w=8.5u l=8.5u
-XCF2 tankn tankp cap_cmim w=8.5u l=8.5u
+* Antiparallel, and sized to give back the trunk capacitance that the fold removed, so the
+* extracted bank keeps 815.8 fF per side at code 0 and tt and 2.5 GHz stays between codes 7 and 8.
+XCF1 tankp tankn cap_cmim w=8u l=8.2u
+XCF2 tankn tankp cap_cmim w=8u l=8.2u
 .ends vco_bank

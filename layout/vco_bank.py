@@ -6,7 +6,7 @@ from sg13 import device, label, layer, um
 
 # sizes set by spice/vco_bank.spice
 UNIT_CAP = 5.91  # XCP, XCN w = l
-CENTRE_CAP = (8.0, 8.2)  # XCF1, XCF2 w, l
+CENTRE_CAP = (8.0, 7.2)  # XCF1, XCF2 w, l
 SWITCH_W = 2.0  # XSW, per finger
 SWITCH_L = 0.13
 SWITCH_FINGERS = 13
@@ -33,7 +33,7 @@ PLATE_MARGIN = 0.6
 
 # Tank trunk on TopMetal2, tankp above the axis of the rows and tankn below it. The tracks
 # are wider than 5 um, so they keep the 5 um wide-line space between them.
-TRACK_W = 9.74
+TRACK_W = 15.62
 TRUNK_GAP = 5.0
 TRACK_P = (TRUNK_GAP / 2, TRUNK_GAP / 2 + TRACK_W)
 TRACK_N = (-TRUNK_GAP / 2 - TRACK_W, -TRUNK_GAP / 2)
@@ -297,32 +297,50 @@ def row_y(side, y):
     return -side * (ROW_Y + y)
 
 
+def strap_span(net, side):
+    # from the cap edge to the end of a strap, near track covered whole, far track short
+    track = TRACK_P if net == "tankp" else TRACK_N
+    cap_edge = row_y(side, UNIT_CAP + PLATE_MARGIN)
+    if (side > 0) == (net == "tankp"):
+        end = track[0] if side > 0 else track[1]
+    else:
+        end = track[0] + FAR_SHORT if side > 0 else track[1] - FAR_SHORT
+    return cap_edge, end
+
+
+def via_band(net, sides):
+    # part of the own track that the straps of a column cover
+    track = TRACK_P if net == "tankp" else TRACK_N
+    ends = [y for side in sides for y in strap_span(net, side)]
+    return max(track[0], min(ends)), min(track[1], max(ends))
+
+
 def draw_straps(block, columns):
     # run each top plate strap from its cap over the trunk to its own track
     for x, (net, sides) in sorted(columns.items()):
-        track = TRACK_P if net == "tankp" else TRACK_N
-        low, high = track[1], track[0]
         for side in sides:
-            cap_edge = row_y(side, UNIT_CAP + PLATE_MARGIN)
+            cap_edge, end = strap_span(net, side)
             block.box("TopMetal1", x - NARROW_STRAP_W / 2, row_y(side, STRAP_BOTTOM),
                       x + NARROW_STRAP_W / 2, cap_edge)
-            near = (side > 0) == (net == "tankp")
-            if near:
-                end = track[0] if side > 0 else track[1]
-            else:
-                end = track[0] + FAR_SHORT if side > 0 else track[1] - FAR_SHORT
             block.box("TopMetal1", x - STRAP_W / 2, cap_edge, x + STRAP_W / 2, end)
-            low = max(track[0], min(low, end, cap_edge))
-            high = min(track[1], max(high, end, cap_edge))
+        low, high = via_band(net, sides)
         block.fill("TopVia2", x - STRAP_W / 2 + 0.5, low + 0.5, x + STRAP_W / 2 - 0.5, high - 0.5)
+
+
+CENTRE_Y = (TRACK_P[1] + FAR_SHORT + 0.5, TRACK_P[1] + FAR_SHORT + 0.5 + CENTRE_CAP[1])
+
+
+def bridge(inner_column):
+    # tankp bridge under the tankn pad, kept 1.7 um clear of the first tankn strap on the left
+    left = -inner_column + STRAP_W / 2 + 1.7
+    return left, inner_column + STRAP_W / 2, TRACK_P[0], TRACK_P[1] - FAR_SHORT
 
 
 def draw_centring(block, side, inner_column):
     # XCF1 in the top row, XCF2 its image through the port
     block.trans = pya.DCplxTrans(1.0, 0 if side > 0 else 180, False, 0, 0)
     width, length = CENTRE_CAP
-    bottom = TRACK_P[1] + FAR_SHORT + 0.5
-    top = bottom + length
+    bottom, top = CENTRE_Y
     block.pcell("cmim", CENTRE_X, bottom, w=um(width), l=um(length))
 
     # drop the top plate straight onto the tankp pad above it
@@ -336,9 +354,8 @@ def draw_centring(block, side, inner_column):
     block.fill("TopVia2", PAD_N[0] + 1.4, bottom + 1.0, PAD_N[1] - 0.5, top - 1.0)
 
     # bridge tankp under the tankn pad, from the tankp pad to the first tankp strap on the right
-    low, high = TRACK_P[0], TRACK_P[1] - FAR_SHORT
-    left = -inner_column + STRAP_W / 2 + 1.7
-    block.box("TopMetal1", left, low, inner_column + STRAP_W / 2, high)
+    left, right, low, high = bridge(inner_column)
+    block.box("TopMetal1", left, low, right, high)
     block.fill("TopVia2", left + 0.5, low + 0.5, PAD_P[1] - 0.5, high - 0.5)
     block.trans = pya.DCplxTrans()
     return top
@@ -484,3 +501,88 @@ def draw(layout):
     block.pin("Metal2", "vss", -VSS_STRAP_X - 0.5, BOTTOM, -VSS_STRAP_X + 0.5, BOTTOM + 0.5)
     block.pin("Metal2", "vdd", -VDD_STRAP_X - 0.5, BOTTOM, -VDD_STRAP_X + 0.5, BOTTOM + 0.5)
     return block.top
+
+
+def unit_names():
+    # name the units of each bit by letter, top row first, left to right
+    names, counts = {}, {}
+    for side, row in ((1, TOP_ROW), (-1, BOTTOM_ROW)):
+        for x0, bit in row_units(row):
+            if bit in ("dummy", "centre"):
+                continue
+            letter = "ABCDEFGH"[counts.get(bit, 0)]
+            counts[bit] = counts.get(bit, 0) + 1
+            names[(round(x0, 3), side)] = f"bit {bit} unit {letter}"
+    return names
+
+
+def tank_paths():
+    columns = strap_columns()
+    names = unit_names()
+    inner = min(x for x in columns if x > 0)
+    left, right, low, high = bridge(inner)
+    networks = []
+    for net, sign in (("tankp", 1), ("tankn", -1)):
+        track = TRACK_P if net == "tankp" else TRACK_N
+        pad = PAD_P if net == "tankp" else PAD_N
+        pad_x = sum(pad) / 2
+        track_y = sum(track) / 2
+        legs, sources = [], {}
+
+        # drop from the trunk through the pad to the label
+        legs.append(("strip", "pad", "port", "TopMetal2", (pad_x, track_y), (pad_x, 0.0)))
+
+        # join each column's straps to its vias and its vias to the trunk
+        own = sorted((x, sides) for x, (name, sides) in columns.items() if name == net)
+        for x, sides in own:
+            low_via, high_via = via_band(net, sides)
+            via_y = (low_via + high_via) / 2
+            legs.append(("via", f"strap {x:g}", f"trunk {x:g}", "TopVia2",
+                         (x - STRAP_W / 2, low_via, x + STRAP_W / 2, high_via)))
+            for side in sides:
+                source = f"plate {x:g} {'top' if side > 0 else 'bottom'}"
+                legs.append(("strip", source, f"strap {x:g}", "TopMetal1",
+                             (x, row_y(side, STRAP_BOTTOM)), (x, via_y)))
+                x0 = x + CAP_CENTRE if net == "tankp" else x - CAP_CENTRE
+                sources[names[(round(x0, 3), side)]] = source
+
+        # run the trunk out from the pad on the side that it reaches directly
+        direct = sorted((x for x, _ in own if sign * x < 0), key=abs)
+        previous = "pad"
+        previous_x = pad_x
+        for x in direct:
+            legs.append(("strip", previous, f"trunk {x:g}", "TopMetal2", (previous_x, track_y),
+                         (x, track_y)))
+            previous, previous_x = f"trunk {x:g}", x
+
+        # cross under the other pad on the bridge, then run the trunk out on the far side
+        bridged = sorted((x for x, _ in own if sign * x > 0), key=abs)
+        first = bridged[0]
+        first_y = sum(via_band(net, columns[first][1])) / 2
+        bridge_x = sign * (left + PAD_P[1]) / 2
+        legs.append(("strip", f"strap {first:g}", "bridge", "TopMetal1", (first, first_y),
+                     (bridge_x, first_y)))
+        box = (left, low, pad[1], high) if net == "tankp" else (pad[0], -high, -left, -low)
+        legs.append(("via", "bridge", "pad", "TopVia2", box))
+        for outer, inner_x in zip(bridged[1:], bridged):
+            legs.append(("strip", f"trunk {inner_x:g}", f"trunk {outer:g}", "TopMetal2",
+                         (inner_x, track_y), (outer, track_y)))
+
+        # take each centring capacitor straight to the pad above or below it
+        bottom, top = CENTRE_Y
+        for name, rotation in (("XCF1", 1), ("XCF2", -1)):
+            y1, y2 = sorted((rotation * bottom, rotation * top))
+            centre_y = (y1 + y2) / 2
+            plate = rotation * sign > 0
+            node = f"{name} {'top' if plate else 'bottom'} plate"
+            if plate:
+                legs.append(("via", node, f"{name} pad", "TopVia2", (pad[0], y1, pad[1], y2)))
+            else:
+                tab = sorted((rotation * CENTRE_TAB[0], rotation * CENTRE_TAB[1]))
+                legs.append(("via", node, f"{name} tab", "TopVia1", (tab[0], y1, tab[1], y2)))
+                legs.append(("via", f"{name} tab", f"{name} pad", "TopVia2", (pad[0], y1, pad[1], y2)))
+            legs.append(("strip", f"{name} pad", "port", "TopMetal2", (pad_x, centre_y), (pad_x, 0.0)))
+            sources[f"centring capacitor {name}"] = node
+
+        networks.append({"net": net, "port": "port", "legs": legs, "sources": sources})
+    return networks

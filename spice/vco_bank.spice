@@ -56,6 +56,6 @@ XU3H tankp tankn en3 vdd vss vco_bank_unit
 * band centring capacitor
 * Antiparallel, and sized to give back the trunk capacitance that the fold removed, so the
 * extracted bank keeps 815.8 fF per side at code 0 and tt and 2.5 GHz stays between codes 7 and 8.
-XCF1 tankp tankn cap_cmim w=8u l=8.2u
-XCF2 tankn tankp cap_cmim w=8u l=8.2u
+XCF1 tankp tankn cap_cmim w=8u l=7.2u
+XCF2 tankn tankp cap_cmim w=8u l=7.2u
 .ends vco_bank

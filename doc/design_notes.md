@@ -160,3 +160,41 @@ In the clean-clone CI run of 2026-12-25 started at 12:17 UTC, the build of the b
 ## Fingers written with m share one mismatch draw
 
 The pair (36 fingers per side), each varactor half (25 fingers) and the bank unit's switch (13 fingers) are written as one instance of the kit's device with m set to the finger count, and the merged extracted netlists that the whole-VCO rows use are written the same way by `scripts/merge_fingers.py`, which keeps the extracted runs about five times faster. The kit's mismatch library draws its width and length offsets (4 nm and 2 nm) once per instance, whatever m is, so all fingers of such an instance share one draw. The specification's rule, no m on a subcircuit of the project's own, holds, and the mirrors and the bank units that must match are repeated instances. But trim_accuracy_mismatch (0.43% at worst in the CI runs of 2026-12-25) is taken with one draw per finger group. With each finger a repeated instance, the offsets of a group would average over its fingers, so the figure is expected to be pessimistic. No run with repeated fingers has been made, so this expectation is not checked.
+
+## Bank folded onto a central trunk
+
+The first bank was one row of 337.9 by 35.2 um with its two TopMetal2 tracks fed at the centre and the centring capacitors at the far ends. Counting the track and strap resistance, which the capacitance-only extraction does not show, each bit's Q at ss_hot fell from 56.4 to about 49.5, under the 50 of bank_unit_q, and the row was longer than either side of the planned macro. The bank is now two rows mirrored about a horizontal TopMetal2 trunk, 189.8 by 70.1 um (13312.6 um2). The unit pitch is 16.7 um.
+
+| Row | Positions, left to right |
+|---|---|
+| top | dummy, 3, 2, 3, 1, XCF1, 0, 3, 2, 3, dummy |
+| bottom | dummy, 3, 2, 3, dummy, XCF2, 1, 3, 2, 3, dummy |
+
+Bits 3 and 2 take the same places in both rows. Bit 1 and the single bit 0 are placed point-symmetrically about the port, so the bottom row carries a dummy opposite bit 0. The caps face the trunk with their top plates, and every unit keeps its two halves as mirror images. The trim buffers sit between the rows at their ends, and trim3 to trim0, vdd and vss are on Metal2 at the bottom edge.
+
+The trunk carries tankp on a 15.62 um track above the row axis and tankn on one below it, 5 um apart for the wide-line rule. The tankp and tankn labels are on two TopMetal2 pads at the trunk centre, 4.8 um wide and 2.2 um apart like the macro's tank bus, and no other TopMetal2 lies on the axis, so the bus can land from above or below and continue through. Because the bus crosses the trunk, tankp reaches the right half and tankn the left half over a TopMetal1 bridge under the other pad, with 21 TopVia2 at the pad end. Each unit cap is strapped on TopMetal1 (5.86 um wide where it leaves the cap) to its own track. The straps of the two rows meet in one column at each place, which lands on the track with 3 by 8 TopVia2 (3 by 7 beside the dummy opposite bit 1). A strap that crosses the other track stops 1.2 um short of its far edge to keep clear of a dummy's plate tie in the other row. The centring capacitors (8 by 7.2 um, 87.6 fF each) sit in the middle slot of each row directly over the pads and reach them with their own vias, so their current shares no resistance with the units.
+
+`tank_paths()` in layout/vco_bank.py declares both networks. Solved by hand with the sheet and via figures of the SG13G2 process specification (sections 2.14 and 2.15), each unit's resistance to its port is as follows. The high corner uses the maximum sheet and via figures, and at 100 C the sheets get their temperature coefficients. No coefficient is given for the vias, so they keep the maximum figure.
+
+| Bit | Worst side, typical | Worst side, high, 100 C | Worst unit, both sides, high, 100 C |
+|---|---|---|---|
+| 0 | 0.167 ohm | 0.274 ohm | 0.453 ohm |
+| 1 | 0.162 ohm | 0.268 ohm | 0.449 ohm |
+| 2 | 0.302 ohm | 0.531 ohm | 0.751 ohm |
+| 3 | 0.313 ohm | 0.551 ohm | 0.791 ohm |
+
+The worst units are the outer bit 3 units on the side reached over a bridge. A bit's Q at ss_hot with the paths counted was estimated by driving the network with the 2.5 GHz current of every unit (29.1 fF on, 8.3 fF off, differential) and of the centring capacitors, and taking 1/Q = 1/Q0 + (G_on - G_0)/(B_on - B_0), where G is the power lost in both networks for 1 V across the tank and B the susceptance that the bit adds. This counts the currents of the units that stay off, which share the trunk and the bridges, and not only the bit's own. With the extracted Q0 of each bit at ss_hot it gives 54.0 (bit 0), 53.8 (bit 1), 52.0 (bit 2) and 51.5 (bit 3), against 53.2, 53.0, 50.4 and 49.6 with 9.74 um tracks (3 by 5 TopVia2), which is why the tracks are wider.
+
+The folded bank holds more wiring capacitance than the row (238.9 fF per side at code 0 and tt, against 151 fF), mostly the straps and bridges under the other track and the two pads side by side. The centring capacitors were therefore reduced from 8.5 by 8.5 um to 8 by 7.2 um, which puts the extracted bank back at 815.0 fF per side at code 0 and tt (815.8 fF before the fold), so the band centre of the whole VCO should not move. The whole-VCO rows have not been rerun on the folded bank.
+
+| Figure | Schematic, tt | Extracted, tt | Extracted, ss_hot |
+|---|---|---|---|
+| code 0 per side | 576.1 fF | 815.0 fF | 859.7 fF |
+| step | 38.29 fF | 37.10 fF | 41.67 fF |
+| Q of bit 0 (q_bit1) | 123.0 | 106.5 | 55.9 |
+| Q of bit 1 (q_bit2) | 123.0 | 105.6 | 55.6 |
+| Q of bit 2 (q_bit4) | 123.0 | 104.9 | 55.5 |
+| Q of bit 3 (q_bit8) | 123.0 | 105.3 | 55.6 |
+| worst step error | 0.000 LSB | 0.063 LSB | 0.059 LSB |
+
+`signoff run signoff/vco_bank.toml` ends SIGNOFF PASS on the folded bank: bank_unit_q_block is 55.5 at ss_hot, bank_dnl 0.068 LSB at ss_cold, the undersized switch is caught at 22.6 and the missing bit 2 unit at 0.839 LSB.

@@ -20,10 +20,9 @@ BUFFER_P1_W = 1.0
 BUFFER_N2_W = 1.0
 BUFFER_P2_W = 2.0
 
-# Two rows mirrored about the tank trunk, the top row over the trunk and the bottom row
-# under it, with the centring capacitors in the middle slot of each row. Bits 3 and 2 sit
-# at the same places in both rows; bit 1 and the lone bit 0 are placed point-symmetrically
-# about the port, so the bottom row carries a dummy opposite bit 0.
+# rows mirrored about the trunk, centring capacitors in the middle slots
+# Bit 1 and the lone bit 0 are placed point-symmetrically about the port, so the bottom
+# row carries a dummy opposite bit 0.
 TOP_ROW = ("dummy", 3, 2, 3, 1, "centre", 0, 3, 2, 3, "dummy")
 BOTTOM_ROW = ("dummy", 3, 2, 3, "dummy", "centre", 1, 3, 2, 3, "dummy")
 UNIT_PITCH = 16.7
@@ -54,8 +53,7 @@ DUMMY_TIE_W = 3.9
 # dummy's plate tie in the other row.
 FAR_SHORT = 1.2
 
-# centring capacitor MIM, in the top row's slot left of the axis (XCF2 is its image
-# through the port)
+# XCF1 MIM over the tankp pad and its bottom plate tab under the tankn pad
 CENTRE_X = -7.5
 CENTRE_TAB = (2.0, PAD_N[1])
 
@@ -395,7 +393,8 @@ def draw_buffer(block, x0, bit):
     block.box("Metal1", out_x - 0.145, out_y - 0.145, out_x + 0.145, out_y + 0.145)
     block.via("Via1", out_x, out_y)
     lines = [row_y(side, EN_LINES[bit]) for side in (-1, 1)]
-    block.box("Metal2", out_x - 0.145, lines[0] - EN_LINE_W / 2, out_x + 0.145, lines[1] + EN_LINE_W / 2)
+    block.box("Metal2", out_x - 0.145, lines[0] - EN_LINE_W / 2, out_x + 0.145,
+              lines[1] + EN_LINE_W / 2)
     for line in lines:
         block.via("Via2", out_x, line)
 
@@ -475,9 +474,11 @@ def draw(layout):
     # tie the wells between units
     for side, row in ((1, TOP_ROW), (-1, BOTTOM_ROW)):
         active = [x0 for x0, bit in row_units(row) if bit not in ("dummy", "centre")]
-        boundaries = sorted({round(x0 + step * UNIT_PITCH / 2, 3) for x0 in active for step in (-1, 1)})
+        boundaries = sorted({round(x0 + step * UNIT_PITCH / 2, 3)
+                             for x0 in active for step in (-1, 1)})
         for boundary in boundaries:
-            block.pcell("ntap1", boundary - 0.5, row_y(side, sum(VDD_RAIL) / 2) - 0.5, w="1u", l="1u")
+            tap_y = row_y(side, sum(VDD_RAIL) / 2) - 0.5
+            block.pcell("ntap1", boundary - 0.5, tap_y, w="1u", l="1u")
 
     # place the trim buffers between the rows at their ends
     for bit, x0 in BUFFER_X.items():
@@ -580,8 +581,10 @@ def tank_paths():
             else:
                 tab = sorted((rotation * CENTRE_TAB[0], rotation * CENTRE_TAB[1]))
                 legs.append(("via", node, f"{name} tab", "TopVia1", (tab[0], y1, tab[1], y2)))
-                legs.append(("via", f"{name} tab", f"{name} pad", "TopVia2", (pad[0], y1, pad[1], y2)))
-            legs.append(("strip", f"{name} pad", "port", "TopMetal2", (pad_x, centre_y), (pad_x, 0.0)))
+                legs.append(("via", f"{name} tab", f"{name} pad", "TopVia2",
+                             (pad[0], y1, pad[1], y2)))
+            legs.append(("strip", f"{name} pad", "port", "TopMetal2", (pad_x, centre_y),
+                         (pad_x, 0.0)))
             sources[f"centring capacitor {name}"] = node
 
         networks.append({"net": net, "port": "port", "legs": legs, "sources": sources})

@@ -172,7 +172,7 @@ The first bank was one row of 337.9 by 35.2 um with its two TopMetal2 tracks fed
 
 Bits 3 and 2 take the same places in both rows. Bit 1 and the single bit 0 are placed point-symmetrically about the port, so the bottom row carries a dummy opposite bit 0. The caps face the trunk with their top plates, and every unit keeps its two halves as mirror images. The trim buffers sit between the rows at their ends, and trim3 to trim0, vdd and vss are on Metal2 at the bottom edge.
 
-The trunk carries tankp on a 15.62 um track above the row axis and tankn on one below it, 5 um apart for the wide-line rule. The tankp and tankn labels are on two TopMetal2 pads at the trunk centre, 4.8 um wide and 2.2 um apart like the macro's tank bus, and no other TopMetal2 lies on the axis, so the bus can land from above or below and continue through. Because the bus crosses the trunk, tankp reaches the right half and tankn the left half over a TopMetal1 bridge under the other pad, with 21 TopVia2 at the pad end. Each unit cap is strapped on TopMetal1 (5.86 um wide where it leaves the cap) to its own track. The straps of the two rows meet in one column at each place, which lands on the track with 3 by 8 TopVia2 (3 by 7 beside the dummy opposite bit 1). A strap that crosses the other track stops 1.2 um short of its far edge to keep clear of a dummy's plate tie in the other row. The centring capacitors (8 by 7.2 um, 87.6 fF each) sit in the middle slot of each row directly over the pads and reach them with their own vias, so their current shares no resistance with the units.
+The trunk carries tankp on a 15.62 um track above the row axis and tankn on one below it, 5 um apart for the wide-line rule. The tankp and tankn labels are on two TopMetal2 pads at the trunk centre, 4.8 um wide and 2.2 um apart like the macro's tank bus, and no other TopMetal2 lies on the axis, so the bus can land from above or below and continue through. Because the bus crosses the trunk, tankp reaches the right half and tankn the left half over a TopMetal1 bridge under the other pad, with 21 TopVia2 at the pad end. Each unit cap is strapped on TopMetal1 (5.86 um wide where it leaves the cap) to its own track. The straps of the two rows meet in one column at each place, which lands on the track with 3 by 8 TopVia2 (3 by 7 where only one row has a unit). A strap that crosses the other track stops 1.2 um short of its far edge to keep clear of a dummy's plate tie in the other row. The centring capacitors (8 by 7.2 um, 87.6 fF each) sit in the middle slot of each row directly over the pads and reach them with their own vias, so their current shares no resistance with the units.
 
 `tank_paths()` in layout/vco_bank.py declares both networks. Solved by hand with the sheet and via figures of the SG13G2 process specification (sections 2.14 and 2.15), each unit's resistance to its port is as follows. The high corner uses the maximum sheet and via figures, and at 100 C the sheets get their temperature coefficients. No coefficient is given for the vias, so they keep the maximum figure.
 

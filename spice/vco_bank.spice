@@ -54,8 +54,9 @@ XU3G tankp tankn en3 vdd vss vco_bank_unit
 XU3H tankp tankn en3 vdd vss vco_bank_unit
 
 * band centring capacitor
-* Antiparallel, and sized to give back the trunk capacitance that the fold removed, so the
-* extracted bank keeps 815.8 fF per side at code 0 and tt and 2.5 GHz stays between codes 7 and 8.
+* w=8u l=7.2u: 88 fF each, antiparallel. Cut from 109 fF after the fold onto the trunk, whose
+* straps and bridges added wiring capacitance, so the extracted bank keeps 815.8 fF per side
+* at code 0 and tt and 2.5 GHz stays between codes 7 and 8.
 XCF1 tankp tankn cap_cmim w=8u l=7.2u
 XCF2 tankn tankp cap_cmim w=8u l=7.2u
 .ends vco_bank

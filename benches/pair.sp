@@ -6,7 +6,7 @@ LBP vdd tankp 2n
 LBN vdd tankn 2n
 Ip tankp 0 dc 0 ac 0.5
 In tankn 0 dc 0 ac -0.5
-XPAIR tankp tankn tail 0 vco_pair
+XPAIR tankp tankn tail vdd 0 vco_pair
 XTAIL tail iref enq 0 vco_tail
 
 .control

@@ -7,7 +7,7 @@ LBN vdd tankn 2n
 Ip tankp 0 dc 0 ac 0.5
 In tankn 0 dc 0 ac -0.5
 Itail tail 0 1.6m
-XPAIR tankp tankn tail 0 vco_pair
+XPAIR tankp tankn tail vdd 0 vco_pair
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 * vco_pair cross-coupled NMOS pair
-.subckt vco_pair tankp tankn tail vss
+.subckt vco_pair tankp tankn tail vdd vss
 
 * negative resistance
 * 36 fingers of 2 um each: 0.8 mA at 11 uA/um, 8.1 mS of negative conductance and 200 fF per

@@ -171,7 +171,7 @@ def test_garbled_empty_or_incomplete_output_raises(name, message):
 def test_sensed_core_breaks_the_tail_at_the_pair():
     core = (ROOT / "spice" / "vco_core.spice").read_text()
     sensed = sensed_core(core).splitlines()
-    assert "XPAIR tankp tankn tailsense vss vco_pair" in sensed
+    assert "XPAIR tankp tankn tailsense vdd vss vco_pair" in sensed
     assert "VTAILSENSE tailsense tail dc 0" in sensed
     assert "HTAILSENSE isense vss VTAILSENSE 1" in sensed
     assert any(line.startswith("XTAIL tail ") for line in sensed)

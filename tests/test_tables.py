@@ -140,7 +140,7 @@ def test_core_copies_keep_and_sense_the_named_instances():
     assert "XVAR " in kept and "XBIAS " in kept
     assert "XPAIR" not in kept and "XCWP" not in kept and ".ends vco_core" in kept
     sensed = tables.sense_instances(core, ["XPAIR", "XBUF", "XCWP", "XCWN"])
-    assert "XPAIR tankpcore tankncore tail" in sensed
+    assert "XPAIR tankpcore tankncore tail vdd vss vco_pair" in sensed
     assert "XVAR tankp tankn" in sensed
     assert sensed.index("VSENSEP tankp tankpcore 0") < sensed.index(".ends")
     with pytest.raises(MeasureError, match="XMISSING"):

@@ -9,17 +9,44 @@ FINGER_W = 2.0
 FINGER_L = 0.13
 FINGERS = 36
 
+# DC drain current of one device, the 1.6 mA tail split with margin
+DEVICE_MA = 1.0
+
 # arrangement
 UNIT_FINGERS = 2
-STRAP_W = 0.6
-STRAP_GAP = 0.6
 TAIL_W = 0.6
 LEG_W = 2.0
-PORT_OFFSET = 5.0
-PORT_W = 2.0
 TIE_W = 1.0
 TIE_GAP = 2.0
+WELL_GAP = 0.8
+WELL_OVER = 0.24
 DUMMY_GAP = 0.21
+DUMMY_OVER = 0.2
+
+# Each drain leaves the active through a neck 0.5 um wide and 0.22 um long, which
+# keeps the strap 0.22 um clear of the source columns' ends (M1.e).
+NECK_W = 0.5
+NECK_H = 0.22
+
+# Each side's strap is Metal1 and Metal2 over the whole row, lifted to TopMetal2 by a
+# tower at the row centre. A full stack to TopMetal1 over the row brought the pair's
+# extracted load to 230 fF per side at tt against the 220 fF of pair_load, because
+# every metal edge along the row adds its fringe, so the upper metals stop at the tower.
+STRAP_W = 2.4
+STRAP_INSET = 0.1
+STRAP_LAYERS = ("Metal1", "Metal2")
+TOWER_LAYERS = ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+TOWER_LEN = 6.0
+TOWER_TOP_W = 4.0
+
+# via blocks: columns per unit, rows across the strap
+VIA_COLUMNS = 2
+VIA_ROWS = 5
+TOP_VIA1 = 0.42
+TOP_VIA1_OVER = 0.42
+TOP_VIA2 = 0.9
+TOP_VIA2_SPACE = 1.06
+TOP_VIA2_OVER = 0.5
 
 # Metal2 pads on the sources are taller than their via for the minimum area (M2.d)
 PAD_H = 0.5
@@ -39,6 +66,97 @@ ENDCAP = 0.05
 # gate bars above and below the row
 BAR_GAP = 0.08
 BAR_CONT_Y = 0.40
+
+# row, derived from the PCell
+FINGER_PITCH = CONT + 2 * GATE_CONT + FINGER_L
+COLUMN_W = CONT + 2 * CONT_ACTIV
+UNIT_PITCH = UNIT_FINGERS * FINGER_PITCH
+UNIT_W = UNIT_PITCH + COLUMN_W
+UNITS = 2 * FINGERS // UNIT_FINGERS
+ROW_LEN = UNITS * UNIT_PITCH + COLUMN_W
+CENTRE = ROW_LEN / 2
+
+# tankp strap above the row, tankn strap below it
+STRAP_LOW = FINGER_W + NECK_H
+STRAP_HIGH = STRAP_LOW + STRAP_W
+STRAP_LEFT = STRAP_INSET
+STRAP_RIGHT = ROW_LEN - STRAP_INSET
+TOWER_LEFT = CENTRE - TOWER_LEN / 2
+TOWER_RIGHT = CENTRE + TOWER_LEN / 2
+
+
+def mirror(y):
+    return FINGER_W - y
+
+
+def pattern():
+    """Device of each unit, A for XM1 (drain on tankp) and B for XM2."""
+    # Order the units ABBA in the left half and mirror it with the devices
+    # swapped in the right half, so a half turn about the row centre maps
+    # every XM1 unit onto an XM2 unit.
+    half = UNITS // 2
+    left = ("ABBA" * half)[:half]
+    return left + left[::-1].translate(str.maketrans("AB", "BA"))
+
+
+def drain_x(index):
+    """Centre of the drain column of a unit."""
+    return index * UNIT_PITCH + CONT_ACTIV + FINGER_PITCH + CONT / 2
+
+
+def cuts(low, high, size, space):
+    """As many cuts as fit between low and high, centred."""
+    count = int((high - low + space) / (size + space))
+    first = (low + high - count * (size + space) + space) / 2
+    return [(first + i * (size + space), first + i * (size + space) + size) for i in range(count)]
+
+
+def via_columns(index):
+    """Via1 columns of one unit's block, centred on its drain."""
+    pitch = VIA + VIA_SPACE
+    first = drain_x(index) - (VIA_COLUMNS * pitch - VIA_SPACE) / 2
+    return [(first + i * pitch, first + i * pitch + VIA) for i in range(VIA_COLUMNS)]
+
+
+def via_rows(low, high):
+    pitch = VIA + VIA_ARRAY_SPACE
+    first = (low + high - VIA_ROWS * pitch + VIA_ARRAY_SPACE) / 2
+    return [(first + j * pitch, first + j * pitch + VIA) for j in range(VIA_ROWS)]
+
+
+def tower_top(low, high, upper):
+    """TopMetal1 and TopMetal2 of the tower, which grows away from the row."""
+    return (low, low + TOWER_TOP_W) if upper else (high - TOWER_TOP_W, high)
+
+
+def tower_via_cuts(low, high, upper):
+    """Via2 to Via4 of the tower, rows spaced for a large array (V2.b1)."""
+    top_low, top_high = tower_top(low, high, upper)
+    columns = cuts(TOWER_LEFT + ENDCAP, TOWER_RIGHT - ENDCAP, VIA, VIA_SPACE)
+    rows = cuts(top_low + ENDCAP, top_high - ENDCAP, VIA, VIA_ARRAY_SPACE)
+    return [(x, y) for x in columns for y in rows]
+
+
+def top_via1_cuts(low, high, upper):
+    top_low, top_high = tower_top(low, high, upper)
+    y1 = top_low + TOP_VIA1_OVER
+    y2 = top_high - TOP_VIA1_OVER
+    columns = cuts(TOWER_LEFT + TOP_VIA1_OVER, TOWER_RIGHT - TOP_VIA1_OVER, TOP_VIA1, TOP_VIA1)
+    return [(x, y) for x in columns for y in cuts(y1, y2, TOP_VIA1, TOP_VIA1)]
+
+
+def top_via2_cuts(low, high, upper):
+    top_low, top_high = tower_top(low, high, upper)
+    columns = cuts(TOWER_LEFT + TOP_VIA2_OVER, TOWER_RIGHT - TOP_VIA2_OVER, TOP_VIA2, TOP_VIA2_SPACE)
+    rows = cuts(top_low + TOP_VIA2_OVER, top_high - TOP_VIA2_OVER, TOP_VIA2, TOP_VIA2_SPACE)
+    return [(x, y) for x in columns for y in rows]
+
+
+def side_straps():
+    """Net, strap bottom and top, and the device whose drains it collects."""
+    return (("tankp", STRAP_LOW, STRAP_HIGH, "A"),
+            ("tankn", mirror(STRAP_HIGH), mirror(STRAP_LOW), "B"))
+
 
 def draw(layout):
     top = layout.create_cell("vco_pair")
@@ -61,31 +179,14 @@ def draw(layout):
                 box(layer, x0 + i * pitch, y0 + j * row_pitch,
                     x0 + i * pitch + VIA, y0 + j * row_pitch + VIA)
 
-    # derive the row pitch from the PCell
-    finger_pitch = CONT + 2 * GATE_CONT + FINGER_L
-    column_w = CONT + 2 * CONT_ACTIV
-    unit_pitch = UNIT_FINGERS * finger_pitch
-    unit_w = unit_pitch + column_w
-    units = 2 * FINGERS // UNIT_FINGERS
-    row_len = units * unit_pitch + column_w
-    centre = row_len / 2
     middle = FINGER_W / 2
-
-    def mirror(y):
-        return FINGER_W - y
+    order = pattern()
 
     def column_x(index):
-        return CONT_ACTIV + index * finger_pitch
+        return CONT_ACTIV + index * FINGER_PITCH
 
     def gate_x(index):
-        return CONT_ACTIV + CONT + GATE_CONT + index * finger_pitch
-
-    # Order the units ABBA in the left half and mirror it with the devices
-    # swapped in the right half. The pattern is then common-centroid and a
-    # half turn about the row centre maps every XM1 unit onto an XM2 unit.
-    half = units // 2
-    left = ("ABBA" * half)[:half]
-    pattern = left + left[::-1].translate(str.maketrans("AB", "BA"))
+        return CONT_ACTIV + CONT + GATE_CONT + index * FINGER_PITCH
 
     # place the units
     unit = layout.create_cell("nmos", "SG13_dev", {
@@ -93,12 +194,8 @@ def draw(layout):
         "l": f"{FINGER_L:g}u",
         "ng": str(UNIT_FINGERS),
     })
-    for index in range(units):
-        place(unit, index * unit_pitch, 0)
-
-    # set the strap heights, tankp above the row and tankn below
-    strap_low = FINGER_W + STRAP_GAP
-    strap_high = strap_low + STRAP_W
+    for index in range(UNITS):
+        place(unit, index * UNIT_PITCH, 0)
 
     # draw the gate bar of one unit, above or below the row
     def gate_bar(x, upper):
@@ -118,101 +215,155 @@ def draw(layout):
         pad_x1 = start - ENDCAP
         pad_x2 = start + count * (CONT + CONT_SPACE) - CONT_SPACE + ENDCAP
         pad_y1 = FINGER_W + BAR_CONT_Y
-        pad_y2 = max(pad_y1 + CONT, strap_low + 0.01)
+        pad_y2 = max(pad_y1 + CONT, STRAP_LOW + 0.01)
         if not upper:
             pad_y1, pad_y2 = mirror(pad_y1), mirror(pad_y2)
         box("Metal1", pad_x1, pad_y1, pad_x2, pad_y2)
 
     # join drains and gates to the straps
-    for index, device in enumerate(pattern):
-        x = index * unit_pitch
-        gate_bar(x, device == "B")
-        for column in range(1, UNIT_FINGERS, 2):
-            x1 = x + column_x(column)
-            if device == "A":
-                box("Metal1", x1, FINGER_W - 0.01, x1 + CONT, strap_low + 0.01)
-            else:
-                box("Metal1", x1, 0.01, x1 + CONT, mirror(strap_low) - 0.01)
+    for index, device in enumerate(order):
+        gate_bar(index * UNIT_PITCH, device == "B")
+        x = drain_x(index)
+        if device == "A":
+            box("Metal1", x - NECK_W / 2, FINGER_W - 0.01, x + NECK_W / 2, STRAP_LOW + 0.01)
+        else:
+            box("Metal1", x - NECK_W / 2, mirror(FINGER_W - 0.01), x + NECK_W / 2, mirror(STRAP_LOW + 0.01))
 
-    box("Metal1", column_w, strap_low, row_len - column_w, strap_high)
-    box("Metal1", column_w, mirror(strap_low), row_len - column_w, mirror(strap_high))
+    # strap every drain, with a via block over each one
+    for net, low, high, device in side_straps():
+        upper = device == "A"
+        for layer in STRAP_LAYERS:
+            box(layer, STRAP_LEFT, low, STRAP_RIGHT, high)
+        for index in range(UNITS):
+            for x1, x2 in via_columns(index):
+                for y1, y2 in via_rows(low, high):
+                    box("Via1", x1, y1, x2, y2)
+
+        # lift the strap centre to TopMetal2
+        top_low, top_high = tower_top(low, high, upper)
+        for layer in TOWER_LAYERS:
+            box(layer, TOWER_LEFT, top_low, TOWER_RIGHT, top_high)
+        for (x1, x2), (y1, y2) in tower_via_cuts(low, high, upper):
+            for layer in ("Via2", "Via3", "Via4"):
+                box(layer, x1, y1, x2, y2)
+        for (x1, x2), (y1, y2) in top_via1_cuts(low, high, upper):
+            box("TopVia1", x1, y1, x2, y2)
+        for (x1, x2), (y1, y2) in top_via2_cuts(low, high, upper):
+            box("TopVia2", x1, y1, x2, y2)
+        label("TopMetal2.text", net, CENTRE, (top_low + top_high) / 2)
 
     # tie the sources to the tail strap
     pad = VIA / 2 + 0.01
     via_low = middle - VIA / 2
-    for column in range(0, units * UNIT_FINGERS + 1, 2):
+    for column in range(0, UNITS * UNIT_FINGERS + 1, 2):
         x = column_x(column) + CONT / 2
         box("Metal1", x - pad, via_low - ENDCAP, x + pad, via_low + VIA + ENDCAP)
         box("Metal2", x - VIA / 2 - ENDCAP, middle - PAD_H / 2, x + VIA / 2 + ENDCAP, middle + PAD_H / 2)
-        for layer in ("Via1", "Via2", "Via3"):
-            box(layer, x - VIA / 2, via_low, x + VIA / 2, via_low + VIA)
+        box("Via1", x - VIA / 2, via_low, x + VIA / 2, via_low + VIA)
 
     # place shorted dummies at both ends
-    tie_inner_high = strap_high + TIE_GAP
+    tie_inner_high = STRAP_HIGH + TIE_GAP
     tie_inner_low = mirror(tie_inner_high)
-    dummies = (-DUMMY_GAP - unit_w, row_len + DUMMY_GAP)
+    dummies = (-DUMMY_GAP - UNIT_W, ROW_LEN + DUMMY_GAP)
     for x in dummies:
         place(unit, x, 0)
         gate_bar(x, True)
         gate_bar(x, False)
-        box("Metal1", x, tie_inner_low - 0.2, x + unit_w, tie_inner_high + 0.2)
+        box("Metal1", x, tie_inner_low - DUMMY_OVER, x + UNIT_W, tie_inner_high + DUMMY_OVER)
 
-    # ring the block with substrate ties
+    # Close each ring with side strips that abut the full-width strips, so the
+    # Activ has no gap at the corners.
+    def ring(cell_name, left, bottom, right, top_y, width, net, inset):
+        def strip(w, l, x, y):
+            cell = layout.create_cell(cell_name, "SG13_dev", {"w": f"{w:.2f}u", "l": f"{l:.2f}u"})
+            place(cell, x, y)
+
+        strip(right - left, width, left, bottom)
+        strip(right - left, width, left, top_y - width)
+        side = top_y - bottom - 2 * width
+        strip(width, side, left, bottom + width)
+        strip(width, side, right - width, bottom + width)
+        box("Metal1", left + inset, bottom + inset, right - inset, bottom + width - inset)
+        box("Metal1", left + inset, top_y - width + inset, right - inset, top_y - inset)
+        box("Metal1", left + inset, bottom + inset, left + width - inset, top_y - inset)
+        box("Metal1", right - width + inset, bottom + inset, right - inset, top_y - inset)
+        label("Metal1.text", net, CENTRE, bottom + width / 2)
+
+    # ring the pair with substrate ties
     ring_left = dummies[0] - TIE_GAP - TIE_W
-    ring_right = dummies[1] + unit_w + TIE_GAP + TIE_W
+    ring_right = dummies[1] + UNIT_W + TIE_GAP + TIE_W
     ring_bottom = tie_inner_low - TIE_W
     ring_top = tie_inner_high + TIE_W
-    ring_w = ring_right - ring_left
-    side_gap = 0.4
+    ring("ptap1", ring_left, ring_bottom, ring_right, ring_top, TIE_W, "vss", 0.08)
 
-    def tie(w, l, x, y):
-        cell = layout.create_cell("ptap1", "SG13_dev", {"w": f"{w:.2f}u", "l": f"{l:.2f}u"})
-        place(cell, x, y)
+    # ring the substrate ties with an n-well tie on vdd
+    well = WELL_GAP + TIE_W
+    ring("ntap1", ring_left - well, ring_bottom - well, ring_right + well, ring_top + well,
+         TIE_W, "vdd", 0.08)
 
-    tie(ring_w, TIE_W, ring_left, ring_bottom)
-    tie(ring_w, TIE_W, ring_left, tie_inner_high)
-    side = tie_inner_high - tie_inner_low - 2 * side_gap
-    tie(TIE_W, side, ring_left, tie_inner_low + side_gap)
-    tie(TIE_W, side, ring_right - TIE_W, tie_inner_low + side_gap)
-    inset = 0.08
-    box("Metal1", ring_left + inset, ring_bottom + inset, ring_right - inset, tie_inner_low - inset)
-    box("Metal1", ring_left + inset, tie_inner_high + inset, ring_right - inset, ring_top - inset)
-    box("Metal1", ring_left + inset, ring_bottom + inset, ring_left + TIE_W - inset, ring_top - inset)
-    box("Metal1", ring_right - TIE_W + inset, ring_bottom + inset, ring_right - inset, ring_top - inset)
-
-    # run the tail strap and its legs to the bottom edge
-    bottom_edge = ring_bottom - PSD_OVER
-    top_edge = ring_top + PSD_OVER
-    for layer in ("Metal3", "Metal4"):
-        box(layer, ring_left, middle - TAIL_W / 2, ring_right, middle + TAIL_W / 2)
+    # Run the tail strap on Metal2 and its legs to the bottom edge. Metal3 and Metal4
+    # beside the straps added 2 fF per side.
+    bottom_edge = ring_bottom - well - WELL_OVER
+    box("Metal2", ring_left, middle - TAIL_W / 2, ring_right, middle + TAIL_W / 2)
     for x in (ring_left, ring_right - LEG_W):
         for layer in ("Metal2", "Metal3", "Metal4"):
             box(layer, x, bottom_edge, x + LEG_W, middle + TAIL_W / 2)
         for layer in ("Via2", "Via3"):
             via_array(layer, x, bottom_edge, x + LEG_W, middle - TAIL_W / 2, 0.1)
-
-    # lift the tank straps to TopMetal2
-    stack = layout.create_cell("via_stack", "SG13_dev", {
-        "b_layer": "Metal1",
-        "t_layer": "TopMetal2",
-    })
-    strap_middle = (strap_low + strap_high) / 2
-    tankp_x = centre - PORT_OFFSET
-    tankn_x = centre + PORT_OFFSET
-    place(stack, tankp_x, strap_middle)
-    place(stack, tankn_x, mirror(strap_middle))
-
-    # Run both risers down to the tankn strap, because equal lengths of
-    # TopMetal2 keep the two tank nets loaded alike.
-    riser_bottom = mirror(strap_middle) - PORT_W / 2
-    for x in (tankp_x, tankn_x):
-        box("TopMetal2", x - PORT_W / 2, riser_bottom, x + PORT_W / 2, top_edge)
-
-    # label the ports
-    label("TopMetal2.text", "tankp", tankp_x, top_edge - PORT_W / 2)
-    label("TopMetal2.text", "tankn", tankn_x, top_edge - PORT_W / 2)
-    label("Metal2.text", "tail", ring_left + LEG_W / 2, bottom_edge + 0.5)
-    label("Metal2.text", "tail", ring_right - LEG_W / 2, bottom_edge + 0.5)
-    label("Metal1.text", "vss", centre, ring_bottom + TIE_W / 2)
+        label("Metal2.text", "tail", x + LEG_W / 2, bottom_edge + 0.5)
 
     return top
+
+
+def tank_paths():
+    """Drain straps as resistor networks, one per side, for the tank-path check."""
+    networks = []
+    for net, low, high, device in side_straps():
+        upper = device == "A"
+        middle = (low + high) / 2
+        edge = FINGER_W if upper else 0.0
+        top_low, top_high = tower_top(low, high, upper)
+        tower = (TOWER_LEFT, top_low, TOWER_RIGHT, top_high)
+        legs = []
+        sources = {}
+        currents = {}
+        drains = [index for index, kind in enumerate(pattern()) if kind == device]
+
+        # straps along the row, split at the tower centre
+        for layer, name in (("Metal1", "m1"), ("Metal2", "m2")):
+            for index in range(UNITS - 1):
+                a, b = f"{name}_{index}", f"{name}_{index + 1}"
+                x1, x2 = drain_x(index), drain_x(index + 1)
+                if x1 < CENTRE < x2 and name == "m2":
+                    legs.append(("strip", a, "m2_centre", layer, (x1, middle), (CENTRE, middle)))
+                    legs.append(("strip", "m2_centre", b, layer, (CENTRE, middle), (x2, middle)))
+                else:
+                    legs.append(("strip", a, b, layer, (x1, middle), (x2, middle)))
+
+        # via block over every drain
+        for index in range(UNITS):
+            x = drain_x(index)
+            legs.append(("via", f"m1_{index}", f"m2_{index}", "Via1",
+                         (x - UNIT_PITCH / 2, low, x + UNIT_PITCH / 2, high)))
+
+        # drains from the active edge into the strap
+        for index in drains:
+            x = drain_x(index)
+            legs.append(("strip", f"drain_{index}", f"m1_{index}", "Metal1", (x, edge), (x, middle)))
+            sources[f"drain {index}"] = f"drain_{index}"
+            currents[f"drain_{index}"] = DEVICE_MA / len(drains)
+
+        # tower to TopMetal2
+        legs.append(("via", "m2_centre", "m3", "Via2", tower))
+        legs.append(("via", "m3", "m4", "Via3", tower))
+        legs.append(("via", "m4", "m5", "Via4", tower))
+        legs.append(("via", "m5", "t1", "TopVia1", tower))
+        legs.append(("via", "t1", "port", "TopVia2", tower))
+        networks.append({
+            "net": net,
+            "port": "port",
+            "legs": legs,
+            "sources": sources,
+            "current_ma": currents,
+        })
+    return networks

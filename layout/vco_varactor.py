@@ -2,7 +2,7 @@
 
 import pya
 
-from sg13 import box, device, layer, place, um
+from sg13 import DrawError, box, device, layer, place, um
 
 # schematic sizes
 CAP_SIDE = 36.0
@@ -24,6 +24,15 @@ TIE_WIDTH = 1.0
 MOS_Y = 11.0
 DECAP_Y = 12.0
 TANK_ROWS = 6
+RING_GAP = 0.4
+
+# The coupling capacitors sit at a fixed height, so that their tank paths can be
+# declared without drawing; the gate resistors must end 4.4 um below it.
+CAP_Y = 36.08
+CAP_CLEAR = 4.4
+TANK_PLATE = 0.36
+TOP_VIA2_PITCH = 1.96
+TOP_VIA2_SPACE = 1.06
 
 # bottom buses
 VSS_TOP = 1.4
@@ -125,7 +134,9 @@ def draw_half(side, x0, high):
 
     # coupling capacitor
     cap = device(layout, "cmim", w=um(CAP_SIDE), l=um(CAP_SIDE))
-    cap_y = res_top + 4.4
+    if res_top + CAP_CLEAR > CAP_Y + 1e-6:
+        raise DrawError(f"vco_varactor: the gate resistor reaches {res_top:.2f} um, too close to the capacitor")
+    cap_y = CAP_Y
     place(side, cap, x0 + COLUMN_MARGIN, cap_y)
 
     # gate trunk from the bottom plate down to the fingers
@@ -142,27 +153,34 @@ def draw_half(side, x0, high):
     bus = VBHIGH_BUS if high else VBLOW_BUS
     box(side, "Metal2", bias_x - 0.5, bus[0], bias_x + 0.5, bias_head.center().y + 0.5)
     via(side, "Metal2", "Metal4" if high else "Metal3", bias_x, sum(bus) / 2)
-    return cap_y
+
+
+def tank_columns():
+    return int((CAP_SIDE - 2 * TANK_PLATE - 1.0 + TOP_VIA2_SPACE) / TOP_VIA2_PITCH)
+
+
+def tank_bar():
+    """Pitch of the halves, centre and height of the tank bar, and height of a side."""
+    pitch = 2 * COLUMN_MARGIN + CAP_SIDE
+    bar_height = TANK_ROWS * TOP_VIA2_PITCH - TOP_VIA2_SPACE + 1.0
+    bar_y = CAP_Y + CAP_SIDE - TANK_PLATE - bar_height / 2
+    return pitch, bar_y, bar_height, CAP_Y + CAP_SIDE + 0.6
 
 
 def draw_side(layout):
     side = layout.create_cell("vco_varactor_side")
     pitch = 2 * COLUMN_MARGIN + CAP_SIDE
     draw_half(side, 0.0, False)
-    cap_y = draw_half(side, pitch, True)
+    draw_half(side, pitch, True)
 
     # tank bar across the upper edge of both top plates
-    plate = 0.36
-    columns = int((CAP_SIDE - 2 * plate - 1.0 + 1.06) / 1.96)
-    bar_height = TANK_ROWS * 1.96 - 1.06 + 1.0
-    bar_y = cap_y + CAP_SIDE - plate - bar_height / 2
+    _, bar_y, bar_height, height = tank_bar()
     for x0 in (0.0, pitch):
         stack = device(layout, "via_stack", b_layer="TopMetal1", t_layer="TopMetal2",
-                       vt2_columns=columns, vt2_rows=TANK_ROWS)
+                       vt2_columns=tank_columns(), vt2_rows=TANK_ROWS)
         place(side, stack, x0 + COLUMN_MARGIN + CAP_SIDE / 2, bar_y)
-    height = cap_y + CAP_SIDE + 0.6
-    box(side, "TopMetal2", COLUMN_MARGIN + plate, bar_y - bar_height / 2,
-        pitch + COLUMN_MARGIN + CAP_SIDE - plate, height)
+    box(side, "TopMetal2", COLUMN_MARGIN + TANK_PLATE, bar_y - bar_height / 2,
+        pitch + COLUMN_MARGIN + CAP_SIDE - TANK_PLATE, height)
     return side, 2 * pitch, height
 
 
@@ -202,10 +220,19 @@ def draw(layout):
     place(top, side, width, 0.0, 180, True)
     draw_decap(top, side_width)
 
-    # substrate tie along the bottom edge
-    strip = device(layout, "ptap1", w=um(width - 0.4), l="1u")
-    place(top, strip, 0.2, 0.2)
-    box(top, "Metal1", 0.0, 0.0, width, VSS_TOP)
+    # Ring the block with substrate ties, the bottom strip under the vss bar. The side
+    # strips abut the full-width strips, so the Activ has no gap at the corners.
+    left, right = -RING_GAP - TIE_WIDTH, width + RING_GAP + TIE_WIDTH
+    ring_top = height + RING_GAP + TIE_WIDTH
+    bottom = 0.2
+    for y in (bottom, ring_top - TIE_WIDTH):
+        place(top, device(layout, "ptap1", w=um(right - left), l=um(TIE_WIDTH)), left, y)
+    side_l = ring_top - bottom - 2 * TIE_WIDTH
+    for x in (left, right - TIE_WIDTH):
+        place(top, device(layout, "ptap1", w=um(TIE_WIDTH), l=um(side_l)), x, bottom + TIE_WIDTH)
+        box(top, "Metal1", x + 0.08, bottom + 0.08, x + TIE_WIDTH - 0.08, ring_top - 0.08)
+    box(top, "Metal1", left + 0.08, ring_top - TIE_WIDTH + 0.08, right - 0.08, ring_top - 0.08)
+    box(top, "Metal1", left + 0.08, 0.0, right - 0.08, VSS_TOP)
 
     # buses along the bottom
     box(top, "Metal2", 0.0, VCONT_BUS[0], width, VCONT_BUS[1])
@@ -217,5 +244,32 @@ def draw(layout):
     pin(top, "Metal3", "vblow", axis + 3.0, 0.0, axis + 4.5, VBLOW_BUS[1])
     pin(top, "Metal4", "vbhigh", axis + 5.5, 0.0, axis + 7.0, VBHIGH_BUS[1])
     for net, x in (("tankp", side_width / 2), ("tankn", width - side_width / 2)):
-        pin(top, "TopMetal2", net, x - 2.0, height - 2.0, x + 2.0, height)
+        pin(top, "TopMetal2", net, x - 2.0, height - 2.0, x + 2.0, ring_top)
     return top
+
+
+def tank_paths():
+    """Coupling-capacitor top plates to the tank ports, for the tank-path check."""
+    pitch, bar_y, _, height = tank_bar()
+    side_width = 2 * pitch
+    width = 2 * side_width + 2 * COLUMN_MARGIN + DECAP_SIDE
+    ring_top = height + RING_GAP + TIE_WIDTH
+    port_y = (height - 2.0 + ring_top) / 2
+    half_w = (tank_columns() - 1) * TOP_VIA2_PITCH / 2 + 0.5
+    half_h = (TANK_ROWS - 1) * TOP_VIA2_PITCH / 2 + 0.5
+    networks = []
+    for net, mirrored in (("tankp", False), ("tankn", True)):
+        def x_of(x):
+            return width - x if mirrored else x
+
+        port_x = x_of(side_width / 2)
+        legs = [("strip", "bar", "port", "TopMetal2", (port_x, bar_y), (port_x, port_y))]
+        sources = {}
+        for name, x0 in (("low", 0.0), ("high", pitch)):
+            centre = x_of(x0 + COLUMN_MARGIN + CAP_SIDE / 2)
+            legs.append(("via", f"plate_{name}", f"over_{name}", "TopVia2",
+                         (centre - half_w, bar_y - half_h, centre + half_w, bar_y + half_h)))
+            legs.append(("strip", f"over_{name}", "bar", "TopMetal2", (centre, bar_y), (port_x, bar_y)))
+            sources[f"coupling capacitor {name}"] = f"plate_{name}"
+        networks.append({"net": net, "port": "port", "legs": legs, "sources": sources})
+    return networks

@@ -165,4 +165,4 @@ The pair (36 fingers per side), each varactor half (25 fingers) and the bank uni
 
 The pair's drains reached TopMetal2 through one kit via stack per side, 12.3 ohm (26 ohm with the kit's highest sheet and via resistances). A stack of every metal from Metal1 to TopMetal2, 2.4 um wide over the whole row with a via block over every drain, would bring the worst finger to about 0.7 ohm at the high-resistance corner, but the extracted pair then loaded each side with 235.0 fF at tt (pair_block testbench), against 205.9 fF before and the 220 fF of pair_load. Magic adds the fringe of every metal edge along the row, so the load hardly depends on the strap width (228.9 fF at 1.64 um, 231.9 fF at 3.4 um without the TopMetal2 strip) and little on moving the upper metals away from the row (226 fF at best).
 
-Each side's strap is therefore Metal1 and Metal2, 2.4 um wide over the row, with Via1 blocks of 2 by 5 cuts over every unit, and a tower of Metal2 to TopMetal2 (6 by 4 um, 112 cuts of each of Via2 to Via4, 24 TopVia1 and 6 TopVia2) at the row centre, where the port is labelled. The tail strap moved from Metal3 and Metal4 to Metal2. The extracted pair gives 217.4 fF per side at tt (pair_block) and 218.7 fF at ss_cold (pair), which keeps pair_load. Computed from the kit's sheet and via resistances (SG13G2 process specification, sections 2.14 and 2.15), the worst finger (the outermost drain of each side) reaches its port through 1.12 ohm, or 1.85 ohm at the high-resistance corner, and all fingers of one side together see 0.62 ohm (1.23 ohm). The tower's vias make most of it. The 1 ohm target for a single finger is not met. At 1.0 mA per device the busiest cuts carry 0.17 mA per TopVia2 and 9 uA per Via2 to Via4.
+Each side's strap is therefore Metal1 and Metal2, 2.4 um wide over the row, with Via1 blocks of 2 by 5 cuts over every unit, and a tower of Metal2 to TopMetal2 (6 by 4 um, 112 cuts of each of Via2 to Via4, 24 TopVia1 and 6 TopVia2) at the row centre, where the port is labelled. The tail strap moved from Metal3 and Metal4 to Metal2. The extracted pair gives 217.4 fF per side at tt (pair_block) and 218.7 fF at ss_cold (pair), which keeps pair_load. Computed from the kit's sheet and via resistances (SG13G2 process specification, sections 2.13 and 2.14), the worst finger (the outermost drain of each side) reaches its port through 1.12 ohm, or 1.85 ohm at the high-resistance corner, and all fingers of one side together see 0.62 ohm (1.23 ohm). The tower's vias make most of it. The 1 ohm target for a single finger is not met. At 1.0 mA per device the busiest cuts carry 0.17 mA per TopVia2 and 9 uA per Via2 to Via4, far within the limits of section 2.15.

@@ -513,7 +513,7 @@ def unit_names():
                 continue
             letter = "ABCDEFGH"[counts.get(bit, 0)]
             counts[bit] = counts.get(bit, 0) + 1
-            names[(round(x0, 3), side)] = f"bit {bit} unit {letter}"
+            names[(round(x0, 3), side)] = f"bit{1 << bit} unit {letter}"
     return names
 
 

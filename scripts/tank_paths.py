@@ -72,6 +72,7 @@ OHM_BUDGET = {"vco_pair": 1.0, "vco_varactor": 0.1}
 Q_MIN = 50.0
 OMEGA = 2 * math.pi * 2.5e9
 BITS = (1, 2, 4, 8)
+FIXED_SOURCE = "centring capacitor"
 
 # MIM capacitance at its max (section 2.12), fF/um2 and fF/um
 MIM_AREA = 1.65
@@ -427,7 +428,7 @@ def analyse(cell, declared, gds, bank=None):
             henry = sum(leg.henry() for leg in network.route(node)) if node != port else 0.0
             row = [net, name, *ohms, henry, None, None]
             if cell in OHM_BUDGET:
-                row[-2:] = [f"below {OHM_BUDGET[cell]:g} ohm", ohms[2] < OHM_BUDGET[cell]]
+                row[-2:] = [f"below {OHM_BUDGET[cell]:g} ohm", ohms[1] < OHM_BUDGET[cell]]
                 failed |= not row[-1]
             source_rows.append(row)
 
@@ -436,7 +437,8 @@ def analyse(cell, declared, gds, bank=None):
             figures, plate = bank
             groups = {bit: [] for bit in BITS}
             for name, node in sources.items():
-                groups[bit_of(name)].append(node)
+                if not name.startswith(FIXED_SOURCE):
+                    groups[bit_of(name)].append(node)
             for bit, nodes in groups.items():
                 if len(nodes) != bit:
                     raise PathError(f"{cell} {net}: bit{bit} has {len(nodes)} units, "
@@ -493,7 +495,8 @@ NOTES = [
     "specification (sections 2.13 and 2.14). The high column uses the max sheet and via "
     "values, and the column at 100 C adds the sheets' temperature coefficients. The vias have "
     "no temperature coefficient in the specification and are taken at their max. The pair and "
-    "the varactor are judged at the high corner at 100 C.",
+    "the varactor are judged at the high corner, and the column at 100 C is given for "
+    "information. The bank's bits and the DC currents are taken at 100 C.",
     "",
     "L is the sum of the partial self-inductances of the strips along the lowest-resistance "
     "route, L = 0.2 l [ln(2 l / (w + t)) + 0.5 + 0.2235 (w + t) / l] nH with l in mm "

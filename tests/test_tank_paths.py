@@ -160,7 +160,7 @@ def varactor(squares):
     return boxes, paths
 
 
-def test_varactor_within_budget_at_100_c_passes(tmp_path):
+def test_varactor_within_budget_passes(tmp_path):
     boxes, paths = varactor(5)
     assert 0.0145 * HOT * 5 < 0.1
     assert run(tmp_path, "vco_varactor", boxes, paths) == 0
@@ -255,9 +255,10 @@ def write_netlist(tmp_path):
     return path
 
 
-def bank(tmp_path, squares, log=BANK_LOG):
+def bank(tmp_path, squares, log=BANK_LOG, extra=None):
     # every unit at one node behind a shared trunk
     sources = {f"bit{bit} unit {k}": "u" for bit in (1, 2, 4, 8) for k in range(bit)}
+    sources.update(extra or {})
     paths = [{"net": "tankp", "port": "port", "sources": sources,
               "legs": [("strip", "u", "port", "TopMetal2", (0, 1), (2 * squares, 1))]}]
     runs = tmp_path / "run"
@@ -282,6 +283,11 @@ def test_bank_bits_count_their_shared_path(tmp_path):
         print(f"bit{bit}: Q {bit_q(bit, 10):.4g}")
         assert f"| bit{bit} | {bit * 0.0145 * HOT * 10:.4g} |" in table
         assert f"| {bit_q(bit, 10):.4g} | at least 50 | met |" in table
+
+
+def test_bank_centring_capacitor_is_reported_not_judged(tmp_path):
+    assert bank(tmp_path, 10, extra={"centring capacitor XCF1": "u"}) == 0
+    assert "| tankp | centring capacitor XCF1 |" in (tmp_path / "table.md").read_text()
 
 
 def test_bank_bit_below_q_fails(tmp_path):

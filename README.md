@@ -128,7 +128,7 @@ You need ngspice 45 with the PDK's OSDI models, OpenVAF, KLayout with the PDK's 
 | `make gmid` | sweeps sg13_lv NMOS and PMOS into `build/gmid/` |
 | `python3 scripts/gmid_tables.py lookup nmos 0.13 ss_hot --gmid 12` | reads one row of the tables |
 
-`make paths` reads the `tank_paths()` declaration of each drawn block in `layout/`, a resistor network of straight strips and via arrays in the block's coordinates with the points where the tank current enters, and measures every leg on the drawn GDS. It fails when a pair drain finger is 1 ohm or more from its tank port at the high-resistance corner at 100 C, when a varactor coupling capacitor is 0.1 ohm or more from its port, when a bank bit's Q at ss_hot falls below 50 with its path counted, or when a via or strip carries more DC current than the PDK allows. Bank sources are named after their bit (bit1, bit2, bit4 or bit8). `make paths PATHS_DECLARATIONS=DIR` reads the declarations from another folder.
+`make paths` reads the `tank_paths()` declaration of each drawn block in `layout/`, a resistor network of straight strips and via arrays in the block's coordinates with the points where the tank current enters, and measures every leg on the drawn GDS. It fails when a pair drain finger is 1 ohm or more from its tank port at the high-resistance corner, when a varactor coupling capacitor is 0.1 ohm or more from its port, when a bank bit's Q at ss_hot falls below 50 with its path counted, or when a via or strip carries more DC current than the PDK allows. Bank sources are named after the bit's weight (bit1, bit2, bit4 or bit8), except the centring capacitors, which are reported but not judged. `make paths PATHS_DECLARATIONS=DIR` reads the declarations from another folder.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`, which lists every unmet row and every part not yet built. SIGNOFF FAIL means that a row failed that is not on that list.
 

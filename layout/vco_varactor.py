@@ -9,7 +9,8 @@ CAP_SIDE = 36.0
 DECAP_SIDE = 26.0
 MOS_FINGER_W = 4.0
 MOS_L = 0.4
-MOS_FINGERS = 25
+LOW_FINGERS = 30  # XMPL, XMNL
+HIGH_FINGERS = 20  # XMPH, XMNH
 RES_W = 0.5
 RES_L = 25.0
 RES_BENDS = 19
@@ -68,10 +69,9 @@ def tie(cell, x, top):
     box(cell, "Metal1", x, 0.0, x + TIE_WIDTH, top)
 
 
-def draw_pmos(cell, gate_x):
+def draw_pmos(cell, gate_x, fingers):
     layout = cell.layout()
-    mos = device(layout, "pmos", w=um(MOS_FINGER_W * MOS_FINGERS), l=um(MOS_L),
-                 ng=MOS_FINGERS)
+    mos = device(layout, "pmos", w=um(MOS_FINGER_W * fingers), l=um(MOS_L), ng=fingers)
     active = shapes_of(mos, "Activ")[0]
     px = gate_x - 1.9 - active.right
     py = MOS_Y
@@ -116,7 +116,7 @@ def draw_half(side, x0, high):
     bias_x = gate_x + 3.0
 
     # varactor
-    gate_bar = draw_pmos(side, gate_x)
+    gate_bar = draw_pmos(side, gate_x, HIGH_FINGERS if high else LOW_FINGERS)
 
     # gate bias resistor, turned so that both heads face the trunks
     resistor = device(layout, "rhigh", w=um(RES_W), l=um(RES_L), b=RES_BENDS, ps=um(RES_SPACE))

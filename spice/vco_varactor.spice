@@ -14,11 +14,14 @@ XCNH tankn gatenh cap_cmim w=36u l=36u
 * varactors, source, drain and well on vcont
 * The RF model lumps the gate and well resistance of a multi-finger instance, while the
 * extracted layout has one device per finger, so each half is written finger by finger.
-* w=4u l=0.4u m=25: 40 um2 a half, Q 17 at vcont 0.6 V, channel loss goes as l squared
-XMPL vcont gatepl vcont vcont sg13_lv_pmos w=4u l=0.4u ng=1 m=25 rfmode=1
-XMPH vcont gateph vcont vcont sg13_lv_pmos w=4u l=0.4u ng=1 m=25 rfmode=1
-XMNL vcont gatenl vcont vcont sg13_lv_pmos w=4u l=0.4u ng=1 m=25 rfmode=1
-XMNH vcont gatenh vcont vcont sg13_lv_pmos w=4u l=0.4u ng=1 m=25 rfmode=1
+* w=4u l=0.4u: Q 17 at vcont 0.6 V, channel loss goes as l squared
+* The low half is 30 fingers and the high half 20, because the frequency falls with
+* temperature and the trim is taken at 27 C: the reach above the trim, which the low
+* half gives and 100 C erodes, needs the larger share.
+XMPL vcont gatepl vcont vcont sg13_lv_pmos w=4u l=0.4u ng=1 m=30 rfmode=1
+XMPH vcont gateph vcont vcont sg13_lv_pmos w=4u l=0.4u ng=1 m=20 rfmode=1
+XMNL vcont gatenl vcont vcont sg13_lv_pmos w=4u l=0.4u ng=1 m=30 rfmode=1
+XMNH vcont gatenh vcont vcont sg13_lv_pmos w=4u l=0.4u ng=1 m=20 rfmode=1
 
 * vcont decoupling
 * w=l=26u: 1 pF, 32 ohm at twice the tank frequency, returns the common-mode varactor current

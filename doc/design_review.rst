@@ -256,3 +256,78 @@ The model, its testbench, the phase-noise estimate and the third planted fault w
      - minor
      - The pending list was updated.
      - signoff/pending, which CI prints.
+
+Review of the drawn core
+------------------------
+
+The drawn pair, varactor and bank were reviewed after the model and the datasheet landed, by running the project as a new user would, measuring the GDS with the PDK's sheet and via resistances, and running more crossing corners. The plan for the whole macro was then reviewed by hand. Runs named "CI" are the whole ``make test`` of the clean-clone run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - ss_cold: tuning_high is 2.5851 GHz, 3.39% above a trim that landed 0.011% from 2.5 GHz. A trim that lands anywhere within half a step could break the row.
+     - serious
+     - The varactor's low half is 30 fingers and its high half 20, because the reach above the trim is the short side once 100 C takes about 0.45% of it. The project rows tuning_reach_up and tuning_reach_down hold at least 3.7% above and below the trimmed frequency at every corner (S3).
+     - tuning_reach_up and tuning_reach_down at every corner (CI), tests/test_measure.py (worst point first and last, reach of either sign), and the design notes.
+   * - D2
+     - The pair's drains reach TopMetal2 through one via stack per side, 12.3 ohm (26 ohm at the high-resistance corner), which the capacitance-only extraction cannot show.
+     - serious
+     - The drain straps run over the whole row with via blocks over every unit and towers to TopMetal2. See the design notes for the trade against pair_load.
+     - ``make paths`` in ``make test`` (scripts/tank_paths.py), and pair_load at every corner (CI).
+   * - D3
+     - ss_hot: the 338 um bank row's tracks and straps bring each bit's Q to about 49.5 once counted, under bank_unit_q's 50.
+     - serious
+     - The bank is folded into two mirrored rows on a central TopMetal2 trunk with the centring capacitors beside the port and 3 by 7 or 3 by 8 TopVia2 per strap column.
+     - ``make paths`` (each bit's Q at ss_hot with its path counted, from the bank testbench run at ss_hot), bank_unit_q_block and bank_dnl (CI).
+   * - D4
+     - The varactor's n-wells (about 0.13 pF to the substrate) put about 11% of the local substrate voltage on vcont. The wells had ties on three sides and the pair had no n-well ring.
+     - serious
+     - Closed substrate-tie rings around the pair and the varactor, and an n-well ring on vdd around the pair, which gains a vdd port. The PDK has no model for a plain n-well junction, so the junction stays out of the schematic and its computed value is stated in the datasheet with the vcont pin's capacitance and leakage.
+     - DRC and LVS of vco_pair and vco_varactor, ``make rules`` (CI), and the vcont_pin testbench (CI, datasheet pin table).
+   * - D5
+     - ``make sim`` on a fresh clone stops with "there is no file build/merged/vco_pair.spice".
+     - serious
+     - ``make sim`` builds the drawn blocks and their merged extractions first.
+     - ``make sim`` on a fresh clone, recorded in the README.
+   * - D6
+     - The tank bus between the blocks is an estimate of 40 fF per side with no inductance, because the macro has no top-level layout.
+     - serious
+     - Open: the assembly of the whole macro draws and extracts the bus and puts its computed R and L into the testbench fixture.
+     - signoff/pending (macro-layout).
+   * - D7
+     - ss_hot: pair_gm is 8.06 mS against 9.5 mS after three recorded attempts.
+     - serious
+     - The row carries its three attempts as out_of_reach and stays on the pending list with its best figure.
+     - pair_gm at ss_hot (CI), printed as unmet.
+   * - S1
+     - A flat extraction of the macro would cut off the nets and instances that gatenoise, noise and model reach into.
+     - serious
+     - Open: the extracted macro will be hierarchical, the leaf extractions under the schematic's instance names plus the assembly's wiring.
+     - signoff/pending (macro-layout).
+   * - S2
+     - The 337.9 um bank row does not fit a 200 by 275 um macro.
+     - serious
+     - The folded bank is 189.8 by 70.1 um.
+     - The bank's DRC and LVS (CI) and the block table in the README.
+   * - S3
+     - A reach of 3.5% is less than 3% plus a 0.53% trim residue.
+     - serious
+     - tuning_reach_up and tuning_reach_down are at least 3.7%.
+     - The two rows at every corner (CI).
+   * - S4
+     - The CI budget rested on the first cut.
+     - minor
+     - The time of each clean-clone CI run is recorded in the README.
+     - The README's results section.
+   * - S5
+     - The tank-path repairs had no covering run, so a later redraw could bring the resistance back unseen.
+     - serious
+     - scripts/tank_paths.py measures every tank path from the GDS in ``make test`` and fails on a breach, with tests of known answers.
+     - ``make paths`` and tests/test_tank_paths.py (CI).

@@ -6,7 +6,7 @@ from sg13 import device, label, layer, um
 
 # sizes set by spice/vco_bank.spice
 UNIT_CAP = 5.91  # XCP, XCN w = l
-CENTRE_CAP = (8.0, 7.2)  # XCF1, XCF2 w, l
+CENTRE_CAP = (8.0, 6.5)  # XCF1, XCF2 w, l
 SWITCH_W = 2.0  # XSW, per finger
 SWITCH_L = 0.13
 SWITCH_FINGERS = 13

@@ -54,9 +54,9 @@ XU3G tankp tankn en3 vdd vss vco_bank_unit
 XU3H tankp tankn en3 vdd vss vco_bank_unit
 
 * band centring capacitor
-* w=8u l=7.2u: 88 fF each, antiparallel. Cut from 109 fF after the fold onto the trunk, whose
-* straps and bridges added wiring capacitance, so the extracted bank keeps 815.8 fF per side
-* at code 0 and tt and 2.5 GHz stays between codes 7 and 8.
-XCF1 tankp tankn cap_cmim w=8u l=7.2u
-XCF2 tankn tankp cap_cmim w=8u l=7.2u
+* w=8u l=6.5u: 79 fF each, antiparallel. Cut from 109 fF after the fold onto the trunk, whose
+* straps and bridges added wiring capacitance, and after the varactor's larger low half, so
+* that 2.5 GHz sits between codes 7 and 8 at tt.
+XCF1 tankp tankn cap_cmim w=8u l=6.5u
+XCF2 tankn tankp cap_cmim w=8u l=6.5u
 .ends vco_bank

@@ -25,6 +25,8 @@ The curves and tables behind this guide are in `doc/datasheet_records.md`, which
 | tankp, tankn | inout | vdd DC, 0.6 V differential peak | coil ends |
 | outp, outn | output | about 1.0 V DC, 0.4 to 0.48 Vpp each | buffered clock into the divider |
 
+The loop filter must include the load of the vcont pin. With the oscillator held off, vcont presents 1.61 to 1.93 pF at 0.2 V, 2.14 to 2.55 pF at 0.6 V and 2.58 to 2.89 pF at 1.0 V over the four corners at 100 kHz, and it leaks at most 17.8 nA at 100 C (ff_hot, vcont 1.0 V; 2.7 nA at 0.6 V), mostly through the varactor gate oxide (vcont_pin testbench, `signoff sim signoff/vco.toml vcont_pin`, 2026-12-25 16:03 UTC, extracted varactor). The 1 pF decoupling capacitor inside the macro is part of these figures. The varactor n-wells add a junction to the substrate that no netlist holds, because the PDK has no model of a plain n-well junction: 613 um2 of well with 226 um of edge, about 0.15 pF at zero bias and 0.10 pF at 0.6 V (computed with the area and edge capacitance of the PDK's isolation-box n-well junction, 70 aF/um2 and 0.47 fF/um). The n-wells sit inside a closed substrate-tie ring, but any substrate voltage left inside the ring reaches vcont through this junction, and a millivolt on vcont moves the frequency by about 0.38 MHz.
+
 ## Operating conditions
 
 | Condition | Value |

@@ -204,3 +204,18 @@ The folded bank holds more wiring capacitance than the row (238.9 fF per side at
 The pair's drains reached TopMetal2 through one kit via stack per side, 12.3 ohm (26 ohm with the kit's highest sheet and via resistances). A stack of every metal from Metal1 to TopMetal2, 2.4 um wide over the whole row with a via block over every drain, would bring the worst finger to about 0.7 ohm at the high-resistance corner, but the extracted pair then loaded each side with 235.0 fF at tt (pair_block testbench), against 205.9 fF before and the 220 fF of pair_load. Magic adds the fringe of every metal edge along the row, so the load hardly depends on the strap width (228.9 fF at 1.64 um, 231.9 fF at 3.4 um without the TopMetal2 strip) and little on moving the upper metals away from the row (226 fF at best).
 
 Each side's strap is therefore Metal1 and Metal2, 2.4 um wide over the row, with Via1 blocks of 2 by 5 cuts over every unit, and a tower of Metal2 to TopMetal2 (6 by 4 um, 112 cuts of each of Via2 to Via4, 24 TopVia1 and 6 TopVia2) at the row centre, where the port is labelled. The tail strap moved from Metal3 and Metal4 to Metal2. The extracted pair gives 217.4 fF per side at tt (pair_block) and 218.7 fF at ss_cold (pair), which keeps pair_load. Computed from the kit's sheet and via resistances (SG13G2 process specification, sections 2.13 and 2.14), the worst finger (the outermost drain of each side) reaches its port through 1.12 ohm, or 1.85 ohm at the high-resistance corner, and all fingers of one side together see 0.62 ohm (1.23 ohm). The tower's vias make most of it. The 1 ohm target for a single finger is not met. At 1.0 mA per device the busiest cuts carry 0.17 mA per TopVia2 and 9 uA per Via2 to Via4, far within the limits of section 2.15.
+
+## Tuning reach above the trim at 100 C
+
+The tuning rows are judged with the code that the trim found at 27 C, and the trim may land up to half a step from 2.5 GHz, so the span must reach 3.7% above and below the trimmed frequency itself. On the drawn core the tuning testbench gave only 3.39% above the trim at ss_cold and 3.44% at ss_hot, against 4.53% and 4.64% below it (`signoff sim signoff/vco.toml tuning`, at 15:18 and 15:33 UTC). The frequency falls by about 64 ppm/K, and the trim is taken at 27 C while the tuning points reach 100 C. The reach above the trim is taken at vcont 0.2 V and 100 C, so it loses about 0.45%, while the reach below loses only about 0.3% at -10 C. The span was long enough (8.3% at ss_cold) but the reach above the trim was the short side.
+
+Lowering vbhigh only widened the span below the trim, because the high half sits in depletion between vcont 0.2 and 0.6 V at ss_cold, and shorter low-half fingers gave no better ratio of span to slope. The varactor's halves were therefore split unequally. A small-signal sweep of the varactor with its bias generator (codes of 25 to 33 fingers in the low half and 17 to 25 in the high half, at five corners) showed the reach above the trim following the low half and the slope at vcont 0.6 V following the low half at ss_cold and the high half at ff and -10 C. With 30 fingers in the low half and 20 in the high half the tuning testbench gives these figures (ss_cold and ss_hot with the first folded bank and the first pair straps emulated in the merged netlist, tt and ff_hot on the drawn blocks):
+
+| Corner | Code | Trimmed | Reach above | Reach below |
+|---|---|---|---|---|
+| tt | 6 | 2.5113 GHz | 4.96% | 4.43% |
+| ss_cold | 11 | 2.5051 GHz | 4.12% | 4.14% |
+| ss_hot | 6 | 2.4924 GHz | 4.18% | 4.23% |
+| ff_hot | 3 | 2.4987 GHz | 5.85% | 4.43% |
+
+The slope between vcont 0.5 and 0.7 V rose from 394 to 431 MHz/V at ss_cold (kvco testbench), within the 250 to 450 MHz/V of kvco_centre, and it is 376 MHz/V at tt and 316 MHz/V at ff_hot. The project rows tuning_reach_up and tuning_reach_down hold the reach at 3.7% at every corner.

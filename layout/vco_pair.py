@@ -26,18 +26,22 @@ DUMMY_OVER = 0.2
 # Each drain leaves the active through a neck 0.5 um wide and 0.22 um long, which
 # keeps the strap 0.22 um clear of the source columns' ends (M1.e).
 NECK_W = 0.5
-NECK_H = 0.22
+NECK_H = 0.5
 
-# Each side's strap is Metal1 and Metal2 over the whole row, lifted to TopMetal2 by a
-# tower at the row centre. A full stack to TopMetal1 over the row brought the pair's
-# extracted load to 230 fF per side at tt against the 220 fF of pair_load, because
-# every metal edge along the row adds its fringe, so the upper metals stop at the tower.
+# Each side's strap is Metal1 and Metal2 over the whole row, lifted to TopMetal2 by one
+# tower that grows away from the row and carries the port. The tankp tower ends at the
+# row centre and the tankn tower starts there, so no upper metal of one side faces the
+# other's across the row, because that coupling counts twice in the load. Each unit of
+# tower length still adds about 0.5 fF per side at ss_cold, which sets its length.
 STRAP_W = 2.4
 STRAP_INSET = 0.1
 STRAP_LAYERS = ("Metal1", "Metal2")
 TOWER_LAYERS = ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
-TOWER_LEN = 6.0
-TOWER_TOP_W = 4.0
+STACK_CUTS = ("Via2", "Via3", "Via4")
+
+# tankp tower as first and last unit, tankn has the half-turn image
+TOWER_UNITS = ((10, 17),)
+TOWER_H = 7.0
 
 # via blocks: columns per unit, rows across the strap
 VIA_COLUMNS = 2
@@ -81,8 +85,9 @@ STRAP_LOW = FINGER_W + NECK_H
 STRAP_HIGH = STRAP_LOW + STRAP_W
 STRAP_LEFT = STRAP_INSET
 STRAP_RIGHT = ROW_LEN - STRAP_INSET
-TOWER_LEFT = CENTRE - TOWER_LEN / 2
-TOWER_RIGHT = CENTRE + TOWER_LEN / 2
+TOWER_TOP = STRAP_LOW + TOWER_H
+OUTER = max(STRAP_HIGH, TOWER_TOP)
+TOWER_MIDDLE = (STRAP_LOW + TOWER_TOP) / 2
 
 
 def mirror(y):
@@ -124,32 +129,44 @@ def via_rows(low, high):
     return [(first + j * pitch, first + j * pitch + VIA) for j in range(VIA_ROWS)]
 
 
-def tower_top(low, high, upper):
-    """TopMetal1 and TopMetal2 of the tower, which grows away from the row."""
-    return (low, low + TOWER_TOP_W) if upper else (high - TOWER_TOP_W, high)
+def turn(upper, x1, y1, x2, y2):
+    """A box drawn for tankp, or its half-turn image about the row centre for tankn."""
+    if upper:
+        return x1, y1, x2, y2
+    return ROW_LEN - x2, mirror(y2), ROW_LEN - x1, mirror(y1)
 
 
-def tower_via_cuts(low, high, upper):
-    """Via2 to Via4 of the tower, rows spaced for a large array (V2.b1)."""
-    top_low, top_high = tower_top(low, high, upper)
-    columns = cuts(TOWER_LEFT + ENDCAP, TOWER_RIGHT - ENDCAP, VIA, VIA_SPACE)
-    rows = cuts(top_low + ENDCAP, top_high - ENDCAP, VIA, VIA_ARRAY_SPACE)
-    return [(x, y) for x in columns for y in rows]
+def tower_span(first, last):
+    return drain_x(first) - UNIT_PITCH / 2, drain_x(last) + UNIT_PITCH / 2
 
 
-def top_via1_cuts(low, high, upper):
-    top_low, top_high = tower_top(low, high, upper)
-    y1 = top_low + TOP_VIA1_OVER
-    y2 = top_high - TOP_VIA1_OVER
-    columns = cuts(TOWER_LEFT + TOP_VIA1_OVER, TOWER_RIGHT - TOP_VIA1_OVER, TOP_VIA1, TOP_VIA1)
-    return [(x, y) for x in columns for y in cuts(y1, y2, TOP_VIA1, TOP_VIA1)]
+def port_unit():
+    """Unit under the port, the middle of the towers."""
+    return (TOWER_UNITS[0][0] + TOWER_UNITS[-1][1]) // 2
 
 
-def top_via2_cuts(low, high, upper):
-    top_low, top_high = tower_top(low, high, upper)
-    columns = cuts(TOWER_LEFT + TOP_VIA2_OVER, TOWER_RIGHT - TOP_VIA2_OVER, TOP_VIA2, TOP_VIA2_SPACE)
-    rows = cuts(top_low + TOP_VIA2_OVER, top_high - TOP_VIA2_OVER, TOP_VIA2, TOP_VIA2_SPACE)
-    return [(x, y) for x in columns for y in rows]
+def nearest_unit(x, first, last):
+    return min(range(first, last + 1), key=lambda index: abs(drain_x(index) - x))
+
+
+def tower_cuts(first, last):
+    """Cuts of one tankp tower by layer, grouped by the unit whose drain is nearest."""
+    x1, x2 = tower_span(first, last)
+    low, top = STRAP_LOW, TOWER_TOP
+    arrays = [(layer, x1 + ENDCAP, low + ENDCAP, x2 - ENDCAP, top - ENDCAP,
+               VIA, VIA_SPACE, VIA_ARRAY_SPACE) for layer in STACK_CUTS]
+    arrays.append(("TopVia1", x1 + TOP_VIA1_OVER, low + TOP_VIA1_OVER,
+                   x2 - TOP_VIA1_OVER, top - TOP_VIA1_OVER, TOP_VIA1, TOP_VIA1, TOP_VIA1))
+    arrays.append(("TopVia2", x1 + TOP_VIA2_OVER, low + TOP_VIA2_OVER,
+                   x2 - TOP_VIA2_OVER, top - TOP_VIA2_OVER, TOP_VIA2, TOP_VIA2_SPACE,
+                   TOP_VIA2_SPACE))
+    groups = {}
+    for layer, left, bottom, right, top, size, space, row_space in arrays:
+        rows = cuts(bottom, top, size, row_space)
+        for column in cuts(left, right, size, space):
+            unit = nearest_unit((column[0] + column[1]) / 2, first, last)
+            groups.setdefault((layer, unit), []).extend((column, row) for row in rows)
+    return groups
 
 
 def side_straps():
@@ -239,18 +256,17 @@ def draw(layout):
                 for y1, y2 in via_rows(low, high):
                     box("Via1", x1, y1, x2, y2)
 
-        # lift the strap centre to TopMetal2
-        top_low, top_high = tower_top(low, high, upper)
-        for layer in TOWER_LAYERS:
-            box(layer, TOWER_LEFT, top_low, TOWER_RIGHT, top_high)
-        for (x1, x2), (y1, y2) in tower_via_cuts(low, high, upper):
-            for layer in ("Via2", "Via3", "Via4"):
-                box(layer, x1, y1, x2, y2)
-        for (x1, x2), (y1, y2) in top_via1_cuts(low, high, upper):
-            box("TopVia1", x1, y1, x2, y2)
-        for (x1, x2), (y1, y2) in top_via2_cuts(low, high, upper):
-            box("TopVia2", x1, y1, x2, y2)
-        label("TopMetal2.text", net, CENTRE, (top_low + top_high) / 2)
+        # lift the strap to TopMetal2
+        for first, last in TOWER_UNITS:
+            x1, x2 = tower_span(first, last)
+            for layer in TOWER_LAYERS:
+                box(layer, *turn(upper, x1, STRAP_LOW, x2, TOWER_TOP))
+            for (layer, _), group in tower_cuts(first, last).items():
+                for (cx1, cx2), (cy1, cy2) in group:
+                    box(layer, *turn(upper, cx1, cy1, cx2, cy2))
+        port_x = drain_x(port_unit())
+        label("TopMetal2.text", net, port_x if upper else ROW_LEN - port_x,
+              TOWER_MIDDLE if upper else mirror(TOWER_MIDDLE))
 
     # tie the sources to the tail strap
     pad = VIA / 2 + 0.01
@@ -262,7 +278,7 @@ def draw(layout):
         box("Via1", x - VIA / 2, via_low, x + VIA / 2, via_low + VIA)
 
     # place shorted dummies at both ends
-    tie_inner_high = STRAP_HIGH + TIE_GAP
+    tie_inner_high = OUTER + TIE_GAP
     tie_inner_low = mirror(tie_inner_high)
     dummies = (-DUMMY_GAP - UNIT_W, ROW_LEN + DUMMY_GAP)
     for x in dummies:
@@ -318,50 +334,72 @@ def draw(layout):
 def tank_paths():
     """Drain straps as resistor networks, one per side, for the tank-path check."""
     networks = []
-    for net, low, high, device in side_straps():
+    for net, _, _, device in side_straps():
         upper = device == "A"
-        middle = (low + high) / 2
-        edge = FINGER_W if upper else 0.0
-        top_low, top_high = tower_top(low, high, upper)
-        tower = (TOWER_LEFT, top_low, TOWER_RIGHT, top_high)
+
+        # Declare tankp in its own frame and turn every point for tankn, whose
+        # unit index runs the other way.
+        def point(x, y):
+            x1, y1, _, _ = turn(upper, x, y, x, y)
+            return x1, y1
+
+        def window(x1, y1, x2, y2):
+            return turn(upper, x1, y1, x2, y2)
+
+        def unit(index):
+            return index if upper else UNITS - 1 - index
+
+        middle = (STRAP_LOW + STRAP_HIGH) / 2
         legs = []
         sources = {}
         currents = {}
-        drains = [index for index, kind in enumerate(pattern()) if kind == device]
+        drains = [index for index in range(UNITS) if pattern()[unit(index)] == device]
 
-        # straps along the row, split at the tower centre
+        # straps along the row
         for layer, name in (("Metal1", "m1"), ("Metal2", "m2")):
             for index in range(UNITS - 1):
-                a, b = f"{name}_{index}", f"{name}_{index + 1}"
-                x1, x2 = drain_x(index), drain_x(index + 1)
-                if x1 < CENTRE < x2 and name == "m2":
-                    legs.append(("strip", a, "m2_centre", layer, (x1, middle), (CENTRE, middle)))
-                    legs.append(("strip", "m2_centre", b, layer, (CENTRE, middle), (x2, middle)))
-                else:
-                    legs.append(("strip", a, b, layer, (x1, middle), (x2, middle)))
+                legs.append(("strip", f"{name}_{index}", f"{name}_{index + 1}", layer,
+                             point(drain_x(index), middle), point(drain_x(index + 1), middle)))
 
         # via block over every drain
         for index in range(UNITS):
             x = drain_x(index)
             legs.append(("via", f"m1_{index}", f"m2_{index}", "Via1",
-                         (x - UNIT_PITCH / 2, low, x + UNIT_PITCH / 2, high)))
+                         window(x - UNIT_PITCH / 2, STRAP_LOW, x + UNIT_PITCH / 2, STRAP_HIGH)))
 
         # drains from the active edge into the strap
         for index in drains:
             x = drain_x(index)
-            legs.append(("strip", f"drain_{index}", f"m1_{index}", "Metal1", (x, edge), (x, middle)))
-            sources[f"drain {index}"] = f"drain_{index}"
+            legs.append(("strip", f"drain_{index}", f"m1_{index}", "Metal1",
+                         point(x, FINGER_W), point(x, middle)))
+            sources[f"drain {unit(index)}"] = f"drain_{index}"
             currents[f"drain_{index}"] = DEVICE_MA / len(drains)
 
-        # tower to TopMetal2
-        legs.append(("via", "m2_centre", "m3", "Via2", tower))
-        legs.append(("via", "m3", "m4", "Via3", tower))
-        legs.append(("via", "m4", "m5", "Via4", tower))
-        legs.append(("via", "m5", "t1", "TopVia1", tower))
-        legs.append(("via", "t1", "port", "TopVia2", tower))
+        # towers, one node per unit on each layer
+        levels = ("m2", "m3", "m4", "m5", "t1", "t2")
+        tower_y = TOWER_MIDDLE
+        for first, last in TOWER_UNITS:
+            for layer, name in zip(TOWER_LAYERS[1:-1], levels[1:5]):
+                for index in range(first, last):
+                    legs.append(("strip", f"{name}_{index}", f"{name}_{index + 1}", layer,
+                                 point(drain_x(index), tower_y),
+                                 point(drain_x(index + 1), tower_y)))
+            for (layer, index), group in tower_cuts(first, last).items():
+                low = levels[(*STACK_CUTS, "TopVia1", "TopVia2").index(layer)]
+                high = levels[levels.index(low) + 1]
+                xs = [x for (x, _), _ in group] + [x for (_, x), _ in group]
+                ys = [y for _, (y, _) in group] + [y for _, (_, y) in group]
+                legs.append(("via", f"{low}_{index}", f"{high}_{index}", layer,
+                             window(min(xs) - 0.01, min(ys) - 0.01, max(xs) + 0.01, max(ys) + 0.01)))
+
+        # TopMetal2 to the port
+        first, last = TOWER_UNITS[0][0], TOWER_UNITS[-1][1]
+        for index in range(first, last):
+            legs.append(("strip", f"t2_{index}", f"t2_{index + 1}", "TopMetal2",
+                         point(drain_x(index), TOWER_MIDDLE), point(drain_x(index + 1), TOWER_MIDDLE)))
         networks.append({
             "net": net,
-            "port": "port",
+            "port": f"t2_{port_unit()}",
             "legs": legs,
             "sources": sources,
             "current_ma": currents,

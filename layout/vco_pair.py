@@ -23,8 +23,9 @@ WELL_OVER = 0.24
 DUMMY_GAP = 0.21
 DUMMY_OVER = 0.2
 
-# Each drain leaves the active through a neck 0.5 um wide and 0.22 um long, which
-# keeps the strap 0.22 um clear of the source columns' ends (M1.e).
+# Each drain leaves the active through a neck 0.5 um wide and long. The kit needs 0.22 um
+# between the strap and the source columns' ends (M1.e), and the longer neck saves
+# about 2 fF per side of coupling to the tail and the other side.
 NECK_W = 0.5
 NECK_H = 0.5
 

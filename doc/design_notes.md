@@ -201,6 +201,35 @@ The folded bank holds more wiring capacitance than the row (238.9 fF per side at
 
 ## Pair drain straps against pair_load
 
-The pair's drains reached TopMetal2 through one kit via stack per side, 12.3 ohm (26 ohm with the kit's highest sheet and via resistances). A stack of every metal from Metal1 to TopMetal2, 2.4 um wide over the whole row with a via block over every drain, would bring the worst finger to about 0.7 ohm at the high-resistance corner, but the extracted pair then loaded each side with 235.0 fF at tt (pair_block testbench), against 205.9 fF before and the 220 fF of pair_load. Magic adds the fringe of every metal edge along the row, so the load hardly depends on the strap width (228.9 fF at 1.64 um, 231.9 fF at 3.4 um without the TopMetal2 strip) and little on moving the upper metals away from the row (226 fF at best).
+The pair's drains first reached TopMetal2 through one kit via stack per side, 12.3 ohm (26 ohm with the kit's highest sheet and via resistances). A stack of every metal over the whole row brings the worst finger to about 0.7 ohm at the high-resistance corner, but loads each side with 226 to 235 fF against the 220 fF of pair_load. Most of that load is upper metal of one side facing the other side's across the row, which counts twice per side (at 2.4 um, about 0.17 fF per um of row for Metal3 to TopMetal2 together), and the fringe of every upper metal edge to the substrate, which the Metal2 strap below shields only where it reaches beyond the edge.
 
-Each side's strap is therefore Metal1 and Metal2, 2.4 um wide over the row, with Via1 blocks of 2 by 5 cuts over every unit, and a tower of Metal2 to TopMetal2 (6 by 4 um, 112 cuts of each of Via2 to Via4, 24 TopVia1 and 6 TopVia2) at the row centre, where the port is labelled. The tail strap moved from Metal3 and Metal4 to Metal2. The extracted pair gives 217.4 fF per side at tt (pair_block) and 218.7 fF at ss_cold (pair), which keeps pair_load. Computed from the kit's sheet and via resistances (SG13G2 process specification, sections 2.13 and 2.14), the worst finger (the outermost drain of each side) reaches its port through 1.12 ohm, or 1.85 ohm at the high-resistance corner, and all fingers of one side together see 0.62 ohm (1.23 ohm). The tower's vias make most of it. The 1 ohm target for a single finger is not met. At 1.0 mA per device the busiest cuts carry 0.17 mA per TopVia2 and 9 uA per Via2 to Via4, far within the limits of section 2.15.
+Each side's strap is now Metal1 and Metal2, 2.4 um wide over the row, with Via1 blocks of 2 by 5 cuts over every unit. The drain necks are 0.5 um long instead of 0.22 um, which saved 2.2 fF per side. One tower of Metal2 to TopMetal2 per side, over units 10 to 17 (8.2 um) and 7 um tall away from the row, lifts the strap to TopMetal2, where the port is labelled. The tankp tower ends at the row centre and the tankn tower starts there, so the two towers never face each other. The block is 50.16 by 27.08 um.
+
+| Figure | Value |
+|---|---|
+| load per side, ss_cold (pair) | 218.44 fF |
+| load per side, tt (pair_block, extracted) | 217.14 fF |
+| worst finger to its port, typical | 0.761 ohm |
+| worst finger to its port, high-resistance corner | 1.155 ohm |
+| worst finger at 100 C | 1.306 ohm |
+| busiest via | 0.084 mA per TopVia2 cut |
+
+The sheet and via resistances are those of the SG13G2 process specification, sections 2.13 and 2.14, and the current limits those of section 2.15. The worst finger is the outermost drain on the far side from its tower, 18 um of strap away. The 1 ohm target is not met.
+
+These layouts were tried, each measured with the pair testbench at ss_cold:
+
+| Layout | Load at ss_cold | Worst finger, high |
+|---|---|---|
+| first round, one 6 um tower per side at the row centre, 0.22 um necks | 218.66 fF | 1.70 ohm |
+| the same with 0.5 um necks | 216.50 fF | 1.77 ohm |
+| two towers per side on alternate quarters, 5 um tall, TopMetal2 bus between them | 223.98 fF | 1.05 ohm |
+| the same with everything over the strap (2.4 um tall) | 222.68 fF | 1.29 ohm |
+| upper metals inset 0.5 um inside the Metal2 | 221.52 fF | 1.33 ohm |
+| one tower per side beside the centre, units 10 to 17, 4 um tall | 216.78 fF | 1.47 ohm |
+| units 4 to 17, 4 um tall | 219.73 fF | 1.17 ohm |
+| units 9 to 18, 6 um tall | 219.08 fF | 1.09 ohm |
+| units 10 to 17, 7 um tall (drawn) | 218.44 fF | 1.16 ohm |
+| units 10 to 17, 8 um tall | 218.99 fF | 1.06 ohm |
+| units 10 to 17, 9 um tall | 219.56 fF | 1.03 ohm |
+
+Each unit of tower length costs about 0.5 fF per side and each um of height about 0.5 fF, mostly as fringe to the substrate. Moving the substrate-tie ring 2 um further out saved only 0.24 fF. Within pair_load with 1 fF to spare, no layout tried here reached 1 ohm.

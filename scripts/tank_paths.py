@@ -525,9 +525,12 @@ def main(argv: Optional[List[str]] = None) -> int:
                         help="--out folder of the bank testbench run at ss_hot")
     parser.add_argument("--bank-netlist", default="build/merged/vco_bank.spice")
     parser.add_argument("--table", default="build/paths/table.md")
+    parser.add_argument("--pending", help="pending list whose tank-paths-CELL rows hold a "
+                        "block's breach open")
     args = parser.parse_args(argv)
+    pending = open_rows(args.pending)
 
-    failed = 0
+    failed = opened = 0
     lines = list(NOTES)
     for cell in args.cells:
         print(f"tank_paths: {cell}", flush=True)
@@ -547,7 +550,18 @@ def main(argv: Optional[List[str]] = None) -> int:
         block_lines = tables(block)
         print("\n".join(block_lines[2:]))
         lines += block_lines + [""]
-        failed += block.failed
+
+        # hold a listed breach open, and fail a listed block that no longer breaches
+        key = f"tank-paths-{cell}"
+        if block.failed and key in pending:
+            print(f"tank_paths: {cell} is over its budget, open as {key} in {args.pending}")
+            opened += 1
+        elif key in pending:
+            print(f"tank_paths: {cell} meets its budget, remove {key} from {args.pending}",
+                  file=sys.stderr)
+            failed += 1
+        else:
+            failed += block.failed
 
     # write the notes' table
     Path(args.table).parent.mkdir(parents=True, exist_ok=True)
@@ -555,8 +569,19 @@ def main(argv: Optional[List[str]] = None) -> int:
     print("tank_paths: vias taken at their max at 100 C, the specification gives them no "
           "temperature coefficient")
     print(f"tank_paths: table in {args.table}")
-    print("tank_paths: " + ("FAIL" if failed else "PASS"))
+    print("tank_paths: " + ("FAIL" if failed else "OPEN" if opened else "PASS"))
     return 1 if failed else 0
+
+
+def open_rows(path):
+    """Keys of the pending list's rows, one a line with its reason after the key."""
+    if path is None:
+        return set()
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SystemExit(f"tank_paths: cannot read the pending list: {error}") from None
+    return {line.split()[0] for line in text.splitlines() if line.strip()}
 
 
 if __name__ == "__main__":

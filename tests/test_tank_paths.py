@@ -191,6 +191,32 @@ def test_pair_over_its_resistance_budget_fails(tmp_path):
     assert "| 12 | 0.75 | 1.667 |" in (tmp_path / "table.md").read_text()
 
 
+def test_pair_breach_listed_as_pending_is_open(tmp_path, capsys):
+    listed = tmp_path / "pending"
+    listed.write_text("tank-paths-vco_pair      over 1 ohm\n")
+    assert run(tmp_path, "vco_pair", *pair(0.1, window=(0, 0, 3, 1.1)),
+               "--pending", str(listed)) == 0
+    assert "tank_paths: OPEN" in capsys.readouterr().out
+
+
+def test_pending_row_of_a_block_within_budget_fails(tmp_path):
+    listed = tmp_path / "pending"
+    listed.write_text("tank-paths-vco_pair      over 1 ohm\n")
+    assert run(tmp_path, "vco_pair", *pair(9.5), "--pending", str(listed)) == 1
+
+
+def test_pending_row_does_not_excuse_a_block_it_does_not_name(tmp_path):
+    listed = tmp_path / "pending"
+    listed.write_text("tank-paths-vco_varactor      over budget\n")
+    assert run(tmp_path, "vco_pair", *pair(0.1, window=(0, 0, 3, 1.1)),
+               "--pending", str(listed)) == 1
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        run(tmp_path, "vco_pair", *pair(9.5), "--pending", str(tmp_path / "absent"))
+
+
 def test_pair_via_over_its_current_limit_fails(tmp_path):
     assert run(tmp_path, "vco_pair", *pair(10.2)) == 1
     assert "0.425 mA per cut" in (tmp_path / "table.md").read_text()
@@ -219,6 +245,15 @@ def judge(tmp_path, cell, gds):
 def test_missing_gds_fails(tmp_path):
     declare(tmp_path / "declared", "vco_varactor", varactor(5)[1])
     assert judge(tmp_path, "vco_varactor", tmp_path / "absent") == 1
+
+
+def test_missing_gds_fails_even_when_listed_as_pending(tmp_path):
+    declare(tmp_path / "declared", "vco_varactor", varactor(5)[1])
+    listed = tmp_path / "pending"
+    listed.write_text("tank-paths-vco_varactor      over budget\n")
+    assert tank_paths.main(["vco_varactor", "--declarations", str(tmp_path / "declared"),
+                            "--gds", str(tmp_path / "absent"), "--table", str(tmp_path / "t.md"),
+                            "--pending", str(listed)]) == 1
 
 
 def test_garbled_gds_fails(tmp_path):

@@ -34,19 +34,26 @@ NECK_H = 0.5
 # row centre and the tankn tower starts there, so no upper metal of one side faces the
 # other's across the row, because that coupling counts twice in the load. Each unit of
 # tower length still adds about 0.5 fF per side at ss_cold, which sets its length.
+# The strap ends stay 0.3 um inside the row. Against 0.1 um this saves 0.4 fF per side,
+# mostly to the shorted dummies beside them.
 STRAP_W = 2.4
-STRAP_INSET = 0.1
+STRAP_INSET = 0.3
 STRAP_LAYERS = ("Metal1", "Metal2")
 TOWER_LAYERS = ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 STACK_CUTS = ("Via2", "Via3", "Via4")
 
 # tankp tower as first and last unit, tankn has the half-turn image
 TOWER_UNITS = ((10, 17),)
-TOWER_H = 7.0
+TOWER_H = 8.0
 
-# via blocks: columns per unit, rows across the strap
+# Trim the tower's outer end to just over the 7.78 um that holds four TopVia2 columns,
+# and spend the saving on a wider strap beyond the tower, where the farthest drains are.
+TOWER_TRIM = 0.37
+FAR_W = 0.5
+
+# Via1 blocks of two columns need no wider row space (V1.b1), so six rows fit the strap
 VIA_COLUMNS = 2
-VIA_ROWS = 5
+VIA_ROWS = 6
 TOP_VIA1 = 0.42
 TOP_VIA1_OVER = 0.42
 TOP_VIA2 = 0.9
@@ -125,8 +132,8 @@ def via_columns(index):
 
 
 def via_rows(low, high):
-    pitch = VIA + VIA_ARRAY_SPACE
-    first = (low + high - VIA_ROWS * pitch + VIA_ARRAY_SPACE) / 2
+    pitch = VIA + VIA_SPACE
+    first = (low + high - VIA_ROWS * pitch + VIA_SPACE) / 2
     return [(first + j * pitch, first + j * pitch + VIA) for j in range(VIA_ROWS)]
 
 
@@ -138,7 +145,7 @@ def turn(upper, x1, y1, x2, y2):
 
 
 def tower_span(first, last):
-    return drain_x(first) - UNIT_PITCH / 2, drain_x(last) + UNIT_PITCH / 2
+    return drain_x(first) - UNIT_PITCH / 2 + TOWER_TRIM, drain_x(last) + UNIT_PITCH / 2
 
 
 def port_unit():
@@ -250,8 +257,10 @@ def draw(layout):
     # strap every drain, with a via block over each one
     for net, low, high, device in side_straps():
         upper = device == "A"
+        far = tower_span(*TOWER_UNITS[-1])[1]
         for layer in STRAP_LAYERS:
             box(layer, STRAP_LEFT, low, STRAP_RIGHT, high)
+            box(layer, *turn(upper, far, STRAP_HIGH, STRAP_RIGHT, STRAP_HIGH + FAR_W))
         for index in range(UNITS):
             for x1, x2 in via_columns(index):
                 for y1, y2 in via_rows(low, high):

@@ -203,18 +203,22 @@ The folded bank holds more wiring capacitance than the row (238.9 fF per side at
 
 The pair's drains first reached TopMetal2 through one kit via stack per side, 12.3 ohm (26 ohm with the kit's highest sheet and via resistances). A stack of every metal over the whole row brings the worst finger to about 0.7 ohm at the high-resistance corner, but loads each side with 226 to 235 fF against the 220 fF of pair_load. Most of that load is upper metal of one side facing the other side's across the row, which counts twice per side (at 2.4 um, about 0.17 fF per um of row for Metal3 to TopMetal2 together), and the fringe of every upper metal edge to the substrate, which the Metal2 strap below shields only where it reaches beyond the edge.
 
-Each side's strap is now Metal1 and Metal2, 2.4 um wide over the row, with Via1 blocks of 2 by 5 cuts over every unit. The drain necks are 0.5 um long instead of 0.22 um, which saved 2.2 fF per side. One tower of Metal2 to TopMetal2 per side, over units 10 to 17 (8.2 um) and 7 um tall away from the row, lifts the strap to TopMetal2, where the port is labelled. The tankp tower ends at the row centre and the tankn tower starts there, so the two towers never face each other. The block is 50.16 by 27.08 um.
+Each side's strap is Metal1 and Metal2, 2.4 um wide over the row and 0.3 um inside its ends, with Via1 blocks of 2 by 6 cuts over every unit. Beyond the tower, where the farthest drains are, the strap is 0.5 um wider on both layers. The drain necks are 0.5 um long instead of 0.22 um, which saved 2.2 fF per side. One tower of Metal2 to TopMetal2 per side, 7.79 um long over units 10 to 17 and 8 um tall away from the row, lifts the strap to TopMetal2, where the port is labelled. The tankp tower ends at the row centre and the tankn tower starts there, so the two towers never face each other. The block is 50.16 by 29.08 um.
 
 | Figure | Value |
 |---|---|
-| load per side, ss_cold (pair) | 218.44 fF |
-| load per side, tt (pair_block, extracted) | 217.14 fF |
-| worst finger to its port, typical | 0.761 ohm |
-| worst finger to its port, high-resistance corner | 1.155 ohm |
-| worst finger at 100 C | 1.306 ohm |
-| busiest via | 0.084 mA per TopVia2 cut |
+| load per side, ss_cold (pair) | 218.83 fF |
+| load per side, tt (pair_block, extracted) | 217.53 fF |
+| worst finger to its port, typical | 0.653 ohm |
+| worst finger to its port, high-resistance corner | 0.985 ohm |
+| worst finger at 100 C | 1.117 ohm |
+| busiest via | 0.063 mA per TopVia2 cut |
 
-The sheet and via resistances are those of the SG13G2 process specification, sections 2.13 and 2.14, and the current limits those of section 2.15. The worst finger is the outermost drain on the far side from its tower, 18 um of strap away. The 1 ohm target is not met.
+The sheet and via resistances are those of the SG13G2 process specification, sections 2.13 and 2.14, and the current limits those of section 2.15. The worst finger is the outermost drain on the far side from its tower, 18 um of strap away.
+
+Three changes brought the worst finger under 1 ohm without new load. Moving the strap ends from 0.1 um to 0.3 um inside the row saved 0.37 fF per side, mostly to vss through the shorted dummies beside them. The TopVia2 count is set by the tower's size in steps of 1.96 um, so you get 16 cuts from 8 um of height and 7.78 um of length, and the 0.37 um trimmed from the tower's outer end saved 0.2 fF at a cost of 0.016 ohm. Two columns of Via1 need no wider row space, so a sixth row fits each block. The load saved paid for the wider strap beyond the tower.
+
+Note that a strap of Metal2 and Metal3 with Metal1 only in the necks does not work. Each drain's own current must then pass its Via1 block, and at 20 ohm per cut at the high corner, 10 cuts add 2 ohm. The Metal3 over the whole row also added more load than the Metal1 it replaced, mostly to vss and to the other side.
 
 These layouts were tried, each measured with the pair testbench at ss_cold:
 
@@ -228,11 +232,26 @@ These layouts were tried, each measured with the pair testbench at ss_cold:
 | one tower per side beside the centre, units 10 to 17, 4 um tall | 216.78 fF | 1.47 ohm |
 | units 4 to 17, 4 um tall | 219.73 fF | 1.17 ohm |
 | units 9 to 18, 6 um tall | 219.08 fF | 1.09 ohm |
-| units 10 to 17, 7 um tall (drawn) | 218.44 fF | 1.16 ohm |
+| units 10 to 17, 7 um tall | 218.44 fF | 1.16 ohm |
 | units 10 to 17, 8 um tall | 218.99 fF | 1.06 ohm |
 | units 10 to 17, 9 um tall | 219.56 fF | 1.03 ohm |
+| 7 um tower, Metal2 and Metal3 strap, Metal1 landings with 2 by 5 Via1 | 219.70 fF | 3.24 ohm |
+| the same with 3 by 5 Via1 under each drain | 220.10 fF | 2.43 ohm |
+| the same with an 8 um tower | 220.65 fF | 2.34 ohm |
+| the same with a 9 um tower | 221.20 fF | 2.32 ohm |
+| Metal1 and Metal2 strap, 7 um tower, 2 by 6 Via1 | 218.44 fF | 1.14 ohm |
+| the same with the strap 0.6 um wider beyond the tower | 218.94 fF | 1.06 ohm |
+| the same with an 8 um tower | 219.49 fF | 0.96 ohm |
+| the same with the widening on Metal2 only | 219.28 fF | 1.000 ohm |
+| the same on both layers, with a 0.8 um wide Metal1 flare on each neck | 219.73 fF | 0.92 ohm |
+| no flare, strap 0.5 um narrower between the row end and the tower | 219.35 fF | 1.01 ohm |
+| full strap, tower trimmed to 7.78 um | 219.29 fF | 0.97 ohm |
+| the same with the widening at 0.4 um | 219.12 fF | 0.996 ohm |
+| the same with the strap ends 0.3 um inside the row | 218.75 fF | 0.997 ohm |
+| the same with the widening at 0.5 um (drawn) | 218.83 fF | 0.985 ohm |
+| the same with the widening at 0.6 um | 218.91 fF | 0.97 ohm |
 
-Each unit of tower length costs about 0.5 fF per side and each um of height about 0.5 fF, mostly as fringe to the substrate. Moving the substrate-tie ring 2 um further out saved only 0.24 fF. Within pair_load with 1 fF to spare, no layout tried here reached 1 ohm.
+Each unit of tower length costs about 0.5 fF per side and each um of height about 0.5 fF, mostly as fringe to the substrate. Moving the substrate-tie ring 2 um further out saved only 0.05 to 0.24 fF.
 
 ## Tuning reach above the trim at 100 C
 

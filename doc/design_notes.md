@@ -267,3 +267,29 @@ Lowering vbhigh only widened the span below the trim, because the high half sits
 | ff_hot | 3 | 2.4987 GHz | 5.85% | 4.43% |
 
 The slope between vcont 0.5 and 0.7 V rose from 394 to 431 MHz/V at ss_cold (kvco testbench), within the 250 to 450 MHz/V of kvco_centre, and it is 376 MHz/V at tt and 316 MHz/V at ff_hot. The project rows tuning_reach_up and tuning_reach_down hold the reach at 3.7% at every corner.
+
+## Tank paths from the GDS
+
+The extraction is capacitance only, so `make paths` (scripts/tank_paths.py, part of `make test`) measures the tank wiring of the three drawn blocks on their GDS. Each block declares its tank conductors as a network of straight strips and via arrays, and the script measures every strip's width along it and counts every via, with the sheet and via resistances of the SG13G2 process specification (sections 2.13 and 2.14, typical and maximum, and the maximum with the sheets' temperature coefficients at 100 C). The inductance is the partial self-inductance of each strip along the lowest-resistance route, L = 0.2 l [ln(2 l / (w + t)) + 0.5 + 0.2235 (w + t) / l] nH with l in mm (Grover). These figures come from `make paths` on the drawn blocks of this issue's final layout (2026-12-25 16:32 UTC), and the script writes the full table, leg by leg, to build/paths/table.md.
+
+| Path, per side | Typical | High | High at 100 C | L | Budget | Status |
+|---|---|---|---|---|---|---|
+| pair, worst drain finger (outermost, far from its tower) to the port | 0.653 ohm | 0.985 ohm | 1.117 ohm | 4.2 pH | below 1 ohm, high | met |
+| pair, busiest via and strip at 1.0 mA per device | 0.063 mA per TopVia2 | | | | 10 mA | met |
+| pair, busiest strip (drain neck) | 0.111 mA/um | | | | 1 mA/um | met |
+| varactor, each coupling capacitor to the port | 0.028 ohm | 0.044 ohm | 0.051 ohm | 8.2 pH | below 0.1 ohm | met |
+| bank, worst unit (outer bit 3 unit, over a bridge) | 0.313 ohm | 0.498 ohm | 0.551 ohm | 37.8 pH | see the bits | met |
+| bank, centring capacitors | 0.406 ohm | 0.763 ohm | 0.782 ohm | 10.9 pH | reported only | |
+
+A bank bit counts its path as 1/Q = 1/Q_bit + 2 pi f R C_plate^2 / C_step, where R is the resistance per unit at 100 C with every unit of the bit driven together (so a shared trunk counts once for each unit), C_plate the unit MIM at its maximum capacitance (58.6 fF) and C_step the bit's step per unit at ss_hot. Q_bit and C_step come from the bank testbench at ss_hot, which `make paths` runs first.
+
+| Bit | Q alone, ss_hot | R per unit, tankp | Q with path, tankp | R per unit, tankn | Q with path, tankn |
+|---|---|---|---|---|---|
+| 1 unit | 55.92 | 0.179 ohm | 55.21 | 0.274 ohm | 54.83 |
+| 2 units | 55.67 | 0.236 ohm | 54.75 | 0.236 ohm | 54.75 |
+| 4 units | 55.53 | 0.656 ohm | 53.00 | 0.669 ohm | 52.95 |
+| 8 units | 55.59 | 0.984 ohm | 51.89 | 1.011 ohm | 51.80 |
+
+The varactor's worst Q is 12.65 at ff_hot and vcont 0.6 V with 725 fF per side (varactor testbench, extracted). Its coupling path adds 2 pi f C R = 5.8e-4 to 1/Q at 0.051 ohm, so the Q with the path counted is 12.56.
+
+The inductance is in no netlist either. An inductance L in series with a capacitance C raises it by about (2 pi f)^2 L C^2, and the frequency falls by half of that change over the 2.08 pF of the tank per side. The pair's 4.2 pH with 219 fF adds 0.05 fF and the varactor's 8.2 pH on each 0.36 pF branch 0.26 fF, so both are negligible. If the whole bank sat behind the route inductance of its outer units (37.8 pH), it would add 2.8 fF at code 0 (815 fF per side) and 17 fF at code 15 (1.37 pF), which bounds the shift at 0.07% and 0.42% down. The units near the port see a third of that, and the shift is fixed for each code, so the trim takes it up. The tank bus between the blocks is not drawn yet, and its R and L are not in the testbench fixture.

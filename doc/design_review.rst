@@ -279,7 +279,7 @@ The drawn pair, varactor and bank were reviewed after the model and the datashee
    * - D2
      - The pair's drains reach TopMetal2 through one via stack per side, 12.3 ohm (26 ohm at the high-resistance corner), which the capacitance-only extraction cannot show.
      - serious
-     - The drain straps run over the whole row with via blocks over every unit and towers to TopMetal2. See the design notes for the trade against pair_load.
+     - The drain straps are Metal1 and Metal2 over the whole row, with a Via1 block over every unit and one tower to TopMetal2 per side. The worst finger reaches its port through 0.985 ohm at the high-resistance corner with 218.8 fF per side at ss_cold. Three rounds of layouts traded the resistance against pair_load, and the design notes keep every try.
      - ``make paths`` in ``make test`` (scripts/tank_paths.py), and pair_load at every corner (CI).
    * - D3
      - ss_hot: the 338 um bank row's tracks and straps bring each bit's Q to about 49.5 once counted, under bank_unit_q's 50.

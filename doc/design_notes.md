@@ -293,3 +293,19 @@ A bank bit counts its path as 1/Q = 1/Q_bit + 2 pi f R C_plate^2 / C_step, where
 The varactor's worst Q is 12.65 at ff_hot and vcont 0.6 V with 725 fF per side (varactor testbench, extracted). Its coupling path adds 2 pi f C R = 5.8e-4 to 1/Q at 0.051 ohm, so the Q with the path counted is 12.56.
 
 The inductance is in no netlist either. An inductance L in series with a capacitance C raises it by about (2 pi f)^2 L C^2, and the frequency falls by half of that change over the 2.08 pF of the tank per side. The pair's 4.2 pH with 219 fF adds 0.05 fF and the varactor's 8.2 pH on each 0.36 pF branch 0.26 fF, so both are negligible. If the whole bank sat behind the route inductance of its outer units (37.8 pH), it would add 2.8 fF at code 0 (815 fF per side) and 17 fF at code 15 (1.37 pF), which bounds the shift at 0.07% and 0.42% down. The units near the port see a third of that, and the shift is fixed for each code, so the trim takes it up. The tank bus between the blocks is not drawn yet, and its R and L are not in the testbench fixture.
+
+## Crossing corners after the tank-path repairs
+
+`make crossings` ran osc, band, startup, pushing, kvco, trim and tuning again at the seven crossing corners on 2026-12-25 from 16:32 to 16:49 UTC, on the drawn pair with its towers, the split varactor with its ring and the folded bank. Every specification row, kvco_centre and both reach rows held, so no crossing row was added.
+
+| Corner | f at code 8 | Swing | Band reach | Trim error | Tuning low | Tuning high | Reach above | Reach below | Pushing | Kvco | t90 | Ripple |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_wcs | 2.471 GHz | 466 mVpp | 7.60% | 0.16% | 2.385 GHz | 2.594 GHz | 4.16% | 4.23% | 20.8 MHz/V | 399 MHz/V | 7.05 ns | 0.26% |
+| ff_cold_bcs | 2.515 GHz | 426 mVpp | 4.81% | 0.24% | 2.403 GHz | 2.650 GHz | 5.65% | 4.20% | 10.5 MHz/V | 407 MHz/V | 5.98 ns | 0.06% |
+| ff_hot_low_bcs | 2.490 GHz | 395 mVpp | 5.61% | 0.39% | 2.403 GHz | 2.650 GHz | 5.65% | 4.20% | 10.0 MHz/V | 350 MHz/V | 8.47 ns | 0.13% |
+| ff_hot_low_wcs | 2.384 GHz | 463 mVpp | 3.41% | 0.12% | 2.387 GHz | 2.644 GHz | 5.85% | 4.43% | 9.6 MHz/V | 324 MHz/V | 8.82 ns | 0.38% |
+| ss_hot_bcs | 2.560 GHz | 382 mVpp | 3.22% | 0.14% | 2.392 GHz | 2.596 GHz | 4.07% | 4.11% | 12.3 MHz/V | 354 MHz/V | 7.51 ns | 0.13% |
+| tt_bcs | 2.545 GHz | 406 mVpp | 3.76% | 0.09% | 2.394 GHz | 2.624 GHz | 4.86% | 4.31% | 12.6 MHz/V | 401 MHz/V | 6.34 ns | 0.10% |
+| tt_wcs | 2.434 GHz | 475 mVpp | 5.99% | 0.36% | 2.396 GHz | 2.635 GHz | 5.04% | 4.51% | 13.0 MHz/V | 372 MHz/V | 7.05 ns | 0.28% |
+
+The trim and tuning testbenches set their own supply and temperature, so the two ff corners with bcs passives give the same tuning figures. The tightest reach is 4.07% above the trim at ss_hot_bcs, and the highest slope is 407 MHz/V at ff_cold_bcs.

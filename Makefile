@@ -64,7 +64,7 @@ paths: layout build/merged/vco_bank.spice
 	$(PYTHON) scripts/tank_paths.py --declarations $(PATHS_DECLARATIONS) --pending signoff/pending
 
 # crossing corners, outside CI
-crossings:
+crossings: merged model
 	$(PYTHON) scripts/crossings.py
 
 # whole VCO at the typical corner, on the drawn blocks
@@ -86,7 +86,7 @@ signoff:
 
 # datasheet runs, records and plots; SIGNOFF_RUN names a finished whole signoff run
 # (default build/signoff)
-datasheet:
+datasheet: merged model
 	PYTHONPATH=python:benches $(PYTHON) scripts/datasheet.py $(SIGNOFF_RUN)
 
 clean:

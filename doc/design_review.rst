@@ -304,8 +304,13 @@ The drawn pair, varactor and bank were reviewed after the model and the datashee
    * - D7
      - ss_hot: pair_gm is 8.06 mS against 9.5 mS after three recorded attempts.
      - serious
-     - The row carries its three attempts as out_of_reach and stays on the pending list with its best figure.
+     - The row names the records of its three attempts (doc/records, rerun on 2026-12-25) as out_of_reach and stays on the pending list with its best figure.
      - pair_gm at ss_hot (CI), printed as unmet.
+   * - D8
+     - ``make datasheet`` on a build without a compiled model fails all four model runs ("lcvco.osdi is missing"), and ``make crossings`` had no dependencies either.
+     - minor
+     - Both targets depend on the merged extractions and the compiled model.
+     - ``make -n datasheet`` on a fresh clone of 2026-12-25, 18:20 UTC, which lists the extractions and the model's compilation before the script (design notes).
    * - S1
      - A flat extraction of the macro would cut off the nets and instances that gatenoise, noise and model reach into.
      - serious

@@ -46,43 +46,49 @@ The tank devices (the pair, the varactors and the bank switches) use the PDK's R
 
 ## Results
 
-The pair, the varactor and the bank are extracted from their layout (capacitance only), with their fingers merged by `scripts/merge_fingers.py`. The tail, the bias and the buffer are schematics with estimated wire loads, so signoff labels every whole-VCO row "on the schematic". Every figure below comes from `.ci/run` on a clean clone with an empty HOME, started on 2026-12-25 at 13:09 UTC (commit 6676511). It took 18 min 46 s on 8 cores (130 min of CPU) and exited 0, pytest passed all 203 tests, the whole-VCO run ended SIGNOFF OPEN with only pair_gm failing (it is on the pending list), and the three block runs ended SIGNOFF PASS with the three planted faults caught. An earlier clean-clone run of 2026-12-25 at 11:42 UTC took 24 min 39 s (175 min of CPU) for the same work. A machine with 2 cores would need about 65 to 90 minutes for that CPU time, which has not been tried. The worst value over the four corners is given, with its corner. `doc/datasheet_records.md` gives every row at every corner from the 11:42 UTC run; the worst figure of each row in the reports of the clean-clone runs at 12:47 UTC (commit e4b88ac) and 13:09 UTC equals the one there to the digits printed.
+The pair, the varactor and the bank are extracted from their layout (capacitance only), with their fingers merged by `scripts/merge_fingers.py`. The tail, the bias and the buffer are schematics with estimated wire loads, so signoff labels every whole-VCO row "on the schematic", and the tank bus between the blocks is an estimate (see `signoff/pending`, macro-layout). Every figure below comes from `.ci/run` on a clean clone with an empty HOME, started on 2026-12-25 at 17:04 UTC (commit 325c434). It took 16 min 59 s on 8 cores and exited 0 (its CPU time was not measured), pytest passed all 247 tests, `scripts/layout_rules.py` and `scripts/tank_paths.py` passed, the whole-VCO run ended SIGNOFF OPEN with only pair_gm failing (it is on the pending list), and the three block runs ended SIGNOFF PASS with the three planted faults caught. In that run pair_gm was printed as an error because its out_of_reach then held sentences where signoff reads the paths of records; the row now names the three records in `doc/records/`. Earlier clean-clone runs took 18 to 25 minutes and 126 to 175 minutes of CPU for the same work; a machine with 2 cores would need about 65 to 90 minutes for that CPU time, which has not been tried. The worst value over the four corners is given, with its corner, and `doc/datasheet_records.md` gives every row at every corner from the same run.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
 | function_tt (code 8, vcont 0.6 V) | 2.425 to 2.575 GHz | 2.487 GHz | tt | met |
-| band_reach | at least 0.5% | 2.13% | ss_cold | met |
-| trim_accuracy | at most 1.5% | 0.40% | tt | met |
-| trim_accuracy_mismatch (4 samples) | at most 1.5% | 0.43% | tt | met |
-| tuning_low | at most 2.425 GHz | 2.393 GHz | ss_hot | met |
-| tuning_high | at least 2.575 GHz | 2.585 GHz | ss_cold | met |
-| pushing | at most 60 MHz/V | 18.5 MHz/V | ss_cold | met |
-| pushing_stretch | at most 25 MHz/V | 18.5 MHz/V | ss_cold | met |
+| band_reach | at least 0.5% | 2.36% | ss_cold | met |
+| trim_accuracy | at most 1.5% | 0.40% | ss_hot | met |
+| trim_accuracy_mismatch (4 samples) | at most 1.5% | 0.38% | tt, sample 4 | met |
+| tuning_low | at most 2.425 GHz | 2.398 GHz | tt | met |
+| tuning_high | at least 2.575 GHz | 2.594 GHz | ss_hot | met |
+| pushing | at most 60 MHz/V | 21.0 MHz/V | ss_cold | met |
+| pushing_stretch | at most 25 MHz/V | 21.0 MHz/V | ss_cold | met |
 | swing | at least 250 mVpp | 399 mVpp | ss_cold | met |
-| startup_time | at most 20 ns | 8.69 ns | ss_hot | met |
+| startup_time | at most 20 ns | 9.26 ns | ff_hot | met |
 | startup_ripple | at most 5% | 0.38% | ff_hot | met |
 | power | at most 5 mW | 2.94 mW | tt | met |
-| phase_noise (stretch, .noise estimate) | at most -110 dBc/Hz | -114.46 dBc/Hz | tt | met |
-| model_agreement (model against the extracted core) | at most 1% | 0.032% | ff_hot | met |
+| phase_noise (stretch, .noise estimate) | at most -110 dBc/Hz | -113.91 dBc/Hz | tt | met |
+| model_agreement (model against the extracted core) | at most 1% | 0.026% | ff_hot | met |
 
-The phase-noise figure is the power sum of a Leeson term for the tank and pair (-117.53 dBc/Hz), the varactor gate biases (-120.38 dBc/Hz) and the tail current (-120.47 dBc/Hz), and it assumes a noiseless vcont. The model testbench builds the Verilog-A model's tables from driven runs of the extracted core at each corner and compares the model with the transistors at code 8 and vcont 0.6 V: 0.027% at tt, 0.008% at ss_cold, 0.022% at ss_hot and 0.032% at ff_hot.
+The phase-noise figure is the power sum of a Leeson term for the tank and pair, the varactor gate biases and the tail current (`doc/datasheet.md`, Phase noise), and it assumes a noiseless vcont. The model testbench builds the Verilog-A model's tables from driven runs of the extracted core at each corner and compares the model with the transistors at code 8 and vcont 0.6 V: 0.022% at tt, 0.011% at ss_cold, 0.020% at ss_hot and 0.026% at ff_hot.
 
-The project adds rows of its own on the tuning slope and on the blocks:
+The project adds rows of its own on the tuning reach and slope and on the blocks:
 
 | Row | Limit | Worst | Corner | Netlist | Status |
 |---|---|---|---|---|---|
-| kvco_centre (slope between vcont 0.5 and 0.7 V) | 250 to 450 MHz/V | 394 MHz/V | ss_cold | extracted core | met |
-| pair_gm (negative conductance per side) | at least 9.5 mS | 8.06 mS | ss_hot | extracted pair | open |
-| pair_load | at most 220 fF | 207 fF | ss_cold | extracted pair | met |
-| bank_unit_q | at least 50 | 56.4 | ss_hot | extracted bank | met |
-| varactor_q | at least 10 | 11.7 | ff_hot | extracted varactor | met |
+| tuning_reach_up (above the trimmed frequency, vcont 0.2 to 1.0 V, supply and temperature) | at least 3.7% | 4.07% | ss_cold | extracted core | met |
+| tuning_reach_down (below the trimmed frequency, the same sweep) | at least 3.7% | 4.11% | ss_cold | extracted core | met |
+| kvco_centre (slope between vcont 0.5 and 0.7 V) | 250 to 450 MHz/V | 433 MHz/V | ss_cold | extracted core | met |
+| pair_gm (negative conductance per side) | at least 9.5 mS | 8.06 mS | ss_hot | extracted pair | open, out of reach after three recorded attempts |
+| pair_load | at most 220 fF | 218.8 fF | ss_cold | extracted pair | met |
+| bank_unit_q | at least 50 | 55.5 | ss_hot | extracted bank | met |
+| varactor_q | at least 10 | 12.7 | ff_hot | extracted varactor | met |
 | gate_bias_noise (model, .noise) | at most -119 dBc/Hz | -120.4 dBc/Hz | tt | extracted core | met |
 | pair_gneg, block alone with a 1.6 mA tail | at least 7.4 mS | 7.81 mS | ff_hot | extracted pair | met |
-| varactor_q_block, block alone with fixed biases | at least 10 | 15.2 | ff_hot | extracted varactor | met |
-| bank_unit_q_block, block alone | at least 50 | 56.4 | ss_hot | extracted bank | met |
-| bank_dnl, block alone (worst step error at codes 1, 2, 4, 7 and 8) | at most 0.5 LSB | 0.022 LSB | ss_cold | extracted bank | met |
+| varactor_q_block, block alone with fixed biases | at least 10 | 15.5 | ss_hot | extracted varactor | met |
+| bank_unit_q_block, block alone | at least 50 | 55.5 | ss_hot | extracted bank | met |
+| bank_dnl, block alone (worst step error at codes 1, 2, 4, 7 and 8) | at most 0.5 LSB | 0.067 LSB | ss_cold | extracted bank | met |
 
-Each drawn block passes the PDK's DRC deck with no error and matches its schematic in LVS, and `scripts/layout_rules.py` finds no LU.b or wide-metal spacing violation. Three planted faults are caught: a pair drawn without its substrate ties (DRC), a bank switch sized at 5 fingers in both the schematic and the layout (bank_unit_q_block, 23.0 at ss_hot), and a unit of bit 2 left out of both the schematic and the layout, which moves the model's bank table (bank_dnl, 0.797 LSB at ss_cold).
+The tuning reach is measured from the frequency that the trim reached at 1.2 V and 27 C, so the tuning rows hold for any trim residue up to 0.6%. kvco_centre is within 17 MHz/V of its bound at ss_cold, and pair_load within 1.2 fF of its bound there.
+
+Each drawn block passes the PDK's DRC deck with no error and matches its schematic in LVS, and `scripts/layout_rules.py` finds no LU.b or wide-metal spacing violation. Three planted faults are caught: a pair drawn without its substrate ties (DRC), a bank switch sized at 5 fingers in both the schematic and the layout (bank_unit_q_block, 22.6 at ss_hot), and a unit of bit 2 left out of both the schematic and the layout, which moves the model's bank table (bank_dnl, 0.839 LSB at ss_cold).
+
+`make paths` passed in the same run. Its table is in `doc/design_notes.md` (Tank paths from the GDS): a pair drain finger is at most 0.985 ohm from its tank port at the high-resistance metal corner (budget 1 ohm), a varactor coupling capacitor 0.044 ohm (budget 0.1 ohm), and every bank bit keeps a Q of at least 51.8 at ss_hot with its path counted (at least 50).
 
 | Block | Size | Area | Picture |
 |---|---|---|---|
@@ -92,19 +98,19 @@ Each drawn block passes the PDK's DRC deck with no error and matches its schemat
 
 The pictures are generated by `make pictures` from the drawn blocks.
 
-Each drawn block's testbench was run at tt on its schematic and on its extraction (`signoff sim CONFIG BENCH --corner tt`, with and without `--schematic`, on 2026-12-25):
+Each drawn block's testbench was run at tt on its schematic and on its extraction (`signoff sim CONFIG BENCH --corner tt`, with and without `--schematic`, on 2026-12-25 at 17:33 UTC, on commit 325c434):
 
 | Block | Figure | Schematic | Extracted |
 |---|---|---|---|
-| vco_pair | load per side | 271.4 fF | 205.9 fF |
+| vco_pair | load per side | 271.4 fF | 217.5 fF |
 | vco_pair | negative conductance per side | 8.70 mS | 8.71 mS |
-| vco_varactor | swing per side, vcont 0.2 to 1.0 V | 487.4 fF | 464.6 fF |
-| vco_varactor | worst Q | 17.4 | 18.2 |
-| vco_bank | code 0 per side | 664.6 fF | 815.8 fF |
-| vco_bank | step | 38.3 fF | 37.3 fF |
-| vco_bank | Q of each bit | 123.0 | 108.3 |
+| vco_varactor | swing per side, vcont 0.2 to 1.0 V | 486.6 fF | 464.8 fF |
+| vco_varactor | worst Q | 17.0 | 17.8 |
+| vco_bank | code 0 per side | 542.3 fF | 781.0 fF |
+| vco_bank | step | 38.3 fF | 37.1 fF |
+| vco_bank | worst Q of a bit | 123.0 | 104.9 |
 
-The schematic of the pair carries the PDK's pre-layout fringe terms, which the extraction replaces by the drawn wiring. The bank's extra capacitance at code 0 is mostly the tank tracks, which the band centring takes up. These bank figures are from the single 338 um row. The bank has since been folded onto a central trunk, and its figures on the folded layout are in `doc/design_notes.md` (Bank folded onto a central trunk).
+The schematic of the pair carries the PDK's pre-layout fringe terms, which the extraction replaces by the drawn wiring. The bank's extra capacitance at code 0 is mostly the TopMetal2 trunk and straps, which the band centring takes up. Why the extracted bit's Q is lower than the schematic's has not been traced.
 
 In the mismatch samples every reading of one search is a separate ngspice run. `scripts/seed_repeat.py` shows that this keeps the sample: on 2026-12-25 at 05:40 UTC, on the first cut, it gave 2.485810 GHz twice with seed 1 and 2.486160 GHz with seed 2, at code 8 and tt.
 
@@ -156,4 +162,4 @@ The tester calls `lcvco-trim` (or `python3 -m lcvco`), which takes frequency rea
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `model/` | the Verilog-A model |
-| `doc/` | the datasheet with its records and plots, the design review table and the design notes |
+| `doc/` | the datasheet with its records and plots, the design review table, the design notes, and in `doc/records/` the records of the attempts behind a row that is out of reach |

@@ -88,6 +88,8 @@ The pair's figure is now read from an AC transfer at 2.5 GHz, as the negative co
 
 Only the third reaches 9.5 mS, with a load far over the 220 fF of pair_load and a tail current well above the 1.4 mA that the specification plans. The conductance follows the current much more than the width (36 fingers give 8.06 mS against 8.32 mS for 40 fingers at 1.6 mA), while the load follows the width. The pair is therefore 36 fingers per device on an eight-unit (1.6 mA) tail. On the extracted pair this gives 8.06 mS and 197 to 207 fF per side over the four corners, so pair_load is met and pair_gm stays on the pending list at 8.06 mS, 2.2 times the critical conductance. Start-up at ss_hot is met with margin.
 
+The three attempts were rerun on the present design on 2026-12-25 (finished at 17:29 UTC), each on a copy with only its change, and each has a record in doc/records that the row names as out_of_reach: 7.58 mS and 282 fF (attempt 1, schematic), 8.32 mS and 229.6 fF (attempt 2, drawn and extracted at 40 fingers with the drain straps) and 9.52 mS and 340 fF (attempt 3, schematic), all at ss_hot. The first CI run with the row's attempts written as sentences printed "there is no file" for each, because signoff reads out_of_reach as the paths of the records.
+
 ## Schematic pair capacitance against the layout
 
 Written as 40 single fingers with the kit's default junctions and pre_layout=1, the pair loaded each side with 307 fF at tt, while the extracted pair carried 224 fF. The default gives every finger its own drain, while the drawn row shares each drain between two fingers, and signoff simulates extracted devices with pre_layout=0. The schematic now gives each finger the shared junction areas as drawn.
@@ -309,3 +311,7 @@ The inductance is in no netlist either. An inductance L in series with a capacit
 | tt_wcs | 2.434 GHz | 475 mVpp | 5.99% | 0.36% | 2.396 GHz | 2.635 GHz | 5.04% | 4.51% | 13.0 MHz/V | 372 MHz/V | 7.05 ns | 0.28% |
 
 The trim and tuning testbenches set their own supply and temperature, so the two ff corners with bcs passives give the same tuning figures. The tightest reach is 4.07% above the trim at ss_hot_bcs, and the highest slope is 407 MHz/V at ff_cold_bcs.
+
+## make datasheet without a compiled model
+
+On a build with the layout and the merged extractions but no `make model`, `make datasheet` started its runs and the four model runs failed at once with "lcvco.osdi is missing" (2026-12-25, 17:36 UTC). The datasheet and crossings targets did not build what their benches load. Both now depend on the merged extractions and the compiled model, as `make sim` depends on the extractions. `make -n datasheet` on a fresh clone (2026-12-25, 18:20 UTC) lists the three drawings, extractions and merges and the model's compilation before the script; the datasheet runs of 17:58 UTC were made after `make merged model` on the working tree.

@@ -305,12 +305,17 @@ The drawn pair, varactor and bank were reviewed after the model and the datashee
      - ss_hot: pair_gm is 8.06 mS against 9.5 mS after three recorded attempts.
      - serious
      - The row names the records of its three attempts (doc/records, rerun on 2026-12-25) as out_of_reach and stays on the pending list with its best figure.
-     - pair_gm at ss_hot (CI), printed as unmet.
+     - pair_gm at ss_hot (CI), printed as unmet and recorded as out of reach in the clean-clone CI run of 2026-12-25 at 18:23 UTC.
    * - D8
      - ``make datasheet`` on a build without a compiled model fails all four model runs ("lcvco.osdi is missing"), and ``make crossings`` had no dependencies either.
      - minor
      - Both targets depend on the merged extractions and the compiled model.
      - ``make -n datasheet`` on a fresh clone of 2026-12-25, 18:20 UTC, which lists the extractions and the model's compilation before the script (design notes).
+   * - D9
+     - The datasheet's start-up run stayed at ss_hot and called it the slowest corner, while the repaired blocks start slowest at ff_hot (9.26 ns against 8.68 ns).
+     - minor
+     - The start-up run is at ff_hot, and the records take the slowest corner from the rows run they read and say when the two differ.
+     - tests/test_datasheet.py (slowest start-up corner), and the datasheet records of 2026-12-25 18:49 UTC (run U1 at ff_hot, 9.259 ns).
    * - S1
      - A flat extraction of the macro would cut off the nets and instances that gatenoise, noise and model reach into.
      - serious

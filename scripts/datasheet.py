@@ -49,7 +49,9 @@ POINT_CODES = (0, 8, 15)
 POINT_VCONTS = (0.2, 0.6, 1.0)
 KVCO_CODE = 8
 KVCO_VCONT = 0.6
-STARTUP_CORNER = "ss_hot"
+# the slowest start-up of the clean-clone CI run of 2026-12-25 at 18:23 UTC (9.26 ns); the records
+# say whether it is still the slowest corner of the run that the rows step reads
+STARTUP_CORNER = "ff_hot"
 # modulation sweep of the varactor gate transfer, at the judged vcont
 MODULATION_START_HZ = 1e3
 MODULATION_STOP_HZ = 1e8
@@ -1205,12 +1207,30 @@ def modulation_section(results: dict) -> List[str]:
     return lines
 
 
+def slowest_startup(results: dict) -> Optional[Tuple[str, str]]:
+    """Corner of the worst startup_time row and the rows run's name, or None without a rows result."""
+    if "rows" not in results:
+        return None
+    runs, data = results["rows"]
+    for row in data["rows"]:
+        if row["name"] == "startup_time" and row["where"]:
+            return row["where"].split()[0], runs[0].ident
+    return None
+
+
 def startup_section(results: dict) -> List[str]:
     runs, startup = results["startup"]
     run = runs[0]
     figures = startup["figures"]
+    slowest = slowest_startup(results)
+    if slowest is None:
+        which = "no rows run was read to say whether it is the slowest corner"
+    elif slowest[0] == STARTUP_CORNER:
+        which = f"the slowest corner of run {slowest[1]} (startup_time)"
+    else:
+        which = f"not the slowest corner of run {slowest[1]}, where startup_time is worst at {slowest[0]}"
     lines = ["## Start-up", "",
-             f"Extracted core at {STARTUP_CORNER}, the slowest corner, run {run.ident} ({run.started}), "
+             f"Extracted core at {STARTUP_CORNER}, {which}; run {run.ident} ({run.started}), "
              f"`{run.command}`.", ""]
     return lines + table(["Figure", "Value"], [
         ["enable edge", number(figures.get("t_edge_ns"), 3) + " ns"],

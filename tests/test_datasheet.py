@@ -245,3 +245,16 @@ def test_missing_signoff_run_stops_the_script(tmp_path):
     assert "does not exist" in result.stderr
     with pytest.raises(DatasheetError, match="does not exist"):
         datasheet.step_rows(tmp_path / "absent")
+
+
+# Start-up corner against the rows run
+
+def test_slowest_startup_names_the_worst_corner_of_the_rows_run():
+    run = datasheet.Run(ident="R1", command="c", corner="all", folder="f", source="s",
+                        started="t", seconds=0.0, error="")
+    rows = {"rows": [{"name": "swing", "where": "ss_cold"},
+                     {"name": "startup_time", "where": "ff_hot temp=27"}]}
+    assert datasheet.slowest_startup({"rows": ([run], rows)}) == ("ff_hot", "R1")
+    assert datasheet.slowest_startup({}) is None
+    rows["rows"][1]["where"] = ""
+    assert datasheet.slowest_startup({"rows": ([run], rows)}) is None

@@ -46,7 +46,7 @@ The tank devices (the pair, the varactors and the bank switches) use the PDK's R
 
 ## Results
 
-The pair, the varactor and the bank are extracted from their layout (capacitance only), with their fingers merged by `scripts/merge_fingers.py`. The tail, the bias and the buffer are schematics with estimated wire loads, so signoff labels every whole-VCO row "on the schematic", and the tank bus between the blocks is an estimate (see `signoff/pending`, macro-layout). Every figure below comes from `.ci/run` on a clean clone with an empty HOME, started on 2026-12-25 at 17:04 UTC (commit 325c434). It took 16 min 59 s on 8 cores and exited 0 (its CPU time was not measured), pytest passed all 247 tests, `scripts/layout_rules.py` and `scripts/tank_paths.py` passed, the whole-VCO run ended SIGNOFF OPEN with only pair_gm failing (it is on the pending list), and the three block runs ended SIGNOFF PASS with the three planted faults caught. In that run pair_gm was printed as an error because its out_of_reach then held sentences where signoff reads the paths of records; the row now names the three records in `doc/records/`. Earlier clean-clone runs took 18 to 25 minutes and 126 to 175 minutes of CPU for the same work; a machine with 2 cores would need about 65 to 90 minutes for that CPU time, which has not been tried. The worst value over the four corners is given, with its corner, and `doc/datasheet_records.md` gives every row at every corner from the same run.
+The pair, the varactor and the bank are extracted from their layout (capacitance only), with their fingers merged by `scripts/merge_fingers.py`. The tail, the bias and the buffer are schematics with estimated wire loads, so signoff labels every whole-VCO row "on the schematic", and the tank bus between the blocks is an estimate (see `signoff/pending`, macro-layout). Every figure below comes from `.ci/run` on a clean clone with an empty HOME, started on 2026-12-25 at 18:23 UTC (commit cdbc096). It took 21 min 18 s on 8 cores, with 150 min 39 s of user and 1 min 5 s of system CPU, and exited 0; pytest passed all 247 tests of that commit (the next commit adds one test of the datasheet's start-up corner; its 248 tests passed in a pytest run of the working tree at 18:55 UTC, and the whole CI was not rerun for it), `scripts/layout_rules.py` and `scripts/tank_paths.py` passed, the whole-VCO run ended SIGNOFF OPEN with only pair_gm failing (printed as unmet and recorded as out of reach, with the three records in `doc/records/`), and the three block runs ended SIGNOFF PASS with the three planted faults caught. Earlier clean-clone runs took 17 to 25 minutes and 126 to 175 minutes of CPU for the same work; a machine with 2 cores would need about 65 to 90 minutes for that CPU time, which has not been tried. The worst value over the four corners is given, with its corner, and `doc/datasheet_records.md` gives every row at every corner from the same run.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
@@ -129,7 +129,7 @@ You need ngspice 45 with the PDK's OSDI models, OpenVAF, KLayout with the PDK's 
 | `make pictures` | renders the drawn blocks into `doc/layout_*.png` |
 | `make crossings` | runs the whole-VCO testbenches at the seven crossing corners, outside CI |
 | `make model` | compiles the Verilog-A model with OpenVAF into `build/model/lcvco.osdi` |
-| `make datasheet SIGNOFF_RUN=DIR` | makes the datasheet's runs (about 30 minutes) and writes its records and plots into `doc/`, with the rows of the finished signoff run in DIR (default `build/signoff`), outside CI (needs matplotlib) |
+| `make datasheet SIGNOFF_RUN=DIR` | makes the datasheet's runs (21 minutes on 8 cores, from 2026-12-25 17:57 UTC) and writes its records and plots into `doc/`, with the rows of the finished signoff run in DIR (default `build/signoff`), outside CI (needs matplotlib) |
 | `signoff sim signoff/vco.toml model --corner tt` | builds the model's tables at one corner and compares the model with the transistors |
 | `make gmid` | sweeps sg13_lv NMOS and PMOS into `build/gmid/` |
 | `python3 scripts/gmid_tables.py lookup nmos 0.13 ss_hot --gmid 12` | reads one row of the tables |

@@ -88,7 +88,7 @@ The pair's figure is now read from an AC transfer at 2.5 GHz, as the negative co
 
 Only the third reaches 9.5 mS, with a load far over the 220 fF of pair_load and a tail current well above the 1.4 mA that the specification plans. The conductance follows the current much more than the width (36 fingers give 8.06 mS against 8.32 mS for 40 fingers at 1.6 mA), while the load follows the width. The pair is therefore 36 fingers per device on an eight-unit (1.6 mA) tail. On the extracted pair this gives 8.06 mS and 197 to 207 fF per side over the four corners, so pair_load is met and pair_gm stays on the pending list at 8.06 mS, 2.2 times the critical conductance. Start-up at ss_hot is met with margin.
 
-The three attempts were rerun on the present design on 2026-12-25 (finished at 17:29 UTC), each on a copy with only its change, and each has a record in doc/records that the row names as out_of_reach: 7.58 mS and 282 fF (attempt 1, schematic), 8.32 mS and 229.6 fF (attempt 2, drawn and extracted at 40 fingers with the drain straps) and 9.52 mS and 340 fF (attempt 3, schematic), all at ss_hot. The first CI run with the row's attempts written as sentences printed "there is no file" for each, because signoff reads out_of_reach as the paths of the records.
+The three attempts were rerun on the present design on 2026-12-25 (finished at 17:29 UTC), each on a copy with only its change, and each has a record in doc/records that the row names as out_of_reach: 7.58 mS and 282 fF (attempt 1, schematic), 8.32 mS and 229.6 fF (attempt 2, drawn and extracted at 40 fingers with the drain straps) and 9.52 mS and 340 fF (attempt 3, schematic), all at ss_hot. The first CI run with the row's attempts written as sentences printed "there is no file" for each, because signoff reads out_of_reach as the paths of the records. With the paths of the three records, the clean-clone CI run of 2026-12-25 started at 18:23 UTC (commit cdbc096) printed pair_gm as unmet and recorded as out of reach, naming the three files.
 
 ## Schematic pair capacitance against the layout
 
@@ -315,3 +315,7 @@ The trim and tuning testbenches set their own supply and temperature, so the two
 ## make datasheet without a compiled model
 
 On a build with the layout and the merged extractions but no `make model`, `make datasheet` started its runs and the four model runs failed at once with "lcvco.osdi is missing" (2026-12-25, 17:36 UTC). The datasheet and crossings targets did not build what their benches load. Both now depend on the merged extractions and the compiled model, as `make sim` depends on the extractions. `make -n datasheet` on a fresh clone (2026-12-25, 18:20 UTC) lists the three drawings, extractions and merges and the model's compilation before the script; the datasheet runs of 17:58 UTC were made after `make merged model` on the working tree.
+
+## Datasheet start-up at a corner that is no longer the slowest
+
+The datasheet's start-up run and plot were fixed at ss_hot, which the first cut's runs had shown to be the slowest corner. With the repaired blocks the slowest start-up of the CI run of 2026-12-25 at 18:23 UTC is at ff_hot (9.26 ns against 8.68 ns at ss_hot), so the records called ss_hot the slowest corner wrongly. The start-up run is now at ff_hot, and the records' text takes the slowest corner from the rows run that they read and says so when the two differ (tested in tests/test_datasheet.py). The rerun at ff_hot (run U1, 2026-12-25 18:47 UTC) gave 9.259 ns, the CI run's figure.

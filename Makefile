@@ -61,7 +61,7 @@ rules: layout
 PATHS_DECLARATIONS ?= layout
 paths: layout build/merged/vco_bank.spice
 	$(SIGNOFF) sim signoff/vco_bank.toml bank --corner ss_hot -j 1 --out build/paths/bank_ss_hot
-	$(PYTHON) scripts/tank_paths.py --declarations $(PATHS_DECLARATIONS) --pending signoff/pending
+	PYTHONPATH=python:benches $(PYTHON) scripts/tank_paths.py --declarations $(PATHS_DECLARATIONS) --pending signoff/pending
 
 # crossing corners, outside CI
 crossings: merged model

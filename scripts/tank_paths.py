@@ -15,6 +15,7 @@ import klayout.db as db
 import numpy as np
 
 from layout_rules import LayoutError, read_top
+from vcobench.measure import MeasureError, figure
 
 CELLS = ("vco_pair", "vco_varactor", "vco_bank")
 
@@ -229,9 +230,12 @@ class Network:
     def __init__(self, legs, port):
         self.legs = legs
         self.port = port
-        nodes = {port}
+        # the legs at each node, for the reachability check and the route
+        self.adjacent = {port: []}
         for leg in legs:
-            nodes.update((leg.a, leg.b))
+            self.adjacent.setdefault(leg.a, []).append((leg.b, leg))
+            self.adjacent.setdefault(leg.b, []).append((leg.a, leg))
+        nodes = set(self.adjacent)
         self.nodes = sorted(nodes - {port})
         self.index = {node: i for i, node in enumerate(self.nodes)}
 
@@ -239,11 +243,10 @@ class Network:
         reached, todo = {port}, [port]
         while todo:
             node = todo.pop()
-            for leg in legs:
-                for here, there in ((leg.a, leg.b), (leg.b, leg.a)):
-                    if here == node and there not in reached:
-                        reached.add(there)
-                        todo.append(there)
+            for there, _ in self.adjacent[node]:
+                if there not in reached:
+                    reached.add(there)
+                    todo.append(there)
         stranded = sorted(nodes - reached)
         if stranded:
             raise PathError(f"nodes not joined to the port {port}: {', '.join(stranded)}")
@@ -295,10 +298,7 @@ class Network:
                 break
             if cost > best[node]:
                 continue
-            for leg in self.legs:
-                if node not in (leg.a, leg.b):
-                    continue
-                other = leg.b if node == leg.a else leg.a
+            for other, leg in self.adjacent[node]:
                 total = cost + leg.ohm("typ")
                 if total < best.get(other, math.inf):
                     best[other] = total
@@ -323,15 +323,14 @@ def bank_figures(folder):
         raise PathError(f"{log}: not a run at ss_hot")
 
     text = log.read_text(errors="replace")
-    found = dict(re.findall(r"^\s*(\w+)\s*=\s*(\S+)\s*$", text, re.MULTILINE))
     figures = {}
     for name in [f"q_bit{bit}" for bit in BITS] + [f"c_code{code}_ff" for code in (0,) + BITS]:
         try:
-            value = float(found[name])
-        except (KeyError, ValueError):
-            raise PathError(f"{log}: no readable {name}") from None
-        if not math.isfinite(value) or value <= 0:
-            raise PathError(f"{log}: {name} = {found[name]} is not a positive number")
+            value = figure(text, name)
+        except MeasureError as error:
+            raise PathError(f"{log}: {error}") from None
+        if value <= 0:
+            raise PathError(f"{log}: {name} = {value} is not a positive number")
         figures[name] = value
     for bit in BITS:
         if figures[f"c_code{bit}_ff"] <= figures["c_code0_ff"]:

@@ -120,7 +120,7 @@ You need ngspice 45 with the PDK's OSDI models, OpenVAF, KLayout with the PDK's 
 
 | Command | What it does |
 |---|---|
-| `make sim` | draws and extracts the three drawn blocks if needed, then runs the whole VCO at the typical corner and prints its frequency, swing and power (43 s on a fresh clone, of which about 10 s build the blocks) |
+| `make sim` | draws and extracts the three drawn blocks if needed, then runs the whole VCO at the typical corner and prints its frequency, swing and power (62 s in all, building included, on a fresh clone of commit 6b9010b on 2026-12-25 at 18:59 UTC) |
 | `make test` | builds the gm/ID tables, the layout and the merged extractions, runs pytest, the own layout rule check and the tank-path check, then `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws vco_pair, vco_varactor and vco_bank into `build/gds/` |
 | `make merged` | extracts the drawn blocks with Magic through signoff and merges their fingers into `build/merged/` |

@@ -28,16 +28,24 @@ build/gds/%.gds: layout/%.py layout/draw.py layout/sg13.py
 	@mkdir -p build/tmp/$*
 	TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT_KIT) -zz -rd cells=$* -r layout/draw.py
 
-# extracted blocks with their fingers merged, for the whole-VCO runs
+# extracted blocks with their fingers merged and their tank wiring resistance, for the
+# whole-VCO runs
 merged: $(LAYOUT_CELLS:%=build/merged/%.spice)
+
+# tank wiring resistance of each drawn block, from its GDS and its declared paths
+.PRECIOUS: build/paths/%.wires.json
+build/paths/%.wires.json: build/gds/%.gds layout/%.py scripts/tank_paths.py
+	PYTHONPATH=python:benches $(PYTHON) scripts/tank_paths.py $* --resistors build/paths
 
 # Magic's own netlist is taken through a copy of the block's configuration without its
 # extracted key, because signoff extract hands back the project's netlist where one is set.
-build/merged/%.spice: build/gds/%.gds spice/%.spice scripts/merge_fingers.py
+build/merged/%.spice: build/gds/%.gds spice/%.spice scripts/merge_fingers.py \
+		scripts/wire_resistors.py build/paths/%.wires.json
 	@mkdir -p build/merged
 	grep -v '^extracted' signoff/$*.toml > build/merged/$*.magic.toml
 	$(SIGNOFF) extract build/merged/$*.magic.toml
-	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice spice/$*.spice $@
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice spice/$*.spice build/merged/$*.fingers.spice
+	$(PYTHON) scripts/wire_resistors.py build/merged/$*.fingers.spice build/paths/$*.wires.json $@
 
 # behavioural model
 OPENVAF ?= openvaf
@@ -56,12 +64,14 @@ pictures: layout
 rules: layout
 	$(PYTHON) scripts/layout_rules.py $(LAYOUT_CELLS:%=build/gds/%.gds)
 
-# tank wiring resistance, inductance and current density, with the bank's bits judged on
-# its own testbench run at ss_hot
+# tank wiring coverage, resistance, inductance and current density, with the legs loaded by
+# the tank swing of an osc run at ff_hot and the bank's bits judged on its bank_q run at ss_hot
 PATHS_DECLARATIONS ?= layout
-paths: layout build/merged/vco_bank.spice
-	$(SIGNOFF) sim signoff/vco_bank.toml bank --corner ss_hot -j 1 --out build/paths/bank_ss_hot
-	PYTHONPATH=python:benches $(PYTHON) scripts/tank_paths.py --declarations $(PATHS_DECLARATIONS) --pending signoff/pending
+paths: layout merged
+	$(SIGNOFF) sim signoff/vco.toml osc --corner ff_hot -j 1 --out build/paths/osc_ff_hot
+	$(SIGNOFF) sim signoff/vco_bank.toml bank_q --corner ss_hot -j 1 --out build/paths/bank_q_ss_hot
+	PYTHONPATH=python:benches $(PYTHON) scripts/tank_paths.py --declarations $(PATHS_DECLARATIONS) \
+		--osc-run build/paths/osc_ff_hot --bank-run build/paths/bank_q_ss_hot --pending signoff/pending
 
 # crossing corners, outside CI
 crossings: merged model

@@ -12,7 +12,7 @@ Ikick tankn tankp pulse(0 1u 0 10p 10p 0.48n 1)
 .option method=gear reltol=1e-4 chgtol=1e-13
 .control
 set num_threads=1
-save outp outn vdd vdd#branch
+save outp outn tankp tankn vdd vdd#branch
 tran 2p 30n 0 2p
 let outd = v(outp) - v(outn)
 meas tran tstart when outd=0 rise=1 td=20n
@@ -25,11 +25,16 @@ meas tran nbot min v(outn) from=20n to=30n
 let swing_p = (ptop - pbot) * 1000
 let swing_n = (ntop - nbot) * 1000
 let swing_mvpp = min(swing_p, swing_n)
+let tankd = v(tankp) - v(tankn)
+meas tran tanktop max tankd from=20n to=30n
+meas tran tankbot min tankd from=20n to=30n
+let tank_mvpp = (tanktop - tankbot) * 1000
 meas tran isup avg vdd#branch from=20n to=30n
 meas tran vsupply avg v(vdd) from=20n to=30n
 let power_mw = -isup * vsupply * 1000
 echo "f_ghz = $&f_ghz"
 echo "swing_mvpp = $&swing_mvpp"
 echo "power_mw = $&power_mw"
+echo "tank_mvpp = $&tank_mvpp"
 .endc
 .end

@@ -47,6 +47,17 @@ foreach index 0 1 2
   destroy all
 end
 
+* sweep the capacitance at vcont 0.6 V for the corner of the gate bias network
+alter vpin dc = 0.6
+ac dec 20 100 10meg
+let cf = -imag(i(vpin)) / (2 * pi * frequency) * 1e12
+meas ac c1k find cf at=1k
+meas ac c100k find cf at=100k
+meas ac c1meg find cf at=1meg
+let cmid = (c1k + c1meg) / 2
+meas ac corner when cf=$&cmid
+let corner_khz = corner / 1e3
+
 * report each vcont point
 let value = cpin[0]
 echo "c_pin_0p2_pf = $&value"
@@ -54,6 +65,10 @@ let value = cpin[1]
 echo "c_pin_0p6_pf = $&value"
 let value = cpin[2]
 echo "c_pin_1p0_pf = $&value"
+echo "c_pin_1k_pf = $&c1k"
+echo "c_pin_100k_pf = $&c100k"
+echo "c_pin_1meg_pf = $&c1meg"
+echo "gate_corner_khz = $&corner_khz"
 let value = leak[0]
 echo "leak_0p2_na = $&value"
 let value = leak[1]

@@ -11,6 +11,7 @@ FINGERS = 36
 
 # DC drain current of one device, the 1.6 mA tail split with margin
 DEVICE_MA = 1.0
+PAIR_LOAD_FF = 220.0  # pair capacitance per side, shared by the drains of a side
 
 # arrangement
 UNIT_FINGERS = 2
@@ -407,11 +408,19 @@ def tank_paths():
         for index in range(first, last):
             legs.append(("strip", f"t2_{index}", f"t2_{index + 1}", "TopMetal2",
                          point(drain_x(index), TOWER_MIDDLE), point(drain_x(index + 1), TOWER_MIDDLE)))
+        other = "tankn" if net == "tankp" else "tankp"
         networks.append({
             "net": net,
             "port": f"t2_{port_unit()}",
             "legs": legs,
             "sources": sources,
             "current_ma": currents,
+            "c_ff": {name: PAIR_LOAD_FF / len(drains) for name in sources},
+            "branches": [{
+                "name": "drains",
+                "sources": list(sources),
+                "element": {"model": "sg13_lv_nmos", "terminal": "d", "net": net, "gate": other},
+                "merged": True,
+            }],
         })
     return networks

@@ -1,15 +1,16 @@
 #!/usr/bin/env python3
-"""Tank path resistance, inductance and current density"""
+"""Tank path resistance, inductance, current density and coverage"""
 
 import argparse
 import heapq
 import importlib.util
+import json
 import math
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
-from typing import List, Optional
+from typing import Dict, List, Optional
 
 import klayout.db as db
 import numpy as np
@@ -18,6 +19,7 @@ from layout_rules import LayoutError, read_top
 from vcobench.measure import MeasureError, figure
 
 CELLS = ("vco_pair", "vco_varactor", "vco_bank")
+TANK_NETS = ("tankp", "tankn")
 
 
 @dataclass(frozen=True)
@@ -38,6 +40,8 @@ class Cut:
     ohm: float  # per cut, typical
     ohm_max: float
     limit: float  # mA per cut
+    below: str
+    above: str
 
 
 # sheets and temperature coefficients (SG13G2 process specification, section 2.13),
@@ -54,30 +58,35 @@ METALS = {
 
 # via resistance (section 2.14) and current limits (section 2.15)
 CUTS = {
-    "Via1": Cut((19, 0), 9.0, 20.0, 0.4),
-    "Via2": Cut((29, 0), 9.0, 20.0, 0.4),
-    "Via3": Cut((49, 0), 9.0, 20.0, 0.4),
-    "Via4": Cut((66, 0), 9.0, 20.0, 0.4),
-    "TopVia1": Cut((125, 0), 2.2, 4.0, 1.4),
-    "TopVia2": Cut((133, 0), 1.1, 2.2, 10.0),
+    "Via1": Cut((19, 0), 9.0, 20.0, 0.4, "Metal1", "Metal2"),
+    "Via2": Cut((29, 0), 9.0, 20.0, 0.4, "Metal2", "Metal3"),
+    "Via3": Cut((49, 0), 9.0, 20.0, 0.4, "Metal3", "Metal4"),
+    "Via4": Cut((66, 0), 9.0, 20.0, 0.4, "Metal4", "Metal5"),
+    "TopVia1": Cut((125, 0), 2.2, 4.0, 1.4, "Metal5", "TopMetal1"),
+    "TopVia2": Cut((133, 0), 1.1, 2.2, 10.0, "TopMetal1", "TopMetal2"),
 }
 
+# device layers: contacts to diffusion and poly, the MIM dielectric and its top plate cuts
+CONT = (6, 0)
+MIM = (36, 0)
+VMIM = (129, 0)
+PIN = 2
+TEXTS = (2, 25)
+
 # The specification gives its figures at 27 C (section 1.2) and no temperature
-# coefficient for the vias, so the vias stay at their max at 100 C.
+# coefficient for the vias, so the vias stay at their own value at 100 C.
 ROOM = 27.0
 HOT = 100.0
-CORNERS = ("typ", "max", "hot")
+CORNERS = ("typ", "max", "hot", "typ_hot")
 
 # budgets
 OHM_BUDGET = {"vco_pair": 1.0, "vco_varactor": 0.1}
 Q_MIN = 50.0
 OMEGA = 2 * math.pi * 2.5e9
 BITS = (1, 2, 4, 8)
-FIXED_SOURCE = "centring capacitor"
 
-# MIM capacitance at its max (section 2.12), fF/um2 and fF/um
-MIM_AREA = 1.65
-MIM_EDGE = 0.040
+# Contacts and cuts within this distance of each other count as one device terminal.
+CLUSTER_UM = 0.3
 
 
 class PathError(RuntimeError):
@@ -95,14 +104,15 @@ class Leg:
     narrowest: float = 0.0  # um
     widest: float = 0.0  # um
     cuts: int = 0
+    footprint: Optional[db.Region] = field(default=None, repr=False)  # dbu
 
     def ohm(self, corner):
         if self.kind == "via":
             cut = CUTS[self.layer]
-            return (cut.ohm if corner == "typ" else cut.ohm_max) / self.cuts
+            return (cut.ohm if corner in ("typ", "typ_hot") else cut.ohm_max) / self.cuts
         metal = METALS[self.layer]
-        sheet = metal.sheet if corner == "typ" else metal.sheet_max
-        if corner == "hot":
+        sheet = metal.sheet if corner in ("typ", "typ_hot") else metal.sheet_max
+        if corner in ("hot", "typ_hot"):
             sheet *= 1 + metal.tc * (HOT - ROOM)
         return sheet * self.squares
 
@@ -145,13 +155,20 @@ class Layers:
 
     def region(self, name):
         if name not in self.cache:
-            index = self.layout.find_layer(*layer_of(name))
-            shapes = db.Region() if index is None else db.Region(self.top.begin_shapes_rec(index))
+            shapes = db.Region()
+            for datatype_of in (layer_of(name),) + ((layer_of(name)[0], PIN),) * (name in METALS):
+                index = self.layout.find_layer(*datatype_of)
+                if index is not None:
+                    shapes += db.Region(self.top.begin_shapes_rec(index))
             self.cache[name] = shapes.merged()
         return self.cache[name]
 
     def units(self, value):
         return round(value / self.dbu)
+
+    def box(self, window):
+        x1, y1, x2, y2 = (self.units(value) for value in window)
+        return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
 
 def measure_strip(layers, leg, start, end):
@@ -164,7 +181,8 @@ def measure_strip(layers, leg, start, end):
 
     # turn a vertical leg onto the x axis
     metal = layers.region(leg.layer)
-    if x1 == x2:
+    turned = x1 == x2
+    if turned:
         metal = metal.transformed(db.Trans(db.Trans.M45))
         (x1, y1), (x2, y2) = (y1, x1), (y2, x2)
     left, right = sorted((layers.units(x1), layers.units(x2)))
@@ -178,6 +196,7 @@ def measure_strip(layers, leg, start, end):
         stops.update((edge.p1.x, edge.p2.x))
     stops = sorted(stop for stop in stops if left <= stop <= right)
     widths = []
+    footprint = db.Region()
     for low, high in zip(stops, stops[1:]):
         slab = corridor & db.Region(db.Box(low, bbox.bottom - 1, high, bbox.top + 1))
         spans = [polygon.bbox() for polygon in slab.each()
@@ -187,19 +206,33 @@ def measure_strip(layers, leg, start, end):
             raise PathError(f"{leg.a}-{leg.b}: the {leg.layer} strip leaves the metal "
                             f"{where - left * layers.dbu:.3f} um along it")
         widths.append(((high - low) * layers.dbu, spans[0].height() * layers.dbu))
+        footprint.insert(spans[0])
 
     leg.length = (right - left) * layers.dbu
     leg.squares = sum(step / width for step, width in widths)
     leg.narrowest = min(width for _, width in widths)
     leg.widest = max(width for _, width in widths)
+    leg.footprint = footprint.transformed(db.Trans(db.Trans.M45)) if turned else footprint
+    leg.footprint.merge()
 
 
 def measure_via(layers, leg, window):
-    x1, y1, x2, y2 = (layers.units(value) for value in window)
-    frame = db.Region(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-    leg.cuts = layers.region(leg.layer).inside(frame).count()
+    frame = db.Region(layers.box(window))
+    cuts = layers.region(leg.layer).inside(frame)
+    leg.cuts = cuts.count()
     if leg.cuts == 0:
         raise PathError(f"{leg.a}-{leg.b}: no {leg.layer} cut lies wholly inside {tuple(window)}")
+
+    # count only cuts that both metals enclose
+    cut = CUTS[leg.layer]
+    for metal in (cut.below, cut.above):
+        bare = cuts.not_inside(layers.region(metal))
+        if not bare.is_empty():
+            where = bare.bbox().center().to_dtype(layers.dbu)
+            raise PathError(f"{leg.a}-{leg.b}: {bare.count()} {leg.layer} cuts in "
+                            f"{tuple(window)} lack {metal} (first near {where.x:.3f}, "
+                            f"{where.y:.3f})")
+    leg.footprint = cuts
 
 
 def measure(layers, declared):
@@ -222,6 +255,171 @@ def measure(layers, declared):
     if errors:
         raise PathError("; ".join(errors))
     return legs
+
+
+# connectivity of the drawn block
+
+class Connectivity:
+    """The GDS's nets on the metal stack, with the MIM top plate reached through Vmim."""
+
+    def __init__(self, path):
+        try:
+            layout, top = read_top(str(path))
+        except LayoutError as error:
+            raise PathError(str(error)) from None
+        top.flatten(-1, True)
+        self.dbu = layout.dbu
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        self.layers = {}
+
+        def make(name, spec):
+            index = layout.find_layer(*spec)
+            if index is None:
+                index = layout.layer(*spec)
+            return self.l2n.make_layer(index, name)
+
+        # join the stack, pins and labels
+        stack = []
+        for metal, cut in zip(METALS, list(CUTS) + [None]):
+            conductor = make(metal, METALS[metal].layer)
+            pin = make(f"{metal}.pin", (METALS[metal].layer[0], PIN))
+            self.l2n.connect(conductor)
+            self.l2n.connect(pin)
+            self.l2n.connect(conductor, pin)
+            for datatype in TEXTS:
+                text = self.l2n.make_text_layer(
+                    layout.layer(METALS[metal].layer[0], datatype), f"{metal}.{datatype}")
+                self.l2n.connect(conductor, text)
+            self.layers[metal] = conductor
+            stack.append(conductor)
+            if cut:
+                self.layers[cut] = make(cut, CUTS[cut].layer)
+                stack.append(self.layers[cut])
+        for lower, upper in zip(stack, stack[1:]):
+            self.l2n.connect(lower, upper)
+        self.layers["MIM"] = make("MIM", MIM)
+        self.layers["Vmim"] = make("Vmim", VMIM)
+        self.layers["Cont"] = make("Cont", CONT)
+        self.l2n.connect(self.layers["MIM"])
+        self.l2n.connect(self.layers["MIM"], self.layers["Vmim"])
+        self.l2n.connect(self.layers["Vmim"], self.layers["TopMetal1"])
+        self.l2n.connect(self.layers["Cont"], self.layers["Metal1"])
+        self.l2n.extract_netlist()
+        circuits = list(self.l2n.netlist().each_circuit_top_down())
+        if not circuits:
+            raise PathError(f"{path}: no circuit extracted")
+        self.circuit = circuits[0]
+
+        # find the tank nets by their labels
+        self.tank = {}
+        for net in self.circuit.each_net():
+            if net.name in TANK_NETS:
+                self.tank[net.name] = net
+        missing = [name for name in TANK_NETS if name not in self.tank]
+        if missing:
+            raise PathError(f"{path}: no net labelled {', '.join(missing)}")
+        self.branch = dict(self.tank)
+        self.find_plates()
+
+    def region(self, layer):
+        return self.layers[layer].dup()
+
+    def shapes(self, net, layer):
+        return self.l2n.shapes_of_net(net, self.layers[layer], True).merged()
+
+    def net_at(self, layer, point):
+        return self.l2n.probe_net(self.layers[layer], point)
+
+    def find_plates(self):
+        """Add the far plate of every MIM whose other plate is on a tank net."""
+        tank_ids = {net.cluster_id for net in self.tank.values()}
+        for plate in self.region("MIM").merged().each():
+            inside = plate.bbox().center()
+            upper = self.net_at("MIM", inside)
+            lower = self.net_at("Metal5", inside)
+            if upper is None or lower is None:
+                where = inside.to_dtype(self.dbu)
+                raise PathError(f"MIM at {where.x:.3f}, {where.y:.3f} has an open plate")
+            for near, far in ((upper, lower), (lower, upper)):
+                if near.cluster_id in tank_ids and far.cluster_id not in tank_ids:
+                    where = inside.to_dtype(self.dbu)
+                    self.branch.setdefault(f"plate at {where.x:.3f}, {where.y:.3f}", far)
+
+
+def clusters(region, distance):
+    """Groups of shapes closer than distance (dbu), each as a merged region."""
+    groups = region.sized(distance // 2).merged()
+    return [region & db.Region(group) for group in groups.each()]
+
+
+def coverage(conn, legs, stubs):
+    """Faults where a branch net's cut or lateral metal belongs to no declared leg."""
+    faults = []
+    exempt = {}
+    for layer, window in stubs:
+        exempt.setdefault(layer, db.Region()).insert(window)
+    windows = {}
+    strips = {}
+    for leg in legs:
+        target = windows if leg.kind == "via" else strips
+        target.setdefault(leg.layer, []).append(leg)
+    contact_gap = round(CLUSTER_UM / conn.dbu)
+
+    for name, net in conn.branch.items():
+        # every cut in a declared window or a stub
+        for cut in CUTS:
+            cuts = conn.shapes(net, cut) - exempt.get(cut, db.Region())
+            claimed = db.Region()
+            for leg in windows.get(cut, []):
+                claimed += leg.footprint
+            stray = cuts.not_inside(claimed)
+            if not stray.is_empty():
+                where = stray.bbox().center().to_dtype(conn.dbu)
+                faults.append(f"{name}: {stray.count()} {cut} cuts in no declared leg "
+                              f"(near {where.x:.3f}, {where.y:.3f})")
+
+        # every metal piece that carries current along it under a declared strip
+        for metal in METALS:
+            pieces = conn.shapes(net, metal)
+            if pieces.is_empty():
+                continue
+            ends = []
+            for cut, spec in CUTS.items():
+                if metal in (spec.below, spec.above):
+                    ends += [leg.footprint for leg in windows.get(cut, [])]
+            if metal == "Metal1":
+                ends += clusters(conn.shapes(net, "Cont") & pieces, contact_gap)
+            if metal == "Metal5":
+                ends += [db.Region(plate) for plate in (conn.region("MIM") & pieces).each()]
+            if metal == "TopMetal1":
+                ends += [db.Region(plate) for plate in conn.shapes(net, "MIM").each()]
+            runs = [leg.footprint for leg in strips.get(metal, [])]
+            for piece in pieces.each():
+                shape = db.Region(piece)
+                touching = [end & shape for end in ends]
+                touching = [end - exempt.get(metal, db.Region()) for end in touching
+                            if not end.is_empty()]
+                touching = [end for end in touching if not end.is_empty()]
+                if len(touching) < 2:
+                    continue
+                joined = touching + [run & shape for run in runs if not (run & shape).is_empty()]
+                if not connected(joined):
+                    where = piece.bbox().center().to_dtype(conn.dbu)
+                    faults.append(f"{name}: {metal} near {where.x:.3f}, {where.y:.3f} joins "
+                                  f"{len(touching)} terminals apart with no declared strip")
+    return faults
+
+
+def connected(regions):
+    """Whether regions that touch or overlap form one group."""
+    reached, todo = {0}, [0]
+    while todo:
+        here = regions[todo.pop()].sized(1)
+        for index, other in enumerate(regions):
+            if index not in reached and not (here & other).is_empty():
+                reached.add(index)
+                todo.append(index)
+    return len(reached) == len(regions)
 
 
 # solve the network
@@ -278,14 +476,26 @@ class Network:
         index = self.positions(nodes)
         return float(self.impedance[corner][np.ix_(index, index)].sum()) / len(nodes)
 
-    def currents(self, entering):
-        """Leg currents in mA at the hot corner for DC currents entering at nodes."""
-        index = self.positions(list(entering))
+    def shared(self, node, own, entering, corner):
+        """Power-equivalent resistance of a source of current own at a node, while every
+        source draws its current (entering, summed by node)."""
+        if node == self.port:
+            return 0.0
+        row = self.impedance[corner][self.index[node]]
+        volts = sum(row[self.index[other]] * amps for other, amps in entering.items()
+                    if other != self.port)
+        return volts / own
+
+    def currents(self, entering, corner="hot"):
+        """Leg currents in mA for currents entering at nodes."""
+        self.positions(list(entering))
         drive = np.zeros(len(self.nodes))
-        drive[index] = [entering[node] for node in entering if node != self.port]
-        volts = np.concatenate([self.impedance["hot"] @ drive, [0.0]])
+        for node, amps in entering.items():
+            if node != self.port:
+                drive[self.index[node]] += amps
+        volts = np.concatenate([self.impedance[corner] @ drive, [0.0]])
         where = {**self.index, self.port: len(self.nodes)}
-        return [(volts[where[leg.a]] - volts[where[leg.b]]) / leg.ohm("hot") for leg in self.legs]
+        return [(volts[where[leg.a]] - volts[where[leg.b]]) / leg.ohm(corner) for leg in self.legs]
 
     def route(self, source):
         """Legs of the lowest typical resistance from a node to the port."""
@@ -311,61 +521,41 @@ class Network:
         return legs
 
 
-# read the bank run and netlist
+# read the runs
+
+def run_log(folder, what):
+    logs = sorted(log for name in ("run.log", "command.log") for log in Path(folder).rglob(name))
+    if len(logs) != 1:
+        raise PathError(f"{folder}: expected one {what} log, found {len(logs)}")
+    return logs[0], logs[0].read_text(errors="replace")
+
+
+def positive(log, text, name):
+    try:
+        value = figure(text, name)
+    except MeasureError as error:
+        raise PathError(f"{log}: {error}") from None
+    if not value > 0:
+        raise PathError(f"{log}: {name} = {value} is not a positive number")
+    return value
+
 
 def bank_figures(folder):
-    """q_bitN and c_codeN_ff from the bank testbench's run log at ss_hot."""
-    logs = sorted(Path(folder).rglob("run.log"))
-    if len(logs) != 1:
-        raise PathError(f"{folder}: expected one bank run.log, found {len(logs)}")
-    log = logs[0]
+    """Each bit's on-state and off-state Q and capacitance per unit from the bank_q run at ss_hot."""
+    log, text = run_log(folder, "bank_q")
     if "ss_hot" not in log.parts:
         raise PathError(f"{log}: not a run at ss_hot")
-
-    text = log.read_text(errors="replace")
-    figures = {}
-    for name in [f"q_bit{bit}" for bit in BITS] + [f"c_code{code}_ff" for code in (0,) + BITS]:
-        try:
-            value = figure(text, name)
-        except MeasureError as error:
-            raise PathError(f"{log}: {error}") from None
-        if value <= 0:
-            raise PathError(f"{log}: {name} = {value} is not a positive number")
-        figures[name] = value
-    for bit in BITS:
-        if figures[f"c_code{bit}_ff"] <= figures["c_code0_ff"]:
-            raise PathError(f"{log}: code {bit} adds no capacitance to code 0")
-    return figures
+    names = [f"{kind}_bit{bit}{unit}" for bit in BITS
+             for kind, unit in (("q_on", ""), ("q_off", ""), ("c_on", "_ff"), ("c_off", "_ff"))]
+    return {name: positive(log, text, name) for name in names}
 
 
-def plate_ff(netlist):
-    """Largest unit MIM between a tank net and another net, at the kit's max capacitance."""
-    path = Path(netlist)
-    if not path.is_file():
-        raise PathError(f"{netlist}: no such file")
-    text = re.sub(r"\n\+", " ", path.read_text(errors="replace"))
-    plates = []
-    for line in text.splitlines():
-        words = line.lower().split()
-        if "cap_cmim" not in words or len(words) < 3:
-            continue
-        if len({"tankp", "tankn"} & set(words[1:3])) != 1:
-            continue
-        size = dict(re.findall(r"\b([wl])=([\d.eE+-]+)u\b", line))
-        if set(size) != {"w", "l"}:
-            raise PathError(f"{netlist}: cannot read the size of {words[0]}")
-        w, l = float(size["w"]), float(size["l"])
-        plates.append(MIM_AREA * w * l + MIM_EDGE * 2 * (w + l))
-    if not plates:
-        raise PathError(f"{netlist}: no cap_cmim between a tank net and a unit")
-    return max(plates) * 1e-15
-
-
-def bit_of(source):
-    match = re.match(r"bit\s*(\d+)\b", source)
-    if not match or int(match.group(1)) not in BITS:
-        raise PathError(f"bank source {source!r} names no bit (bit1, bit2, bit4 or bit8)")
-    return int(match.group(1))
+def tank_swing(folder):
+    """Frequency in Hz and tank amplitude per side in V rms from an osc run."""
+    log, text = run_log(folder, "osc")
+    frequency = positive(log, text, "f_ghz") * 1e9
+    differential = positive(log, text, "tank_mvpp") * 1e-3
+    return frequency, differential / 4 / math.sqrt(2)
 
 
 # judge a block
@@ -373,10 +563,18 @@ def bit_of(source):
 @dataclass
 class Block:
     cell: str
-    legs: List[tuple]  # (net, leg, current density, limit, unit)
+    legs: List[tuple]  # (net, leg, current, density, limit, unit)
     sources: List[list]
-    bits: List[list]
-    failed: bool
+    branches: List[dict]
+    bits: List[list] = field(default_factory=list)
+    faults: List[str] = field(default_factory=list)
+
+    @property
+    def failed(self):
+        over = any(flow and density > limit for _, _, flow, density, limit, _ in self.legs)
+        budget = any(row[-1] is False for row in self.sources)
+        bits = any(not row[-1] for row in self.bits)
+        return bool(self.faults) or over or budget or bits
 
 
 def load_declarations(folder, cell):
@@ -397,58 +595,138 @@ def load_declarations(folder, cell):
     return declared
 
 
-def analyse(cell, declared, gds, bank=None):
+def branch_values(network, branches, sources, weights):
+    """Netlist resistances of each declared branch, typical at 27 C with a linear tc1.
+
+    weights gives each source's share of the tank current (its capacitance).
+    """
+    totals = {}
+    for name, node in sources.items():
+        totals[node] = totals.get(node, 0.0) + weights[name]
+    rows = []
+    for branch in branches:
+        try:
+            name, members = branch["name"], list(branch["sources"])
+            element, merged = dict(branch["element"]), bool(branch["merged"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise PathError(f"malformed branch {branch!r}: {error!r}") from None
+        unknown = [member for member in members if member not in sources]
+        if not members or unknown:
+            raise PathError(f"branch {name}: unknown or no sources {unknown}")
+        values = {}
+        for corner in ("typ", "typ_hot", "max", "hot"):
+            ohms = [network.shared(sources[member], weights[member], totals, corner)
+                    for member in members]
+            values[corner] = [sum(ohms) / len(ohms) ** 2] if merged else ohms
+        tc1 = [(hot / room - 1) / (HOT - ROOM) if room > 0 else 0.0
+               for room, hot in zip(values["typ"], values["typ_hot"])]
+        rows.append({"name": name, "element": element, "merged": merged,
+                     "ohm": values["typ"], "tc1": tc1, "ohm_typ_hot": values["typ_hot"],
+                     "ohm_hot": values["hot"]})
+    return rows
+
+
+def analyse(cell, declared, gds, swing=None, bank=None):
+    """Measure every declared network of a block; swing is (Hz, V rms per side) or None."""
     layers = Layers(gds)
-    leg_rows, source_rows, bit_rows = [], [], []
-    failed = False
+    conn = Connectivity(gds)
+    block = Block(cell, [], [], [])
+    all_legs, stubs = [], []
     for path in declared:
         try:
             net, port, sources = path["net"], path["port"], dict(path["sources"])
             legs = measure(layers, path["legs"])
             entering = dict(path.get("current_ma", {}))
+            capacitance = dict(path.get("c_ff", {}))
+            branches = list(path.get("branches", []))
+            for layer, window in path.get("stubs", []):
+                if layer not in METALS and layer not in CUTS:
+                    raise ValueError(f"unknown stub layer {layer}")
+                stubs.append((layer, layers.box(window)))
         except (AttributeError, KeyError, TypeError, ValueError) as error:
             raise PathError(f"{cell}: malformed path declaration: {error!r}") from None
         if not sources:
             raise PathError(f"{cell} {net}: no sources")
+        missing = [name for name in sources if name not in capacitance]
+        if missing:
+            raise PathError(f"{cell} {net}: no c_ff for {', '.join(missing)}")
         if cell == "vco_pair" and not entering:
             raise PathError(f"{cell} {net}: no DC current declared for the current-density check")
+        all_legs += legs
         network = Network(legs, port)
 
-        # solve the DC currents at the hot corner
-        flows = network.currents(entering) if entering else [0.0] * len(legs)
+        # load the legs with the DC and the tank's RMS current at the hot corner
+        flows = [0.0] * len(legs)
+        if entering:
+            flows = [abs(flow) for flow in network.currents(entering)]
+        if swing is not None:
+            frequency, volts = swing
+            rms = {}
+            for name, node in sources.items():
+                rms[node] = rms.get(node, 0.0) + 2 * math.pi * frequency * capacitance[name] \
+                    * 1e-15 * volts * 1e3
+            flows = [math.hypot(dc, ac) for dc, ac in zip(flows, network.currents(rms))]
         for leg, flow in zip(legs, flows):
             density, limit, unit = leg.density(abs(flow))
-            failed |= density > limit
-            leg_rows.append((net, leg, density, limit, unit))
+            block.legs.append((net, leg, flow, density, limit, unit))
 
         # judge each source against the port
         for name, node in sources.items():
-            ohms = [network.ohm([node], corner) for corner in CORNERS]
+            ohms = [network.ohm([node], corner) for corner in ("typ", "max", "hot")]
             henry = sum(leg.henry() for leg in network.route(node)) if node != port else 0.0
             row = [net, name, *ohms, henry, None, None]
-            if cell in OHM_BUDGET:
+            if cell in OHM_BUDGET and net in TANK_NETS:
                 row[-2:] = [f"below {OHM_BUDGET[cell]:g} ohm", ohms[1] < OHM_BUDGET[cell]]
-                failed |= not row[-1]
-            source_rows.append(row)
+            block.sources.append(row)
 
-        # judge the bank bits with both sides at this side's resistance
-        if cell == "vco_bank":
-            figures, plate = bank
-            groups = {bit: [] for bit in BITS}
-            for name, node in sources.items():
-                if not name.startswith(FIXED_SOURCE):
-                    groups[bit_of(name)].append(node)
-            for bit, nodes in groups.items():
-                if len(nodes) != bit:
-                    raise PathError(f"{cell} {net}: bit{bit} has {len(nodes)} units, "
-                                    f"expected {bit}")
-                ohm = network.ohm(nodes, "hot")
-                step = (figures[f"c_code{bit}_ff"] - figures["c_code0_ff"]) / bit * 1e-15
-                alone = figures[f"q_bit{bit}"]
-                q = 1 / (1 / alone + OMEGA * ohm * plate ** 2 / step)
-                failed |= q < Q_MIN
-                bit_rows.append([net, bit, ohm, step, plate, alone, q, q >= Q_MIN])
-    return Block(cell, leg_rows, source_rows, bit_rows, failed)
+        # each branch's resistance for the netlist, with every source drawing its current
+        for row in branch_values(network, branches, sources, capacitance):
+            row["net"] = net
+            block.branches.append(row)
+
+    # check that the declared legs cover every conductor of every branch net
+    block.faults += coverage(conn, all_legs, stubs)
+    if cell == "vco_bank" and bank is not None:
+        block.bits = judge_bits(block.branches, bank)
+    return block
+
+
+def bit_of(text):
+    match = re.fullmatch(r"@switch:en(\d)", text)
+    if not match or int(match.group(1)) > 3:
+        return None
+    return 1 << int(match.group(1))
+
+
+def judge_bits(branches, figures):
+    """Each bit's on-state and off-state Q at ss_hot with the high corner's extra resistance."""
+    extra = {}  # (bit, tank net) -> extra ohm per unit, top plate and bottom plate
+    for row in branches:
+        element = row["element"]
+        nets = element.get("nets", [])
+        bits = [bit_of(net) for net in nets if bit_of(net)]
+        tanks = [net for net in nets if net in TANK_NETS]
+        if element.get("model") != "cap_cmim" or len(bits) != 1 or len(tanks) != 1:
+            continue
+        added = [hot - typ for hot, typ in zip(row["ohm_hot"], row["ohm_typ_hot"])]
+        extra.setdefault((bits[0], tanks[0]), {}).setdefault(element["at"] in TANK_NETS, []) \
+            .extend(added)
+    rows = []
+    for bit in BITS:
+        sides = {}
+        for net in TANK_NETS:
+            found = extra.get((bit, net), {})
+            if True not in found or False not in found:
+                raise PathError(f"bit{bit} {net}: no declared top and bottom plate branches")
+            sides[net] = sum(sum(values) / len(values) for values in found.values())
+        total = sum(sides.values())
+        on = 1 / (1 / figures[f"q_on_bit{bit}"]
+                  + OMEGA * total * figures[f"c_on_bit{bit}_ff"] * 1e-15 / 2)
+        off = 1 / (1 / figures[f"q_off_bit{bit}"]
+                   + OMEGA * max(sides.values()) * figures[f"c_off_bit{bit}_ff"] * 1e-15)
+        rows.append([bit, total, figures[f"q_on_bit{bit}"], on, figures[f"q_off_bit{bit}"], off,
+                     min(on, off) >= Q_MIN])
+    return rows
 
 
 # write the report
@@ -456,62 +734,93 @@ def analyse(cell, declared, gds, bank=None):
 def tables(block):
     lines = [f"### {block.cell}", ""]
     lines += ["| Net | Leg | Layer | Width (um) | Length (um) | Cuts | R typ (ohm) | R high (ohm) "
-              "| L (pH) | DC current | Limit | Verdict |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for net, leg, density, limit, unit in block.legs:
+              "| L (pH) | Current | Density | Limit | Verdict |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for net, leg, flow, density, limit, unit in block.legs:
         if leg.kind == "via":
             shape = f"| {leg.layer} | | | {leg.cuts} "
         else:
             width = f"{leg.narrowest:.3g}" if leg.widest - leg.narrowest < 1e-6 else \
                 f"{leg.narrowest:.3g} to {leg.widest:.3g}"
             shape = f"| {leg.layer} | {width} | {leg.length:.3g} | "
+        load = f"| {flow:.3g} mA | {density:.3g} {unit} | {limit:g} {unit} " \
+               f"| {'met' if density <= limit else 'over'} |" if flow else "| none | | | |"
         lines.append(f"| {net} | {leg.a}-{leg.b} {shape}"
                      f"| {leg.ohm('typ'):.4g} | {leg.ohm('max'):.4g} "
-                     f"| {leg.henry() * 1e12:.3g} | {density:.3g} {unit} | {limit:g} {unit} "
-                     f"| {'met' if density <= limit else 'over'} |")
+                     f"| {leg.henry() * 1e12:.3g} {load}")
     lines += ["", "| Net | Source | R typ (ohm) | R high (ohm) | R high at 100 C (ohm) | L (pH) "
               "| Budget | Verdict |", "|---|---|---|---|---|---|---|---|"]
     for net, name, typ, high, hot, henry, budget, met in block.sources:
         verdict = "" if met is None else ("met" if met else "over")
         lines.append(f"| {net} | {name} | {typ:.4g} | {high:.4g} | {hot:.4g} | {henry * 1e12:.3g} "
-                     f"| {budget or 'see bits'} | {verdict} |")
+                     f"| {budget or 'in the netlist'} | {verdict} |")
+    lines += ["", "| Net | Branch | Elements | R in the netlist at 27 C (ohm) | tc1 (1/K) "
+              "| R high at 100 C (ohm) |", "|---|---|---|---|---|---|"]
+    for row in block.branches:
+        ohm = sum(row["ohm"]) / len(row["ohm"])
+        tc1 = sum(row["tc1"]) / len(row["tc1"])
+        hot = sum(row["ohm_hot"]) / len(row["ohm_hot"])
+        lines.append(f"| {row['net']} | {row['name']} | {len(row['ohm'])} | {ohm:.4g} "
+                     f"| {tc1:.3g} | {hot:.4g} |")
     if block.bits:
-        lines += ["", "| Net | Bit | R per unit at 100 C (ohm) | Step per unit (fF) | Plate (fF) "
-                  "| Q alone | Q with path | Budget | Verdict |",
-                  "|---|---|---|---|---|---|---|---|---|"]
-        for net, bit, ohm, step, plate, alone, q, met in block.bits:
-            lines.append(f"| {net} | bit{bit} | {ohm:.4g} | {step * 1e15:.4g} | {plate * 1e15:.4g} "
-                         f"| {alone:.4g} | {q:.4g} | at least {Q_MIN:g} "
-                         f"| {'met' if met else 'over'} |")
+        lines += ["", "| Bit | Extra R per unit, high corner (ohm) | Q on, netlist | Q on, high "
+                  "| Q off, netlist | Q off, high | Budget | Verdict |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for bit, extra, on, on_high, off, off_high, met in block.bits:
+            lines.append(f"| bit{bit} | {extra:.4g} | {on:.4g} | {on_high:.4g} | {off:.4g} "
+                         f"| {off_high:.4g} | at least {Q_MIN:g} | {'met' if met else 'over'} |")
+    if block.faults:
+        lines += ["", "Conductors in no declared leg:", ""] + [f"- {fault}" for fault in block.faults]
     return lines
 
 
 NOTES = [
     "# Tank paths",
     "",
-    "Each source's resistance is taken to its block's tank port through the declared legs, "
+    "Each source's resistance is taken to its network's port through the declared legs, "
     "measured on the drawn GDS with the sheet and via resistances of the SG13G2 process "
     "specification (sections 2.13 and 2.14). The high column uses the max sheet and via "
     "values, and the column at 100 C adds the sheets' temperature coefficients. The vias have "
-    "no temperature coefficient in the specification and are taken at their max. The pair and "
-    "the varactor are judged at the high corner, and the column at 100 C is given for "
-    "information. The bank's bits and the DC currents are taken at 100 C.",
+    "no temperature coefficient in the specification and keep their value at 100 C. The pair "
+    "and the varactor's coupling capacitors are judged at the high corner.",
+    "",
+    "Every branch's power-equivalent series resistance, with every source of its network "
+    "drawing its share of the tank current, goes into the merged netlist as a resistor at "
+    "the typical values with a linear temperature coefficient. A bank bit's Q at the high "
+    "corner adds the difference between the high and typical values at 100 C to the Q that "
+    "the bank_q testbench measures at ss_hot with the netlist's resistors: "
+    "1/Q_on += 2 pi f R C_on / 2 over both sides, and 1/Q_off += 2 pi f R C_off per side.",
     "",
     "L is the sum of the partial self-inductances of the strips along the lowest-resistance "
     "route, L = 0.2 l [ln(2 l / (w + t)) + 0.5 + 0.2235 (w + t) / l] nH with l in mm "
     "(Grover, Ruehli), where w is the width that gives the strip's resistance and t the metal "
-    "thickness of section 2.16. Mutual terms are left out. DC currents are solved at the high "
-    "corner at 100 C and compared with the limits of section 2.15, per cut or per um of the "
-    "narrowest width.",
-    "",
-    "A bank bit's Q counts its path as 1/Q = 1/Q_bit + 2 pi f R C_plate^2 / C_step at 2.5 GHz. "
-    "R is the resistance per unit at 100 C with every unit of the bit driven at once, so a "
-    "trunk shared by n units counts n times. C_plate is the unit MIM at its max capacitance "
-    "(section 2.12) and C_step the bit's own step per unit at ss_hot. Both sides are taken at "
-    "the net's own R, and the loss of the off state through the same path, which would raise "
-    "the Q, is left out.",
+    "thickness of section 2.16. Mutual terms are left out. Each leg carries the DC current "
+    "declared for it and the RMS current 2 pi f C V of its sources at the osc testbench's "
+    "tank swing, solved at the high corner at 100 C and compared with the limits of section "
+    "2.15, per cut or per um of the narrowest width.",
     "",
 ]
+
+
+# write the wiring resistors
+
+def resistors(block):
+    """The branches grouped by netlist element, as the merged netlist's resistors."""
+    groups = {}
+    for row in block.branches:
+        key = json.dumps(row["element"], sort_keys=True)
+        group = groups.setdefault(key, {"element": row["element"], "branches": [],
+                                        "ohm": [], "tc1": []})
+        group["branches"].append(f"{row['net']} {row['name']}")
+        group["ohm"] += row["ohm"]
+        group["tc1"] += row["tc1"]
+    out = []
+    for group in groups.values():
+        ohm = sum(group["ohm"]) / len(group["ohm"])
+        tc1 = sum(r * t for r, t in zip(group["ohm"], group["tc1"])) / sum(group["ohm"])
+        out.append({"element": group["element"], "count": len(group["ohm"]), "ohm": ohm,
+                    "tc1": tc1, "branches": group["branches"]})
+    return out
 
 
 def main(argv: Optional[List[str]] = None) -> int:
@@ -520,9 +829,11 @@ def main(argv: Optional[List[str]] = None) -> int:
     parser.add_argument("--declarations", default="layout",
                         help="folder of the CELL.py declarations")
     parser.add_argument("--gds", default="build/gds", help="folder of the drawn CELL.gds")
-    parser.add_argument("--bank-run", default="build/paths/bank_ss_hot",
-                        help="--out folder of the bank testbench run at ss_hot")
-    parser.add_argument("--bank-netlist", default="build/merged/vco_bank.spice")
+    parser.add_argument("--resistors", metavar="DIR",
+                        help="write CELL.wires.json for the merged netlists and stop")
+    parser.add_argument("--osc-run", help="--out folder of an osc testbench run at a hot corner")
+    parser.add_argument("--bank-run", default="build/paths/bank_q_ss_hot",
+                        help="--out folder of the bank_q testbench run at ss_hot")
     parser.add_argument("--table", default="build/paths/table.md")
     parser.add_argument("--pending", help="pending list whose tank-paths-CELL rows hold a "
                         "block's breach open")
@@ -537,10 +848,22 @@ def main(argv: Optional[List[str]] = None) -> int:
             if cell not in CELLS:
                 raise PathError(f"unknown block {cell}")
             declared = load_declarations(args.declarations, cell)
-            bank = None
-            if cell == "vco_bank":
-                bank = (bank_figures(args.bank_run), plate_ff(args.bank_netlist))
-            block = analyse(cell, declared, Path(args.gds) / f"{cell}.gds", bank)
+            gds = Path(args.gds) / f"{cell}.gds"
+            if args.resistors:
+                block = analyse(cell, declared, gds)
+                target = Path(args.resistors) / f"{cell}.wires.json"
+                target.parent.mkdir(parents=True, exist_ok=True)
+                target.write_text(json.dumps({"cell": cell, "resistors": resistors(block)},
+                                             indent=1) + "\n")
+                print(f"tank_paths: {len(block.branches)} branches written to {target}")
+                for fault in block.faults:
+                    print(f"tank_paths: {cell}: not yet declared, {fault}")
+                continue
+            if not args.osc_run:
+                raise PathError("no --osc-run for the tank swing")
+            swing = tank_swing(args.osc_run)
+            bank = bank_figures(args.bank_run) if cell == "vco_bank" else None
+            block = analyse(cell, declared, gds, swing, bank)
         except PathError as error:
             print(f"tank_paths: {cell}: {error}", file=sys.stderr)
             lines += [f"### {cell}", "", f"Not measured: {error}", ""]
@@ -549,6 +872,8 @@ def main(argv: Optional[List[str]] = None) -> int:
         block_lines = tables(block)
         print("\n".join(block_lines[2:]))
         lines += block_lines + [""]
+        for fault in block.faults:
+            print(f"tank_paths: {cell}: {fault}", file=sys.stderr)
 
         # hold a listed breach open, and fail a listed block that no longer breaches
         key = f"tank-paths-{cell}"
@@ -562,10 +887,14 @@ def main(argv: Optional[List[str]] = None) -> int:
         else:
             failed += block.failed
 
+    if args.resistors:
+        print("tank_paths: " + ("FAIL" if failed else "resistors written"))
+        return 1 if failed else 0
+
     # write the notes' table
     Path(args.table).parent.mkdir(parents=True, exist_ok=True)
     Path(args.table).write_text("\n".join(lines))
-    print("tank_paths: vias taken at their max at 100 C, the specification gives them no "
+    print("tank_paths: vias keep their value at 100 C, the specification gives them no "
           "temperature coefficient")
     print(f"tank_paths: table in {args.table}")
     print("tank_paths: " + ("FAIL" if failed else "OPEN" if opened else "PASS"))

@@ -316,6 +316,7 @@ def find_units(cell: Subcircuit) -> Bank:
         sides = capacitors.setdefault(plates.find(plate), {side: [] for side in TANK})
         sides[tank_side[tank]].append(element.name)
 
+    # give each unit the one enable that drives it
     units: List[Unit] = []
     for root in sorted(capacitors, key=lambda root: min(members[root])):
         groups = unit_groups[root]

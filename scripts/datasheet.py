@@ -95,6 +95,7 @@ BENCH_SOURCES = {
     "pair": "extracted pair",
     "pair_block": "extracted pair",
     "bank": "extracted bank",
+    "bank_q": "extracted bank",
     "varactor": "extracted varactor",
     "varactor_block": "extracted varactor",
     "model": "Verilog-A model against the extracted core",

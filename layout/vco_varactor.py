@@ -19,21 +19,67 @@ RES_BENDS = 19
 # is given the same spacing to keep the extracted resistor equal to the schematic's.
 RES_SPACE = 0.18
 
-# floor plan, um
+# floor plan, um (x from the left edge of a half)
 COLUMN_MARGIN = 2.0
 TIE_WIDTH = 1.0
-MOS_Y = 11.0
 DECAP_Y = 12.0
 TANK_ROWS = 6
 RING_GAP = 0.4
 
 # The coupling capacitors sit at a fixed height, so that their tank paths can be
-# declared without drawing; the gate resistors must end 4.4 um below it.
+# declared without drawing.
 CAP_Y = 36.08
-CAP_CLEAR = 4.4
+PLATE_MARGIN = 0.6
 TANK_PLATE = 0.36
 TOP_VIA2_PITCH = 1.96
 TOP_VIA2_SPACE = 1.06
+
+# The varactor sits right under its coupling capacitor, so that the gate path is a
+# short via field, and the gate resistor sits below the varactor, off the RF path.
+MOS_Y = 26.5
+MOS_RIGHT = 28.1
+RES_X = 29.3
+RES_Y = 8.5
+LINK_X = (0.8, 1.6)
+BIAS_OFFSET = 2.5
+SHEET_LEFT = 3.2
+
+# pmos PCell at l=0.4u: finger pitch and the gate's distance from the end of the active
+FINGER_PITCH = 0.78
+FINGER_EDGE = 0.34
+
+# rhigh PCell heads turned by 90 degrees, boxes from its origin
+BIAS_HEAD = (0.15, 0.02, 0.41, 0.48)
+GATE_HEAD = (0.25, 12.94, 0.51, 13.4)
+
+# gate bar, two rows of contacts over the fingers and the gaps between them
+BAR_GAP = 0.5
+BAR_HEIGHT = 0.64
+CONTACT = 0.16
+CONTACT_ROWS = (0.07, 0.41)
+
+# Via1 to Via4 field over the gate bar, a group of cuts over every five fingers. The
+# columns are 0.29 um apart, because an array of more than 3 by 3 cuts needs that space
+# in one direction (V1.b1 to V4.b1).
+CUT = 0.19
+CUT_PITCH_X = 0.48
+CUT_PITCH_Y = 0.41
+CUT_MARGIN = 0.1
+FIELD_GAP = 0.12
+FIELD_ROWS = 9
+GROUP_FINGERS = 5
+GROUP_COLUMNS = 8
+VIAS = ("Via1", "Via2", "Via3", "Via4")
+FIELD_METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+
+# vcont tap row below the active
+TAP_DROP = 2.6
+TAP_ROWS = 4
+
+# Largest tank current of one finger, as the capacitance of the coupling capacitor in
+# series with the finger's share of its half, at ff_hot and vcont 1.0 V on the block
+# testbench (fF)
+FINGER_FF = {"low": 17.4, "high": 18.7}
 
 # bottom buses
 VSS_TOP = 1.4
@@ -41,11 +87,64 @@ VCONT_BUS = (2.2, 4.2)
 VBLOW_BUS = (4.8, 5.8)
 VBHIGH_BUS = (6.4, 7.4)
 
+
+class Half:
+    """Varactor half whose column starts at x0, as drawn on the tankp side."""
+
+    def __init__(self, x0, high):
+        self.x0 = x0
+        self.name = "high" if high else "low"
+        self.fingers = HIGH_FINGERS if high else LOW_FINGERS
+        width = 2 * FINGER_EDGE + (self.fingers - 1) * FINGER_PITCH + MOS_L
+        self.right = x0 + MOS_RIGHT
+        self.left = self.right - width
+        first = self.left + FINGER_EDGE + MOS_L / 2
+        self.gates = [first + k * FINGER_PITCH for k in range(self.fingers)]
+        self.bar = (self.gates[0] - MOS_L / 2, self.gates[-1] + MOS_L / 2)
+        self.bar_bottom = MOS_Y + MOS_FINGER_W + BAR_GAP
+        self.bar_top = self.bar_bottom + BAR_HEIGHT
+        self.res_x = x0 + RES_X
+        self.link = (self.res_x + LINK_X[0], self.res_x + LINK_X[1])
+
+        # cut centres of the field, centred on the bar
+        groups = self.fingers // GROUP_FINGERS
+        count = groups * GROUP_COLUMNS
+        centre = sum(self.bar) / 2
+        self.columns = [centre + (k - (count - 1) / 2) * CUT_PITCH_X for k in range(count)]
+        bottom = self.bar_top + FIELD_GAP + CUT / 2
+        self.rows = [bottom + k * CUT_PITCH_Y for k in range(FIELD_ROWS)]
+        self.groups = [self.columns[k * GROUP_COLUMNS:(k + 1) * GROUP_COLUMNS]
+                       for k in range(groups)]
+
+    def field(self):
+        """Box of the field's cuts grown by the metal margin."""
+        grow = CUT / 2 + CUT_MARGIN
+        return (self.columns[0] - grow, self.rows[0] - grow, self.columns[-1] + grow,
+                self.rows[-1] + grow)
+
+    def window(self, group):
+        """Box of one group's cuts, reaching halfway into the gaps beside it."""
+        grow = CUT_PITCH_X / 2
+        columns = self.groups[group]
+        return (columns[0] - grow, self.rows[0] - CUT, columns[-1] + grow, self.rows[-1] + CUT)
+
+    def stub(self):
+        """Gate resistor head and its Metal1 link, up to the gate plate."""
+        return (self.res_x + GATE_HEAD[0] - 0.1, RES_Y + GATE_HEAD[1] - 0.1, self.link[1] + 0.1,
+                self.bar_bottom)
+
+
 def via(parent, bottom, top, x, y, columns=2, rows=2):
     params = {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows}
     if top in ("TopMetal1", "TopMetal2"):
         params.update(vt1_columns=columns, vt1_rows=rows)
     place(parent, device(parent.layout(), "via_stack", **params), x, y)
+
+
+def cuts(cell, name, columns, rows):
+    for x in columns:
+        for y in rows:
+            box(cell, name, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
 
 
 def shapes_of(cell, name):
@@ -69,85 +168,98 @@ def tie(cell, x, top):
     box(cell, "Metal1", x, 0.0, x + TIE_WIDTH, top)
 
 
-def draw_pmos(cell, gate_x, fingers):
+def draw_pmos(cell, half):
     layout = cell.layout()
-    mos = device(layout, "pmos", w=um(MOS_FINGER_W * fingers), l=um(MOS_L), ng=fingers)
+    mos = device(layout, "pmos", w=um(MOS_FINGER_W * half.fingers), l=um(MOS_L), ng=half.fingers)
     active = shapes_of(mos, "Activ")[0]
-    px = gate_x - 1.9 - active.right
+    px = half.right - active.right
     py = MOS_Y
     place(cell, mos, px, py)
     fingers = shapes_of(mos, "GatPoly")
     strips = shapes_of(mos, "Metal1")
-    left = px + active.left
-    right = px + active.right
+    gates = [px + finger.center().x for finger in fingers]
+    if abs(px + active.left - half.left) > 1e-3 or len(gates) != half.fingers or \
+            any(abs(drawn - planned) > 1e-3 for drawn, planned in zip(gates, half.gates)):
+        raise DrawError("vco_varactor: the pmos PCell's fingers moved, "
+                        "update FINGER_PITCH and FINGER_EDGE")
+    left, right = half.left, half.right
     top = py + active.top
 
-    # join the gate fingers above the active
-    bar_bottom = top + 0.5
-    bar_top = bar_bottom + 0.36
+    # join the gate fingers in a bar above the active
     for finger in fingers:
-        box(cell, "GatPoly", px + finger.left, py + finger.top, px + finger.right, bar_bottom)
-        centre = px + finger.center().x
-        box(cell, "Cont", centre - 0.08, bar_bottom + 0.1, centre + 0.08, bar_bottom + 0.26)
-    box(cell, "GatPoly", px + fingers[0].left, bar_bottom, px + fingers[-1].right, bar_top)
-    box(cell, "Metal1", px + fingers[0].left, bar_bottom + 0.05, gate_x + 0.6, bar_top - 0.05)
-    box(cell, "Metal1", gate_x - 0.6, bar_bottom + 0.05, gate_x + 0.6, bar_top + 0.6)
-    via(cell, "Metal1", "Metal2", gate_x, bar_top + 0.2)
+        box(cell, "GatPoly", px + finger.left, py + finger.top, px + finger.right, half.bar_bottom)
+    box(cell, "GatPoly", half.bar[0], half.bar_bottom, half.bar[1], half.bar_top)
+    steps = [x for gate in half.gates for x in (gate, gate + FINGER_PITCH / 2)][:-1]
+    for x in steps:
+        for row in CONTACT_ROWS:
+            y = half.bar_bottom + row
+            box(cell, "Cont", x - CONTACT / 2, y, x + CONTACT / 2, y + CONTACT)
+
+    # stack the gate plates over the bar and stitch them with the via field
+    field = half.field()
+    box(cell, "Metal1", half.bar[0], half.bar_bottom, half.link[1], field[3])
+    for metal in FIELD_METALS[1:4]:
+        box(cell, metal, *field)
+    box(cell, "Metal5", field[0], field[1], field[2], CAP_Y - PLATE_MARGIN + 0.1)
+    for name in VIAS:
+        cuts(cell, name, half.columns, half.rows)
 
     # tie source, drain and well below the active
-    tap_bottom = py - 2.6
+    tap_bottom = py - TAP_DROP
     tap = device(layout, "ntap1", w=um(active.width()), l="1u")
     place(cell, tap, left, tap_bottom)
     for strip in strips:
         box(cell, "Metal1", px + strip.left, py + strip.bottom, px + strip.right, py - 0.8)
-    box(cell, "Metal1", left - 0.2, tap_bottom + 0.03, right + 0.2, py - 0.8)
+    row = (tap_bottom + 0.03, py - 0.8)
+    box(cell, "Metal1", left - 0.2, row[0], right + 0.2, row[1])
     box(cell, "NWell", left - 0.6, tap_bottom - 0.3, right + 0.6, top + 0.4)
 
-    # drop vcont onto its bus
-    box(cell, "Metal1", left + 1.0, VCONT_BUS[0], right - 1.0, tap_bottom + 0.1)
-    columns = int((right - left - 2.6) / 0.48)
-    via(cell, "Metal1", "Metal2", (left + right) / 2, sum(VCONT_BUS) / 2, columns, 4)
-    return bar_top
+    # drop vcont onto its bus over the gate resistor
+    count = int((right - left - CUT - 2 * CUT_MARGIN) / CUT_PITCH_X) + 1
+    columns = [(left + right) / 2 + (k - (count - 1) / 2) * CUT_PITCH_X for k in range(count)]
+    middle = sum(row) / 2
+    rows = [middle + (k - (TAP_ROWS - 1) / 2) * CUT_PITCH_Y for k in range(TAP_ROWS)]
+    cuts(cell, "Via1", columns, rows)
+    box(cell, "Metal2", half.x0 + SHEET_LEFT, VCONT_BUS[0], right + 0.2, row[1])
+    return tap_bottom - 0.3
 
 
 def draw_half(side, x0, high):
     layout = side.layout()
-    gate_x = x0 + COLUMN_MARGIN + CAP_SIDE - 4.0
-    bias_x = gate_x + 3.0
+    half = Half(x0, high)
+    well_bottom = draw_pmos(side, half)
 
-    # varactor
-    gate_bar = draw_pmos(side, gate_x, HIGH_FINGERS if high else LOW_FINGERS)
-
-    # gate bias resistor, turned so that both heads face the trunks
+    # gate bias resistor, turned so that both heads face right
     resistor = device(layout, "rhigh", w=um(RES_W), l=um(RES_L), b=RES_BENDS, ps=um(RES_SPACE))
-    res_y = gate_bar + 2.2
-    res_x = gate_x - 2.0
-    place(side, resistor, res_x, res_y, 90)
-    turn = pya.DCplxTrans(1.0, 90, False, res_x, res_y)
+    res_x = half.res_x
+    place(side, resistor, res_x, RES_Y, 90)
+    turn = pya.DCplxTrans(1.0, 90, False, res_x, RES_Y)
     heads = sorted((head.transformed(turn) for head in shapes_of(resistor, "Metal1")),
                    key=lambda head: head.bottom)
     bias_head, gate_head = heads[0], heads[-1]
-    res_top = res_y + resistor.dbbox().right
+    for head, planned in ((bias_head, BIAS_HEAD), (gate_head, GATE_HEAD)):
+        corners = (head.left - res_x, head.bottom - RES_Y, head.right - res_x, head.top - RES_Y)
+        if any(abs(drawn - value) > 1e-3 for drawn, value in zip(corners, planned)):
+            raise DrawError("vco_varactor: the rhigh PCell's heads moved, "
+                            "update BIAS_HEAD and GATE_HEAD")
+    res_top = RES_Y + resistor.dbbox().right
+    if res_top + 1.0 > well_bottom:
+        raise DrawError(f"vco_varactor: the gate resistor reaches {res_top:.2f} um, "
+                        "too close to the varactor's well")
+
+    # link the gate head up to the gate plate
+    box(side, "Metal1", gate_head.left, gate_head.bottom, half.link[1], gate_head.top)
+    box(side, "Metal1", half.link[0], gate_head.bottom, half.link[1], half.bar_bottom + 0.5)
 
     # substrate tie along the left edge
-    tie(side, x0, res_top + 2.0)
+    tie(side, x0, CAP_Y - 2.0)
 
     # coupling capacitor
     cap = device(layout, "cmim", w=um(CAP_SIDE), l=um(CAP_SIDE))
-    if res_top + CAP_CLEAR > CAP_Y + 1e-6:
-        raise DrawError(f"vco_varactor: the gate resistor reaches {res_top:.2f} um, too close to the capacitor")
-    cap_y = CAP_Y
-    place(side, cap, x0 + COLUMN_MARGIN, cap_y)
-
-    # gate trunk from the bottom plate down to the fingers
-    tab_y = cap_y - 0.6 - 1.6
-    box(side, "Metal5", gate_x - 1.0, tab_y - 0.8, gate_x + 1.0, cap_y)
-    via(side, "Metal2", "Metal5", gate_x, tab_y, 3, 3)
-    box(side, "Metal2", gate_x - 0.5, gate_bar - 0.3, gate_x + 0.5, tab_y)
-    box(side, "Metal1", gate_head.left, gate_head.bottom, gate_x + 0.6, gate_head.top)
-    via(side, "Metal1", "Metal2", gate_x, gate_head.center().y, 2, 1)
+    place(side, cap, x0 + COLUMN_MARGIN, CAP_Y)
 
     # bias drop onto its bus
+    bias_x = res_x + BIAS_OFFSET
     box(side, "Metal1", bias_head.left, bias_head.bottom, bias_x + 0.6, bias_head.top)
     via(side, "Metal1", "Metal2", bias_x, bias_head.center().y, 2, 1)
     bus = VBHIGH_BUS if high else VBLOW_BUS
@@ -248,8 +360,57 @@ def draw(layout):
     return top
 
 
+def gate_path(net, half, x_of):
+    """Coupling capacitor's bottom plate down to each gate finger of one half."""
+    def window(corners):
+        x1, y1, x2, y2 = corners
+        return (min(x_of(x1), x_of(x2)), y1, max(x_of(x1), x_of(x2)), y2)
+
+    def chain(points, metal, y):
+        points = sorted(points)
+        return [("strip", a, b, metal, (x_of(xa), y), (x_of(xb), y))
+                for (xa, a), (xb, b) in zip(points, points[1:])]
+
+    fingers = [f"finger {k + 1}" for k in range(half.fingers)]
+    feet = [(columns[0] + columns[-1]) / 2 for columns in half.groups]
+    centre = sum(half.bar) / 2
+    middle = (half.rows[0] + half.rows[-1]) / 2
+
+    # chain the fingers and the feet of the via stacks along the Metal1 plate
+    points = list(zip(half.gates, fingers)) + [(x, f"Metal1 {k + 1}") for k, x in enumerate(feet)]
+    legs = chain(points, "Metal1", half.bar_bottom + BAR_HEIGHT / 2)
+
+    # climb each group's stack to Metal5
+    for k in range(len(feet)):
+        for level, cut in enumerate(VIAS):
+            legs.append(("via", f"{FIELD_METALS[level]} {k + 1}", f"{FIELD_METALS[level + 1]} {k + 1}",
+                         cut, window(half.window(k))))
+
+    # join the stacks on each plate, then rise on Metal5 to the capacitor
+    for metal in FIELD_METALS[1:]:
+        points = [(x, f"{metal} {k + 1}") for k, x in enumerate(feet)]
+        if metal == "Metal5":
+            points.append((centre, "Metal5 centre"))
+        legs += chain(points, metal, middle)
+    legs.append(("strip", "Metal5 centre", "plate", "Metal5", (x_of(centre), middle),
+                 (x_of(centre), CAP_Y)))
+
+    share = FINGER_FF[half.name]
+    return {
+        "net": net,
+        "port": "plate",
+        "legs": legs,
+        "sources": {name: name for name in fingers},
+        # The gate resistor carries only the bias, so its head and link are left out.
+        "stubs": [("Metal1", window(half.stub()))],
+        "c_ff": {name: share for name in fingers},
+        "branches": [{"name": f"{net} fingers", "sources": fingers, "merged": True,
+                      "element": {"model": "sg13_lv_pmos", "terminal": "g", "net": net}}],
+    }
+
+
 def tank_paths():
-    """Coupling-capacitor top plates to the tank ports, for the tank-path check."""
+    """Tank and gate paths of both sides, for the tank-path check."""
     pitch, bar_y, _, height = tank_bar()
     side_width = 2 * pitch
     width = 2 * side_width + 2 * COLUMN_MARGIN + DECAP_SIDE
@@ -258,18 +419,29 @@ def tank_paths():
     half_w = (tank_columns() - 1) * TOP_VIA2_PITCH / 2 + 0.5
     half_h = (TANK_ROWS - 1) * TOP_VIA2_PITCH / 2 + 0.5
     networks = []
-    for net, mirrored in (("tankp", False), ("tankn", True)):
-        def x_of(x):
+    for net, mirrored, gates in (("tankp", False, ("gatepl", "gateph")),
+                                 ("tankn", True, ("gatenl", "gatenh"))):
+        def x_of(x, mirrored=mirrored):
             return width - x if mirrored else x
 
+        # take the top plates through the tank bar to the port
         port_x = x_of(side_width / 2)
         legs = [("strip", "bar", "port", "TopMetal2", (port_x, bar_y), (port_x, port_y))]
-        sources = {}
-        for name, x0 in (("low", 0.0), ("high", pitch)):
+        sources, c_ff, branches = {}, {}, []
+        for name, x0, gate in (("low", 0.0, gates[0]), ("high", pitch, gates[1])):
             centre = x_of(x0 + COLUMN_MARGIN + CAP_SIDE / 2)
             legs.append(("via", f"plate_{name}", f"over_{name}", "TopVia2",
                          (centre - half_w, bar_y - half_h, centre + half_w, bar_y + half_h)))
             legs.append(("strip", f"over_{name}", "bar", "TopMetal2", (centre, bar_y), (port_x, bar_y)))
-            sources[f"coupling capacitor {name}"] = f"plate_{name}"
-        networks.append({"net": net, "port": "port", "legs": legs, "sources": sources})
+            source = f"coupling capacitor {name}"
+            sources[source] = f"plate_{name}"
+            c_ff[source] = FINGER_FF[name] * (HIGH_FINGERS if name == "high" else LOW_FINGERS)
+            branches.append({"name": source, "sources": [source], "merged": False,
+                             "element": {"model": "cap_cmim", "nets": [net, gate], "at": net}})
+        networks.append({"net": net, "port": "port", "legs": legs, "sources": sources,
+                         "c_ff": c_ff, "branches": branches})
+
+        # feed the gates from the bottom plates
+        for gate, x0, high in zip(gates, (0.0, pitch), (False, True)):
+            networks.append(gate_path(gate, Half(x0, high), x_of))
     return networks

@@ -76,6 +76,17 @@ FIELD_METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 TAP_DROP = 2.6
 TAP_ROWS = 4
 
+# The varactors' differential current returns through vcont from one side to the other,
+# and the Metal2 bus alone would put 1.3 to 2.1 ohm in series with each half. Each half's
+# vcont therefore rises from the tap row's sheet to a TopMetal1 strap across the block,
+# which also takes in the decoupling capacitor's top plate.
+BAND_ROWS = 12
+TOP_CUT = 0.42
+TOP_CUT_PITCH = 0.84
+TOP_CUT_MARGIN = 0.1
+STRAP = (8.4, 26.1)
+STRAP_LEFT = 2.6
+
 # Largest tank current of one finger, as the capacitance of the coupling capacitor in
 # series with the finger's share of its half, at ff_hot and vcont 1.0 V on the block
 # testbench (fF)
@@ -128,6 +139,29 @@ class Half:
         columns = self.groups[group]
         return (columns[0] - grow, self.rows[0] - CUT, columns[-1] + grow, self.rows[-1] + CUT)
 
+    def band(self):
+        """Box of the Metal3 to Metal5 plates that lift vcont to the strap."""
+        top = MOS_Y - 0.8
+        return (self.x0 + SHEET_LEFT, top - BAND_ROWS * CUT_PITCH_Y, self.right + 0.2, top)
+
+    def band_cuts(self):
+        """Column and row centres of the band's Via2 to Via4 cuts."""
+        x1, y1, x2, y2 = self.band()
+        inset = CUT / 2 + CUT_MARGIN
+        count = int((x2 - x1 - 2 * inset) / CUT_PITCH_X) + 1
+        columns = [(x1 + x2) / 2 + (k - (count - 1) / 2) * CUT_PITCH_X for k in range(count)]
+        rows = [y2 - inset - k * CUT_PITCH_Y for k in range(BAND_ROWS)]
+        return columns, rows
+
+    def top_cuts(self):
+        """Column and row centres of the band's TopVia1 cuts."""
+        x1, y1, x2, y2 = self.band()
+        inset = TOP_CUT / 2 + TOP_CUT_MARGIN
+        columns = int((x2 - x1 - 2 * inset) / TOP_CUT_PITCH) + 1
+        rows = int((y2 - y1 - 2 * inset) / TOP_CUT_PITCH) + 1
+        return ([(x1 + x2) / 2 + (k - (columns - 1) / 2) * TOP_CUT_PITCH for k in range(columns)],
+                [(y1 + y2) / 2 + (k - (rows - 1) / 2) * TOP_CUT_PITCH for k in range(rows)])
+
     def stub(self):
         """Gate resistor head and its Metal1 link, up to the gate plate."""
         return (self.res_x + GATE_HEAD[0] - 0.1, RES_Y + GATE_HEAD[1] - 0.1, self.link[1] + 0.1,
@@ -141,10 +175,10 @@ def via(parent, bottom, top, x, y, columns=2, rows=2):
     place(parent, device(parent.layout(), "via_stack", **params), x, y)
 
 
-def cuts(cell, name, columns, rows):
+def cuts(cell, name, columns, rows, size=CUT):
     for x in columns:
         for y in rows:
-            box(cell, name, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+            box(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def shapes_of(cell, name):
@@ -221,6 +255,14 @@ def draw_pmos(cell, half):
     rows = [middle + (k - (TAP_ROWS - 1) / 2) * CUT_PITCH_Y for k in range(TAP_ROWS)]
     cuts(cell, "Via1", columns, rows)
     box(cell, "Metal2", half.x0 + SHEET_LEFT, VCONT_BUS[0], right + 0.2, row[1])
+
+    # lift vcont from the sheet to the strap through a band under the tap row
+    band = half.band()
+    for name in ("Metal3", "Metal4", "Metal5"):
+        box(cell, name, *band)
+    for name in VIAS[1:]:
+        cuts(cell, name, *half.band_cuts())
+    cuts(cell, "TopVia1", *half.top_cuts(), TOP_CUT)
     return tap_bottom - 0.3
 
 
@@ -346,8 +388,9 @@ def draw(layout):
     box(top, "Metal1", left + 0.08, ring_top - TIE_WIDTH + 0.08, right - 0.08, ring_top - 0.08)
     box(top, "Metal1", left + 0.08, 0.0, right - 0.08, VSS_TOP)
 
-    # buses along the bottom
+    # buses along the bottom, and the vcont strap over both sides and the decoupling capacitor
     box(top, "Metal2", 0.0, VCONT_BUS[0], width, VCONT_BUS[1])
+    box(top, "TopMetal1", STRAP_LEFT, STRAP[0], width - STRAP_LEFT, STRAP[1])
     box(top, "Metal3", 0.0, VBLOW_BUS[0], width, VBLOW_BUS[1])
     box(top, "Metal4", 0.0, VBHIGH_BUS[0], width, VBHIGH_BUS[1])
 

@@ -43,8 +43,8 @@ def matches(net: str, pattern: str, found) -> bool:
     return net == pattern
 
 
-def resolve(found, element: dict) -> List[Tuple[str, int]]:
-    """(instance, terminal position) of every element that a selector names."""
+def resolve(found, element: dict) -> list:
+    """(instance, terminal position or positions) of every element that a selector names."""
     model = element.get("model")
     hits = []
     if model == "cap_cmim":
@@ -72,10 +72,14 @@ def resolve(found, element: dict) -> List[Tuple[str, int]]:
                 positions = [2] if matches(words[2], net, found) else []
             elif terminal == "d":
                 positions = [p for p in (1, 3) if matches(words[p], net, found)]
+            elif terminal == "channel":
+                # drain, source and bulk together, for a varactor whose three sit on one net
+                positions = [p for p in (1, 3, 4) if matches(words[p], net, found)]
+                positions = [tuple(positions)] if positions else []
             else:
                 raise WireError(f"unknown terminal {terminal!r}")
             if len(positions) > 1:
-                raise WireError(f"{name} has both diffusions on {net}")
+                raise WireError(f"{name} has both diffusions on {net}; use the channel terminal")
             hits += [(name, position) for position in positions]
     else:
         raise WireError(f"unknown model in {element!r}")
@@ -102,9 +106,11 @@ def insert(lines: List[str], wires: List[dict], generator: str) -> List[str]:
         if wire["ohm"] <= 0:
             raise WireError(f"{wire['branches']}: resistance {wire['ohm']} is not positive")
         words = words_of[name]
-        net = words[position]
+        positions = position if isinstance(position, tuple) else (position,)
+        net = words[positions[0]]
         node = f"wire{number}"
-        words[position] = node
+        for each in positions:
+            words[each] = node
         added.setdefault(name, []).append(
             f"RWIRE{number} {net} {node} {wire['ohm']:.6g} tc1={wire['tc1']:.6g}")
 

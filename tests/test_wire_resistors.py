@@ -74,6 +74,16 @@ def test_pair_drain_whichever_diffusion_is_on_the_net():
     assert resistors["RWIRE1"][0] == "tankn"
 
 
+def test_varactor_channel_moves_drain_source_and_well_together():
+    element = {"model": "sg13_lv_pmos", "terminal": "channel", "net": "vcont", "gate": "gatepl"}
+    resistors, nodes = placed(wire_resistors.insert(lines(), [wire(element, 1)], "test"))
+    assert nodes["X5"] == ["wire1", "gatepl", "wire1", "wire1"]
+    assert resistors["RWIRE1"][:2] == ["vcont", "wire1"]
+    with pytest.raises(wire_resistors.WireError, match="channel"):
+        element = {"model": "sg13_lv_pmos", "terminal": "d", "net": "vcont"}
+        wire_resistors.insert(lines(), [wire(element, 1)], "test")
+
+
 def test_dc_device_is_not_a_switch():
     # X3 shares the enable and a plate net but is not on the RF variant
     assert wire_resistors.switch_nets(wire_resistors.elements(lines()), "en3") == \
@@ -83,7 +93,7 @@ def test_dc_device_is_not_a_switch():
 @pytest.mark.parametrize("element, count", [
     ({"model": "cap_cmim", "nets": ["tankp", "@switch:en3"], "at": "tankp"}, 2),
     ({"model": "cap_cmim", "nets": ["tankp", "@switch:en1"], "at": "tankp"}, 1),
-    ({"model": "sg13_lv_pmos", "terminal": "g", "net": "gatepl"}, 1),
+    ({"model": "sg13_lv_pmos", "terminal": "g", "net": "gatepl"}, 2),
 ])
 def test_count_mismatch_fails(element, count):
     with pytest.raises(wire_resistors.WireError, match="matches"):

@@ -127,6 +127,11 @@ class Half:
         self.groups = [self.columns[k * GROUP_COLUMNS:(k + 1) * GROUP_COLUMNS]
                        for k in range(groups)]
 
+        # source and drain strips, and the tap row below the active
+        self.strips = [gate - FINGER_PITCH / 2 for gate in self.gates] + \
+            [self.gates[-1] + FINGER_PITCH / 2]
+        self.row = (MOS_Y - TAP_DROP + 0.03, MOS_Y - 0.8)
+
     def field(self):
         """Box of the field's cuts grown by the metal margin."""
         grow = CUT / 2 + CUT_MARGIN
@@ -138,6 +143,15 @@ class Half:
         grow = CUT_PITCH_X / 2
         columns = self.groups[group]
         return (columns[0] - grow, self.rows[0] - CUT, columns[-1] + grow, self.rows[-1] + CUT)
+
+    def tap_cuts(self):
+        """Column and row centres of the Via1 cuts from the tap row to the vcont sheet."""
+        count = int((self.right - self.left - CUT - 2 * CUT_MARGIN) / CUT_PITCH_X) + 1
+        centre = (self.left + self.right) / 2
+        columns = [centre + (k - (count - 1) / 2) * CUT_PITCH_X for k in range(count)]
+        middle = sum(self.row) / 2
+        rows = [middle + (k - (TAP_ROWS - 1) / 2) * CUT_PITCH_Y for k in range(TAP_ROWS)]
+        return columns, rows
 
     def band(self):
         """Box of the Metal3 to Metal5 plates that lift vcont to the strap."""
@@ -244,16 +258,12 @@ def draw_pmos(cell, half):
     place(cell, tap, left, tap_bottom)
     for strip in strips:
         box(cell, "Metal1", px + strip.left, py + strip.bottom, px + strip.right, py - 0.8)
-    row = (tap_bottom + 0.03, py - 0.8)
+    row = half.row
     box(cell, "Metal1", left - 0.2, row[0], right + 0.2, row[1])
     box(cell, "NWell", left - 0.6, tap_bottom - 0.3, right + 0.6, top + 0.4)
 
     # drop vcont onto its bus over the gate resistor
-    count = int((right - left - CUT - 2 * CUT_MARGIN) / CUT_PITCH_X) + 1
-    columns = [(left + right) / 2 + (k - (count - 1) / 2) * CUT_PITCH_X for k in range(count)]
-    middle = sum(row) / 2
-    rows = [middle + (k - (TAP_ROWS - 1) / 2) * CUT_PITCH_Y for k in range(TAP_ROWS)]
-    cuts(cell, "Via1", columns, rows)
+    cuts(cell, "Via1", *half.tap_cuts())
     box(cell, "Metal2", half.x0 + SHEET_LEFT, VCONT_BUS[0], right + 0.2, row[1])
 
     # lift vcont from the sheet to the strap through a band under the tap row
@@ -452,8 +462,83 @@ def gate_path(net, half, x_of):
     }
 
 
+def vcont_path(halves, x_of, axis):
+    """Varactor strips of one side up through each half's vcont band and along the strap."""
+    # Nodes are named by level and position, so that a cut column right under a strip
+    # or under a column of the next level shares its node.
+    def node(level, x):
+        return f"{level} at {x:.3f}"
+
+    def window(x1, y1, x2, y2):
+        return (min(x_of(x1), x_of(x2)), y1, max(x_of(x1), x_of(x2)), y2)
+
+    def chain(level, metal, xs, y):
+        xs = sorted({round(x, 3) for x in xs})
+        return [("strip", node(level, a), node(level, b), metal, (x_of(a), y), (x_of(b), y))
+                for a, b in zip(xs, xs[1:])]
+
+    def columns(cut, xs, pitch, y1, y2, below, above):
+        return [("via", node(below, x), node(above, x), cut,
+                 window(x - pitch / 2, y1, x + pitch / 2, y2)) for x in xs]
+
+    legs, sources, c_ff, branches, strap_columns = [], {}, {}, [], []
+    for half, gate in halves:
+        strips = [f"{half.name} strip {k + 1}" for k in range(len(half.strips))]
+        tap_columns, _ = half.tap_cuts()
+        band_columns, _ = half.band_cuts()
+        top_columns, _ = half.top_cuts()
+        band = half.band()
+        row_middle = sum(half.row) / 2
+        band_middle = (band[1] + band[3]) / 2
+
+        # strips from the active edge into the tap row
+        legs += [("strip", name, node("row", x), "Metal1", (x_of(x), MOS_Y), (x_of(x), row_middle))
+                 for x, name in zip(half.strips, strips)]
+
+        # tap row down to the sheet
+        legs += chain("row", "Metal1", half.strips + tap_columns, row_middle)
+        legs += columns("Via1", tap_columns, CUT_PITCH_X, *half.row, "row", "sheet")
+
+        # sheet up through the band, whose Via2 to Via4 columns line up
+        legs += chain("sheet", "Metal2", tap_columns + band_columns, row_middle)
+        levels = ("sheet", "Metal3", "Metal4", "Metal5")
+        for cut, below, above in zip(VIAS[1:], levels, levels[1:]):
+            legs += columns(cut, band_columns, CUT_PITCH_X, band[1], band[3], below, above)
+        for metal in ("Metal3", "Metal4"):
+            legs += chain(metal, metal, band_columns, band_middle)
+
+        # Metal5 across to the TopVia1 columns and up to the strap
+        legs += chain("Metal5", "Metal5", band_columns + top_columns, band_middle)
+        legs += columns("TopVia1", top_columns, TOP_CUT_PITCH, band[1], band[3], "Metal5",
+                        "strap")
+        strap_columns += top_columns
+
+        # The two end strips carry half a finger each but take a whole share, because the
+        # merged branch averages its sources as if they drew equal currents.
+        sources.update((name, name) for name in strips)
+        c_ff.update((name, FINGER_FF[half.name]) for name in strips)
+        branches.append({"name": f"{half.name} channel", "sources": strips, "merged": True,
+                         "element": {"model": "sg13_lv_pmos", "terminal": "channel",
+                                     "net": "vcont", "gate": gate}})
+
+    # The low half's current passes over the high half's band, so both halves share
+    # one strap and one network.
+    middle = sum(STRAP) / 2
+    legs += chain("strap", "TopMetal1", strap_columns, middle)
+    nearest = max(strap_columns)
+    legs.append(("strip", node("strap", nearest), "axis", "TopMetal1", (x_of(nearest), middle),
+                 (axis, middle)))
+    return {
+        "port": "axis",
+        "legs": legs,
+        "sources": sources,
+        "c_ff": c_ff,
+        "branches": branches,
+    }
+
+
 def tank_paths():
-    """Tank and gate paths of both sides, for the tank-path check."""
+    """Tank, gate and vcont paths of both sides, for the tank-path check."""
     pitch, bar_y, _, height = tank_bar()
     side_width = 2 * pitch
     width = 2 * side_width + 2 * COLUMN_MARGIN + DECAP_SIDE
@@ -485,6 +570,10 @@ def tank_paths():
                          "c_ff": c_ff, "branches": branches})
 
         # feed the gates from the bottom plates
-        for gate, x0, high in zip(gates, (0.0, pitch), (False, True)):
-            networks.append(gate_path(gate, Half(x0, high), x_of))
+        halves = [(Half(0.0, False), gates[0]), (Half(pitch, True), gates[1])]
+        for half, gate in halves:
+            networks.append(gate_path(gate, half, x_of))
+
+        # return the channels through vcont to the axis
+        networks.append({"net": f"vcont {net}", **vcont_path(halves, x_of, width / 2)})
     return networks

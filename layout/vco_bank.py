@@ -6,14 +6,14 @@ from sg13 import device, label, layer, um
 
 # sizes set by spice/vco_bank.spice
 UNIT_CAP = 5.91  # XCP, XCN w = l
-CENTRE_CAP = (8.0, 6.5)  # XCF1, XCF2 w, l
+CENTRE_CAP = (6.9, 6.5)  # XCF1, XCF2 w, l
 SWITCH_W = 2.0  # XSW, per finger
 SWITCH_L = 0.13
 SWITCH_FINGERS = 13
 PULL_DOWN_W = 0.15  # XDA, XDB
 PULL_DOWN_L = 1.0
 PULL_UP_W = 0.15  # XUA, XUB
-PULL_UP_L = 2.0
+PULL_UP_L = 4.0
 BUFFER_L = 0.13
 BUFFER_N1_W = 0.5
 BUFFER_P1_W = 1.0
@@ -21,10 +21,10 @@ BUFFER_N2_W = 1.0
 BUFFER_P2_W = 2.0
 
 # rows mirrored about the trunk, centring capacitors in the middle slots
-# Bit 1 and the lone bit 0 are placed point-symmetrically about the port, so the bottom
-# row carries a dummy opposite bit 0.
+# Bit 1 and the lone bit 0 are placed point-symmetrically about the port. The bottom row
+# carries bit 0's image, a unit held off, so that tankp and tankn see the same wiring.
 TOP_ROW = ("dummy", 3, 2, 3, 1, "centre", 0, 3, 2, 3, "dummy")
-BOTTOM_ROW = ("dummy", 3, 2, 3, "dummy", "centre", 1, 3, 2, 3, "dummy")
+BOTTOM_ROW = ("dummy", 3, 2, 3, "image", "centre", 1, 3, 2, 3, "dummy")
 UNIT_PITCH = 16.7
 
 # Metal5 margin of the cap_cmim PCell around its MIM
@@ -103,21 +103,11 @@ class Block:
         self.box(layer, x1, y1, x2, y2)
         self.box(layer, 2 * centre - x1, y1, 2 * centre - x2, y2)
 
-    def fill(self, layer, x1, y1, x2, y2):
-        size, space = VIA[layer]
-        pitch = size + space
-        columns = int((x2 - x1 + space) / pitch + 1e-6)
-        rows = int((y2 - y1 + space) / pitch + 1e-6)
-        if columns < 1 or rows < 1:
-            raise ValueError(f"no room for {layer} in ({x1}, {y1}; {x2}, {y2})")
-        left = snap(x1 + (x2 - x1 - columns * pitch + space) / 2)
-        bottom = snap(y1 + (y2 - y1 - rows * pitch + space) / 2)
-        for column in range(columns):
-            for row in range(rows):
-                x = left + column * pitch
-                y = bottom + row * pitch
-                self.box(layer, x, y, x + size, y + size)
-        return columns * rows
+    def fill(self, layer, x1, y1, x2, y2, row_space=None):
+        corners = cuts(layer, x1, y1, x2, y2, row_space)
+        for x, y in corners:
+            self.box(layer, x, y, x + VIA[layer][0], y + VIA[layer][0])
+        return len(corners)
 
     def via(self, layer, x, y):
         size = VIA[layer][0] / 2
@@ -137,6 +127,21 @@ class Block:
 
 def snap(value):
     return round(value * 200) / 200
+
+
+def cuts(layer, x1, y1, x2, y2, row_space=None):
+    # lower left corners of an array of cuts centred in a box
+    size, space = VIA[layer]
+    rise = size + (space if row_space is None else row_space)
+    pitch = size + space
+    columns = int((x2 - x1 + space) / pitch + 1e-6)
+    rows = int((y2 - y1 + rise - size) / rise + 1e-6)
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no room for {layer} in ({x1}, {y1}; {x2}, {y2})")
+    left = snap(x1 + (x2 - x1 - columns * pitch + space) / 2)
+    bottom = snap(y1 + (y2 - y1 - rows * rise + rise - size) / 2)
+    return [(snap(left + column * pitch), snap(bottom + row * rise))
+            for column in range(columns) for row in range(rows)]
 
 
 def mos(width, length):
@@ -165,11 +170,81 @@ ROW_Y = TRACK_N[0] - TRACK_BOTTOM
 BOTTOM = ROW_Y + EDGE
 
 STRAP_BOTTOM = UNIT_CAP - 1.5  # deep enough to land on any top plate inset
-DRAIN_X = SWITCH_W / 2 - 0.145  # pull device drains sit under the via stacks
+DRAIN_X = SWITCH_W / 2 - 0.145  # pull device drains sit under the plate links
 
-# Set the gate strips 0.6 um clear of the row ends. At the minimum space they added
-# about 0.3 fF to each bottom-plate net.
+# Contact the gate bars only at the enable bar, so that the plate rows can cross them on Metal1.
 GATE_STRIP = 0.74
+
+# Bottom-plate wiring of a unit half, as distances from the unit centre. Each row of the
+# plate leaves the switch on Metal1 and widens under the plate for two rows of Via1. The
+# bars stay outside the switch, and Metal3 to Metal5 reach only 0.9 um in, because each
+# 0.3 um further in added about 0.5 fF between the two plates.
+ROW_REACH = 3.3
+WIDE_START = 1.2
+ROW_NARROW = 0.29
+ROW_WIDE = 0.7
+BAR_INNER = 1.0
+STACK_INNER = 0.9
+BAR_Y = (-0.6, 7.2)
+LINK_JOIN = 0.3  # pull device link turns into the bar's foot
+SWITCH_ROWS = [SWITCH_Y + 0.15 + k * SWITCH_PITCH for k in range(SWITCH_FINGERS + 1)]
+
+
+def plate_wiring(half):
+    """Shapes from one plate to its switch rows, x mirrored to the a (-1) or b (1) half."""
+    def turn(d1, y1, d2, y2):
+        x1, x2 = sorted((half * d1, half * d2))
+        return (x1, min(y1, y2), x2, max(y1, y2))
+
+    def cut(layer, d, y):
+        size = VIA[layer][0]
+        return turn(d, y, d + size, y + size)
+
+    rows = SWITCH_ROWS[0::2] if half < 0 else SWITCH_ROWS[1::2]
+    low, high = BAR_Y
+    size, space = VIA["Via1"]
+    wiring = {"rows": rows, "row_metal": [], "via1": [], "bars": {}, "arrays": {}}
+
+    # widen each row and put as many Via1 on it as the bar covers
+    first = BAR_INNER + 0.005
+    for y in rows:
+        wiring["row_metal"].append([
+            turn(first - 0.01, y - ROW_NARROW / 2, WIDE_START, y + ROW_NARROW / 2),
+            turn(WIDE_START, y - ROW_WIDE / 2, ROW_REACH, y + ROW_WIDE / 2),
+        ])
+        row_cuts = []
+        d = first
+        while d + size <= ROW_REACH - 0.01:
+            if d >= WIDE_START + 0.01:
+                row_cuts += [cut("Via1", d, y - (size + space) / 2 - size / 2),
+                             cut("Via1", d, y + (size + space) / 2 - size / 2)]
+            else:
+                row_cuts.append(cut("Via1", d, y - size / 2))
+            d += size + space
+        wiring["via1"].append(row_cuts)
+
+    # bars on Metal2 to Metal5, Metal5 running into the plate's margin and over its top edge
+    wiring["bars"] = {
+        "Metal2": turn(BAR_INNER, low, ROW_REACH, high),
+        "Metal3": turn(STACK_INNER, low, ROW_REACH, high),
+        "Metal4": turn(STACK_INNER, low, ROW_REACH, high),
+        "Metal5": turn(STACK_INNER, low, WIDE_START, high),
+    }
+    wiring["plate_top"] = turn(STACK_INNER, UNIT_CAP, ROW_REACH, high)
+
+    # Via2 and Via3 over the whole bar, Via4 beside and above the MIM, never under it
+    inner = STACK_INNER + 0.005
+    outer = ROW_REACH - 0.005
+    boxes = {
+        "Via2": [(BAR_INNER + 0.005, low + 0.05, outer, high - 0.05, 0.29)],
+        "Via3": [(inner, low + 0.05, outer, high - 0.05, 0.29)],
+        "Via4": [(inner, low + 0.05, CAP_GAP, UNIT_CAP + 0.005 - space, None),
+                 (inner, UNIT_CAP + 0.005, outer, high - 0.05, 0.29)],
+    }
+    for layer, regions in boxes.items():
+        wiring["arrays"][layer] = [cut(layer, d, y) for *region, row_space in regions
+                                   for d, y in cuts(layer, *region, row_space)]
+    return wiring
 
 
 def draw_unit(block, x0, bit):
@@ -192,41 +267,45 @@ def draw_unit(block, x0, bit):
         ng=str(SWITCH_FINGERS),
     )
 
-    # tie even rows to a on the left and odd rows to b on the right
-    rows = [SWITCH_Y + 0.15 + k * SWITCH_PITCH for k in range(SWITCH_FINGERS + 1)]
-    for k, y in enumerate(rows):
-        side = -1 if k % 2 == 0 else 1
-        outer = x0 + side * half
-        inner = outer - side * 0.29
-        block.box("Metal1", outer, y - 0.145, inner, y + 0.145)
-        for layer in ("Via1", "Via2", "Via3", "Via4"):
-            block.via(layer, x0 + side * (half - 0.145), y)
+    # The trim lines cross the dummies on Metal2, so a dummy ties its rows through single
+    # stacks at the row ends instead of bars.
+    if dummy:
+        tie_dummy_rows(block, x0)
 
-        # land the stack on small pads, to keep the bottom-plate nets small
-        for layer in ("Metal2", "Metal3", "Metal4"):
-            block.box(layer, outer, y - 0.25, inner, y + 0.25)
-    a_rows = rows[0::2]
-    b_rows = rows[1::2]
-    block.box("Metal5", x0 - half - 0.2, a_rows[0] - 0.145, x0 - half + 0.29, a_rows[-1] + 0.145)
-    block.box("Metal5", x0 + half + 0.2, b_rows[0] - 0.145, x0 + half - 0.29, b_rows[-1] + 0.145)
+    # wire even rows to a on the left and odd rows to b on the right
+    for side in (() if dummy else (-1, 1)):
+        wiring = plate_wiring(side)
+        for shapes in wiring["row_metal"]:
+            for x1, y1, x2, y2 in shapes:
+                block.box("Metal1", x0 + x1, y1, x0 + x2, y2)
+        for row_cuts in wiring["via1"]:
+            for x1, y1, x2, y2 in row_cuts:
+                block.box("Via1", x0 + x1, y1, x0 + x2, y2)
+        for layer, (x1, y1, x2, y2) in wiring["bars"].items():
+            block.box(layer, x0 + x1, y1, x0 + x2, y2)
+        x1, y1, x2, y2 = wiring["plate_top"]
+        block.box("Metal5", x0 + x1, y1, x0 + x2, y2)
+        for layer, boxes in wiring["arrays"].items():
+            for x1, y1, x2, y2 in boxes:
+                block.box(layer, x0 + x1, y1, x0 + x2, y2)
 
     # carry the bottom plates down to the pull devices on Metal2
-    # Metal5 joins the rows, so Metal2 stops at the lowest row of each net.
     low = VSS_RAIL[0] if dummy else PULL_UP_Y + 0.005
-    block.box("Metal2", x0 - half, low, x0 - half + 0.29, a_rows[0] + 0.145)
-    block.box("Metal2", x0 + half, low, x0 + half - 0.29, b_rows[0] + 0.145)
+    for side, first in ((-1, SWITCH_ROWS[0]), (1, SWITCH_ROWS[1])):
+        top = first + 0.145 if dummy else BAR_Y[0] + LINK_JOIN
+        block.box("Metal2", x0 + side * half, low, x0 + side * (half - 0.29), top)
+        if not dummy:
+            foot = x0 + side * (BAR_INNER + LINK_JOIN)
+            block.box("Metal2", x0 + side * (half - 0.29), BAR_Y[0], foot, BAR_Y[0] + LINK_JOIN)
 
-    # join the gate fingers on both sides with poly bars
+    # join the gate fingers on both sides with poly bars, contacted at the enable bar
     bar_bottom = PULL_DOWN_Y + 0.405
     bar_top = SWITCH_Y + 0.34 + (SWITCH_FINGERS - 1) * SWITCH_PITCH + SWITCH_L
     strip = x0 - half - GATE_STRIP
     block.pair("GatPoly", x0, strip - 0.16, bar_bottom, x0 - half - 0.18, bar_top)
     contact = EN_BAR[0] + 0.05
-    while contact + 0.16 <= bar_top - 0.07:
-        block.pair("Cont", x0, strip - 0.08, contact, strip + 0.08, contact + 0.16)
-        last = contact
-        contact += 0.34
-    block.pair("Metal1", x0, strip - 0.13, EN_BAR[0], strip + 0.13, last + 0.21)
+    for x in (strip, strip + 0.34):
+        block.pair("Cont", x0, x - 0.08, contact, x + 0.08, contact + 0.16)
     block.box("Metal1", strip - 0.13, EN_BAR[0], 2 * x0 - strip + 0.13, EN_BAR[1])
     block.via("Via1", x0, sum(EN_BAR) / 2)
 
@@ -238,6 +317,13 @@ def draw_unit(block, x0, bit):
         block.box("Metal2", x0 - 0.15, VSS_RAIL[0], x0 + 0.15, EN_BAR[1])
         for x in (x0 - DRAIN_X, x0, x0 + DRAIN_X):
             block.via("Via1", x, sum(VSS_RAIL) / 2)
+        for side in (-1, 1):
+            tie_dummy_plate(block, x0 + side * CAP_CENTRE)
+    elif bit == "image":
+        # hold the image unit's enable low
+        draw_pulls(block, x0)
+        block.box("Metal2", x0 - 0.15, VSS_RAIL[0], x0 + 0.15, EN_BAR[1])
+        block.via("Via1", x0, sum(VSS_RAIL) / 2)
     else:
         draw_pulls(block, x0)
 
@@ -246,9 +332,23 @@ def draw_unit(block, x0, bit):
         block.box("Metal2", x0 - 0.15, line - EN_LINE_W / 2, x0 + 0.15, EN_BAR[1])
         block.via("Via2", x0, line)
 
-    if dummy:
-        for side in (-1, 1):
-            tie_dummy_plate(block, x0 + side * CAP_CENTRE)
+
+def tie_dummy_rows(block, x0):
+    # join each row to its plate through one stack at the row end
+    half = SWITCH_W / 2
+    for k, y in enumerate(SWITCH_ROWS):
+        side = -1 if k % 2 == 0 else 1
+        outer = x0 + side * half
+        inner = outer - side * 0.29
+        block.box("Metal1", outer, y - 0.145, inner, y + 0.145)
+        for layer in ("Via1", "Via2", "Via3", "Via4"):
+            block.via(layer, x0 + side * (half - 0.145), y)
+        for layer in ("Metal2", "Metal3", "Metal4"):
+            block.box(layer, outer, y - 0.25, inner, y + 0.25)
+    a_rows = SWITCH_ROWS[0::2]
+    b_rows = SWITCH_ROWS[1::2]
+    block.box("Metal5", x0 - half - 0.2, a_rows[0] - 0.145, x0 - half + 0.29, a_rows[-1] + 0.145)
+    block.box("Metal5", x0 + half + 0.2, b_rows[0] - 0.145, x0 + half - 0.29, b_rows[-1] + 0.145)
 
 
 def draw_pulls(block, x0):
@@ -511,10 +611,137 @@ def unit_names():
         for x0, bit in row_units(row):
             if bit in ("dummy", "centre"):
                 continue
+            if bit == "image":
+                names[(round(x0, 3), side)] = ("image unit", "vss")
+                continue
             letter = "ABCDEFGH"[counts.get(bit, 0)]
             counts[bit] = counts.get(bit, 0) + 1
-            names[(round(x0, 3), side)] = f"bit{1 << bit} unit {letter}"
+            names[(round(x0, 3), side)] = (f"bit{1 << bit} unit {letter}", f"en{bit}")
     return names
+
+
+def mim_ff(width, length):
+    # typical MIM capacitance of the kit's model, area and edge terms
+    return 1.5 * width * length + 0.04 * 2 * (width + length)
+
+
+# Each plate carries the tank current of its MIM when the unit is on. A centring capacitor
+# sits across the pair, so it carries the current of twice its capacitance at each side's swing.
+UNIT_FF = mim_ff(UNIT_CAP, UNIT_CAP)
+CENTRE_FF = 2 * mim_ff(*CENTRE_CAP)
+
+
+def unit_point(x0, side, x, y):
+    return (round(x0 + x, 4), round(row_y(side, y), 4))
+
+
+def unit_window(x0, side, x1, y1, x2, y2):
+    (a, b), (c, d) = unit_point(x0, side, x1, y1), unit_point(x0, side, x2, y2)
+    return (min(a, c), min(b, d), max(a, c), max(b, d))
+
+
+def bands(boxes, rows):
+    # group cuts by the nearest switch row and frame each group
+    groups = [[] for _ in rows]
+    for box in boxes:
+        centre = (box[1] + box[3]) / 2
+        nearest = min(range(len(rows)), key=lambda index: abs(rows[index] - centre))
+        groups[nearest].append(box)
+    return [None if not group else
+            (min(b[0] for b in group) - 0.01, min(b[1] for b in group) - 0.01,
+             max(b[2] for b in group) + 0.01, max(b[3] for b in group) + 0.01)
+            for group in groups]
+
+
+def plate_network(x0, side, half, name, enable):
+    """One unit plate from its MIM to its switch rows."""
+    wiring = plate_wiring(half)
+    rows = wiring["rows"]
+    legs = []
+
+    def point(x, y):
+        return unit_point(x0, side, x, y)
+
+    def window(box):
+        return unit_window(x0, side, *box)
+
+    # Metal5 from the MIM's edge across the margin to the Via4 column
+    via4 = [box for box in wiring["arrays"]["Via4"] if abs(box[0]) < CAP_GAP]
+    column = (min(min(abs(b[0]), abs(b[2])) for b in via4) + CAP_GAP) / 2
+    legs.append(("strip", "plate", "metal5", "Metal5", point(half * CAP_GAP, UNIT_CAP / 2),
+                 point(half * column, UNIT_CAP / 2)))
+
+    # via bands down to each row, joined along the bars
+    levels = (("Via4", "metal5", "metal4"), ("Via3", "metal4", "metal3"),
+              ("Via2", "metal3", "metal2"))
+    for layer, upper, lower in levels:
+        for index, frame in enumerate(bands(wiring["arrays"][layer], rows)):
+            if frame is not None:
+                upper_node = upper if upper == "metal5" else f"{upper} {index}"
+                legs.append(("via", upper_node, f"{lower} {index}", layer, window(frame)))
+    for layer in ("Metal2", "Metal3", "Metal4"):
+        x1, _, x2, _ = wiring["bars"][layer]
+        middle = (x1 + x2) / 2
+        for index in range(len(rows) - 1):
+            legs.append(("strip", f"{layer.lower()} {index}", f"{layer.lower()} {index + 1}",
+                         layer, point(middle, rows[index]), point(middle, rows[index + 1])))
+
+    # Via1 onto each row, then along the row into the switch
+    # The row feeds the channel evenly across the switch, which counts as a third of the way in.
+    tap = half * (SWITCH_W / 2 - SWITCH_W / 3)
+    for index, (y, row_cuts) in enumerate(zip(rows, wiring["via1"])):
+        frame = (min(b[0] for b in row_cuts) - 0.01, min(b[1] for b in row_cuts) - 0.01,
+                 max(b[2] for b in row_cuts) + 0.01, max(b[3] for b in row_cuts) + 0.01)
+        legs.append(("via", f"metal2 {index}", f"metal1 {index}", "Via1", window(frame)))
+        start = (frame[0] + frame[2]) / 2
+        legs.append(("strip", f"metal1 {index}", f"row {index}", "Metal1", point(start, y),
+                     point(tap, y)))
+
+    # The pull devices' drain link carries only the plate's bias current.
+    link = (half * SWITCH_W / 2, PULL_UP_Y + 0.005, half * (SWITCH_W / 2 - 0.29), BAR_Y[0])
+    foot = (half * (SWITCH_W / 2 - 0.29), BAR_Y[0], half * BAR_INNER, BAR_Y[0] + LINK_JOIN)
+    stubs = [("Metal2", window(link)), ("Metal2", window(foot))]
+    for y in (PULL_DOWN_Y + 0.15, PULL_UP_Y + 0.15):
+        drain = (half * DRAIN_X - 0.155, y - 0.155, half * DRAIN_X + 0.155, y + 0.155)
+        stubs += [("Via1", window(drain)), ("Metal1", window(drain))]
+
+    sources = {f"row {index}": f"row {index}" for index in range(len(rows))}
+    tank = "tankp" if half < 0 else "tankn"
+    switch = f"@switch:{enable}"
+    return {
+        "net": f"{name} plate {'a' if half < 0 else 'b'}",
+        "port": "plate",
+        "legs": legs,
+        "sources": sources,
+        "stubs": stubs,
+        "c_ff": {source: UNIT_FF / len(rows) for source in sources},
+        "branches": [{
+            "name": f"{name} plate {'a' if half < 0 else 'b'}",
+            "sources": list(sources),
+            "element": {"model": "cap_cmim", "nets": [tank, switch], "at": switch},
+            "merged": True,
+        }],
+    }
+
+
+def tank_branches(net, names, sources):
+    # top plates by enable, each unit its own value, and the centring capacitors
+    branches = []
+    for enable in sorted({enable for _, enable in names.values()}):
+        group = [name for name, own in names.values() if own == enable]
+        branches.append({
+            "name": f"{net} top plates on {enable}",
+            "sources": group,
+            "element": {"model": "cap_cmim", "nets": [net, f"@switch:{enable}"], "at": net},
+            "merged": False,
+        })
+    branches.append({
+        "name": f"{net} centring capacitors",
+        "sources": [name for name in sources if name.startswith("centring")],
+        "element": {"model": "cap_cmim", "nets": ["tankp", "tankn"], "at": net},
+        "merged": False,
+    })
+    return branches
 
 
 def tank_paths():
@@ -545,7 +772,7 @@ def tank_paths():
                 legs.append(("strip", source, f"strap {x:g}", "TopMetal1",
                              (x, row_y(side, STRAP_BOTTOM)), (x, via_y)))
                 x0 = x + CAP_CENTRE if net == "tankp" else x - CAP_CENTRE
-                sources[names[(round(x0, 3), side)]] = source
+                sources[names[(round(x0, 3), side)][0]] = source
 
         # run the trunk out from the pad on the side that it reaches directly
         direct = sorted((x for x, _ in own if sign * x < 0), key=abs)
@@ -587,5 +814,13 @@ def tank_paths():
                          (pad_x, 0.0)))
             sources[f"centring capacitor {name}"] = node
 
-        networks.append({"net": net, "port": "port", "legs": legs, "sources": sources})
+        c_ff = {name: CENTRE_FF if name.startswith("centring") else UNIT_FF for name in sources}
+        networks.append({"net": net, "port": "port", "legs": legs, "sources": sources,
+                         "stubs": [], "c_ff": c_ff,
+                         "branches": tank_branches(net, names, sources)})
+
+    # every unit plate to its switch rows
+    for (x0, side), (name, enable) in sorted(names.items()):
+        for half in (-1, 1):
+            networks.append(plate_network(x0, side, half, name, enable))
     return networks

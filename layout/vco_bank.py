@@ -807,7 +807,11 @@ def tank_paths():
                 legs.append(("via", node, f"{name} pad", "TopVia2", (pad[0], y1, pad[1], y2)))
             else:
                 tab = sorted((rotation * CENTRE_TAB[0], rotation * CENTRE_TAB[1]))
-                legs.append(("via", node, f"{name} tab", "TopVia1", (tab[0], y1, tab[1], y2)))
+                plate_x = rotation * (CENTRE_X + CENTRE_CAP[0] / 2)
+                legs.append(("strip", node, f"{name} plate edge", "Metal5", (plate_x, centre_y),
+                             (sum(tab) / 2, centre_y)))
+                legs.append(("via", f"{name} plate edge", f"{name} tab", "TopVia1",
+                             (tab[0], y1, tab[1], y2)))
                 legs.append(("via", f"{name} tab", f"{name} pad", "TopVia2",
                              (pad[0], y1, pad[1], y2)))
             legs.append(("strip", f"{name} pad", "port", "TopMetal2", (pad_x, centre_y),

@@ -65,10 +65,12 @@ rules: layout
 	$(PYTHON) scripts/layout_rules.py $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 # tank wiring coverage, resistance, inductance and current density, with the legs loaded by
-# the tank swing of an osc run at ff_hot and the bank's bits judged on its bank_q run at ss_hot
+# the tank swing of an osc run at ff_hot and the bank's bits judged on its bank_q run at ss_hot.
+# signoff sim exits non-zero on the osc run because function_tt, a row of tt alone, reads
+# below its band at ff_hot; the script reads the run's log and fails on a missing figure.
 PATHS_DECLARATIONS ?= layout
 paths: layout merged
-	$(SIGNOFF) sim signoff/vco.toml osc --corner ff_hot -j 1 --out build/paths/osc_ff_hot
+	-$(SIGNOFF) sim signoff/vco.toml osc --corner ff_hot -j 1 --out build/paths/osc_ff_hot
 	$(SIGNOFF) sim signoff/vco_bank.toml bank_q --corner ss_hot -j 1 --out build/paths/bank_q_ss_hot
 	PYTHONPATH=python:benches $(PYTHON) scripts/tank_paths.py --declarations $(PATHS_DECLARATIONS) \
 		--osc-run build/paths/osc_ff_hot --bank-run build/paths/bank_q_ss_hot --pending signoff/pending

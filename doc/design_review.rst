@@ -341,3 +341,53 @@ The drawn pair, varactor and bank were reviewed after the model and the datashee
      - serious
      - scripts/tank_paths.py measures every tank path from the GDS in ``make test`` and fails on a breach, with tests of known answers.
      - ``make paths`` and tests/test_tank_paths.py (CI).
+
+Review of the tank paths
+------------------------
+
+The repaired leaves were measured from their GDS and their testbenches: copies of the GDS were mutated and run through the tank-path script, and the bank's Q and the vcont pin were traced with small decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Each bank unit plate reached its switch through 7 single cuts of Via4 to Via1: 5.1 ohm per plate (11.4 ohm at 20 ohm a cut), twice in series with every unit, which took each bit's Q at ss_hot from 55.5 to 40.6. A GDS copy with 6 of the 7 cuts removed gave a byte-identical tank-path table, because no leg was declared there.
+     - serious
+     - @T1FIX@
+     - @T1COV@
+   * - T2
+     - Each varactor half's gate node ran through a 1.11 um Metal2 trunk with 6 to 9 cuts a level to a 0.26 um Metal1 bar that fed 30 fingers from one end: about 9.6 ohm, which would take the worst varactor Q towards 7.5.
+     - serious
+     - @T2FIX@
+     - @T2COV@
+   * - T3
+     - The tank-path script measured only what each block declared, counted cuts inside a window whether or not its metals enclosed them, and printed "met" for legs that carried 0 mA.
+     - serious
+     - @T3FIX@
+     - @T3COV@
+   * - T4
+     - The computed wiring resistance reached no simulation, so no row saw the loss of T1 and T2.
+     - serious
+     - @T4FIX@
+     - @T4COV@
+   * - T5
+     - The bank's tankp and tankn differed by 3.48 fF, because bit 0's point image was a vss-tied dummy.
+     - minor
+     - @T5FIX@
+     - @T5COV@
+   * - T6
+     - bank_unit_q, delta B over delta G between a bit on and off, is not a Q and rewards off-state loss: removing the pull-ups took it from 56.6 to 46.6 at ss_hot while the on-state Q was 64.8. The pull-ups' comment did not hold.
+     - serious
+     - @T6FIX@
+     - @T6COV@
+   * - T7
+     - The vcont pin's capacitance depends on frequency (2.525 pF at 1 kHz, 2.277 pF at 100 kHz, 2.243 pF at 1 MHz at tt and vcont 0.6 V, corner near 37 kHz), so a loop filter designed on the 100 kHz figure is 11 to 13% off below 40 kHz.
+     - minor
+     - @T7FIX@
+     - @T7COV@

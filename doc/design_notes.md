@@ -272,7 +272,7 @@ The slope between vcont 0.5 and 0.7 V rose from 394 to 431 MHz/V at ss_cold (kvc
 
 ## Tank paths from the GDS
 
-The extraction is capacitance only, so `make paths` (scripts/tank_paths.py, part of `make test`) measures the tank wiring of the three drawn blocks on their GDS. Each block declares its tank conductors as a network of straight strips and via arrays, and the script measures every strip's width along it and counts every via, with the sheet and via resistances of the SG13G2 process specification (sections 2.13 and 2.14, typical and maximum, and the maximum with the sheets' temperature coefficients at 100 C). The inductance is the partial self-inductance of each strip along the lowest-resistance route, L = 0.2 l [ln(2 l / (w + t)) + 0.5 + 0.2235 (w + t) / l] nH with l in mm (Grover). These figures come from `make paths` on the drawn blocks of this issue's final layout (2026-12-25 16:32 UTC), and the script writes the full table, leg by leg, to build/paths/table.md.
+The extraction is capacitance only, so `make paths` (scripts/tank_paths.py, part of `make test`) measures the tank wiring of the three drawn blocks on their GDS. Each block declares its tank conductors as a network of straight strips and via arrays, and the script measures every strip's width along it and counts every via, with the sheet and via resistances of the SG13G2 process specification (sections 2.13 and 2.14, typical and maximum, and the maximum with the sheets' temperature coefficients at 100 C). The inductance is the partial self-inductance of each strip along the lowest-resistance route, L = 0.2 l [ln(2 l / (w + t)) + 0.5 + 0.2235 (w + t) / l] nH with l in mm (Grover). These figures come from `make paths` on the drawn blocks with the pair straps and the folded bank (2026-12-25 16:32 UTC), and the script writes the full table, leg by leg, to build/paths/table.md.
 
 | Path, per side | Typical | High | High at 100 C | L | Budget | Status |
 |---|---|---|---|---|---|---|
@@ -319,3 +319,39 @@ On a build with the layout and the merged extractions but no `make model`, `make
 ## Datasheet start-up at a corner that is no longer the slowest
 
 The datasheet's start-up run and plot were fixed at ss_hot, which the first cut's runs had shown to be the slowest corner. With the repaired blocks the slowest start-up of the CI run of 2026-12-25 at 18:23 UTC is at ff_hot (9.26 ns against 8.68 ns at ss_hot), so the records called ss_hot the slowest corner wrongly. The start-up run is now at ff_hot, and the records' text takes the slowest corner from the rows run that they read and says so when the two differ (tested in tests/test_datasheet.py). The rerun at ff_hot (run U1, 2026-12-25 18:47 UTC) gave 9.259 ns, the CI run's figure.
+
+## Tank paths that no declaration reached
+
+The tank-path script of the first repairs measured only the legs that each block declared. The bank's bottom-plate via stacks (7 single cuts a level per plate, 5.1 ohm) and the varactor's gate path (about 9.6 ohm) were declared nowhere, so a copy of the bank's GDS with 6 of its 7 cuts removed gave the same table. The script now extracts the drawn block's nets with KLayout's LayoutToNetlist on the metal stack (with the MIM's top plate reached through Vmim), takes the tank nets by their labels and the far plate of every MIM whose other plate is on a tank net (the bank's bottom plates, the varactor's gate nodes), and fails where a cut of such a net lies in no declared via window, where a metal piece of such a net joins device contacts, MIM plates or declared legs that sit apart without a declared strip on it, or where a declared window counts cuts that its two metals do not enclose. DC-only links (the bank's pull devices, the varactor's bias resistor heads) are declared as stubs. On the blocks as they stood, the check found 122 faults in the bank and 20 in the varactor, and none in the pair, whose declaration the earlier review had already mutated. Its tests use small GDS files with known answers: a plate whose via stack is not declared, the same plate with a Metal5 run left out, a window over cuts without their upper metal, a stub, and the count of a window after cuts are removed.
+
+Each leg is now loaded with the RMS tank current of the sources behind it, 2 pi f C V with the frequency and the tank swing of an osc run at ff_hot (the tank_mvpp figure of the osc testbench) and each source's declared capacitance, added in quadrature to the declared DC current of the pair, and a leg without current prints no density.
+
+## Wiring resistance in the simulated netlists
+
+Each declared branch now names the netlist element it belongs to, and `make merged` puts its power-equivalent series resistance into the merged netlist as a resistor RWIRE at that element's terminal: a pair device's drains, a capacitor's top or bottom plate, a varactor's gate, or its drain, source and well together for the vcont return. The value is taken at the typical sheet and via resistances with every source of the network drawing its share of the tank current, so a trunk shared by n sources counts n times in each source's value, and a group that the merged netlist holds as one element (36 fingers, 7 switch rows) gets the sum over its sources divided by n squared. The sheets' temperature coefficients go in as a linear tc1 that is exact at 27 and 100 C, and the vias keep their value, since the process specification gives them none. The high-resistance corner stays a gate of `make paths`: the pair's fingers and the varactor's coupling capacitors against their budgets, and each bank bit's on-state and off-state Q with the difference between the high and typical values added to the Q that the bank_q testbench measures with the netlist's resistors.
+
+The blocks' testbenches with and without the resistors (the merged netlist before the resistors are placed, build/merged/CELL.fingers.spice, through a copy of the configuration) were run on 2026-12-25 between 21:20 and 21:30 UTC:
+
+| Testbench | Figure | tt, without | tt, with | ss_hot, without | ss_hot, with |
+|---|---|---|---|---|---|
+| pair_block (vco_pair) | load per side | 217.53 fF | 217.67 fF | 209.09 fF | 209.22 fF |
+| pair_block (vco_pair) | negative conductance | 8.715 mS | 8.713 mS | 8.116 mS | 8.114 mS |
+| pair (vco) | load per side | 217.92 fF | 218.05 fF | 208.94 fF | 209.06 fF |
+| pair (vco) | pair_gm | 8.870 mS | 8.869 mS | 8.060 mS | 8.058 mS |
+| varactor_block (vco_varactor) | worst Q | 18.09 | 17.55 | 15.81 | 15.37 |
+| varactor_block (vco_varactor) | swing per side | 462.17 fF | 462.00 fF | 444.15 fF | 443.95 fF |
+| varactor (vco) | worst Q | 18.44 | 17.88 | 16.22 | 15.76 |
+| varactor (vco) | swing per side | 461.69 fF | 461.52 fF | 434.94 fF | 434.73 fF |
+@BANKROWS@
+
+The pair's drains carry 0.254 ohm per side in the netlist (the towers and straps counted once, the fingers' own legs divided among them), which moves its figures by less than 0.1%.
+
+## Varactor gate path and vcont return
+
+With the review's 9.6 ohm gate path in series (typical values), the varactor's worst Q fell to 9.75 to 8.42 on its block testbench and 7.45 at ff_hot on the whole-VCO varactor testbench, against the row's 10. Each half now sits under its own coupling capacitor, and its gate bar is a stack of Metal1 to Metal5 plates over the whole bar with 432 cuts a level for a low half (288 for a high half), four contacts per finger and the Metal5 running straight into the capacitor's bottom plate: 0.098 ohm for a low half and 0.143 ohm for a high half in the netlist. The gate node gained 8.3 fF (low) and 5.6 fF (high), mostly to vss, and the two sides match to 0.01 fF.
+
+The redraw showed a second path. The varactors' differential current returns from one side to the other through vcont, because source, drain and well of every half sit on it, and the 2 um Metal2 bus that carried vcont put 2.05 ohm in series with a low half and 1.31 ohm with a high half. With both paths in series the worst Q at ff_hot was 10.40, or 9.99 at 20 ohm a cut. Each half's vcont sheet now rises through via bands to a TopMetal1 strap across both sides that also joins the decoupling capacitor's top plate. It is declared as one network per side from every source and drain strip to the strap's middle on the block's axis, and it puts 0.213 ohm (low half) and 0.230 ohm (high half) on the drain, source and well of each half together. The vcont pin's capacitance against frequency was measured after the strap (vcont_pin testbench, @T7RUN@).
+
+## Bank judged per state
+
+The bank rows took delta B over delta G between a bit on and off, which is not a Q and falls when the off state loses less. The bank_q testbench now senses each unit's own current at the tank end of its wiring (a 0 V source in series with every unit capacitor's tank-side connection, found by connectivity, since the extraction names the unit nets by their coordinates) and gives each bit's on-state Q at its own code and its off-state Q at code 0. The rows bank_unit_q and bank_unit_q_block hold both at 50, and delta B over delta G is printed for information. Two faults were met while it was written: the extraction's wiring capacitance between neighbouring units' plates was taken for a tank connection and joined two units (only elements with a terminal on a tank net are sensed now), and in its own test header ngspice's voltage-controlled switch stayed off in the AC analysis, so the test's ideal switch is a conductance written as a B source.

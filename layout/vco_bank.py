@@ -6,14 +6,19 @@ from sg13 import device, label, layer, um
 
 # sizes set by spice/vco_bank.spice
 UNIT_CAP = 5.91  # XCP, XCN w = l
-CENTRE_CAP = (6.9, 6.5)  # XCF1, XCF2 w, l
+CENTRE_CAP = (6.9, 6.44)  # XCF1, XCF2 w, l
 SWITCH_W = 2.0  # XSW, per finger
 SWITCH_L = 0.13
 SWITCH_FINGERS = 13
 PULL_DOWN_W = 0.15  # XDA, XDB
-PULL_DOWN_L = 1.0
+PULL_DOWN_L = 0.5
 PULL_UP_W = 0.15  # XUA, XUB
-PULL_UP_L = 4.0
+PULL_UP_L = 0.5
+DIODE_W = 0.3  # XBD1, XBD2, per finger
+DIODE_L = 0.5
+DIODE_FINGERS = 5
+SINK_W = 0.15  # XBS1, XBS2
+SINK_L = 10.0
 BUFFER_L = 0.13
 BUFFER_N1_W = 0.5
 BUFFER_P1_W = 1.0
@@ -63,6 +68,8 @@ PULL_DOWN_Y = -1.1
 VSS_RAIL = (-1.9, -1.4)
 WELL_TOP = -2.3
 PULL_UP_Y = -2.91
+BIAS_RAIL = (PULL_UP_Y - 0.25, PULL_UP_Y - 0.07)  # poly, under the pull-up gates
+BIAS_STRAP = (PULL_UP_Y + 0.49, PULL_UP_Y + 0.65)
 VDD_RAIL = (-3.9, -3.4)
 WELL_BOTTOM = -4.5
 EN_LINES = {3: -5.1, 2: -5.9, 1: -6.7, 0: -7.5}
@@ -353,7 +360,7 @@ def tie_dummy_rows(block, x0):
 
 def draw_pulls(block, x0):
     # place XDA/XDB and XUA/XUB as mirror pairs, drains under the bottom-plate links
-    down_gate, down_active = mos(PULL_DOWN_W, PULL_DOWN_L)
+    _, down_active = mos(PULL_DOWN_W, PULL_DOWN_L)
     _, up_active = mos(PULL_UP_W, PULL_UP_L)
     down_x = x0 - DRAIN_X - (down_active - 0.15)
     up_x = x0 - DRAIN_X - (up_active - 0.15)
@@ -374,11 +381,41 @@ def draw_pulls(block, x0):
     block.pair("Metal1", x0, down_x + 0.07, VSS_RAIL[1], down_x + 0.23, PULL_DOWN_Y + 0.28)
     block.pair("Metal1", x0, up_x + 0.07, VDD_RAIL[1], up_x + 0.23, PULL_UP_Y + 0.02)
 
-    # link the pull-down and pull-up gates in poly
-    gate_end = down_x + down_gate + PULL_DOWN_L
-    block.pair(
-        "GatPoly", x0, gate_end - 0.63, PULL_UP_Y + 0.405, gate_end - 0.33, PULL_DOWN_Y - 0.105
-    )
+
+def draw_bias(block, x0, right):
+    # place the diode and the sink in the row's first dummy, under its caps
+    diode_active = 2 * 0.34 + DIODE_FINGERS * DIODE_L + (DIODE_FINGERS - 1) * 0.38
+    sink_gate_offset, sink_active = mos(SINK_W, SINK_L)
+    diode_x = x0 + UNIT_PITCH / 2 - 0.85 - diode_active
+    sink_x = diode_x - 0.7 - sink_active
+    block.pcell("pmos", diode_x, PULL_UP_Y, w=um(DIODE_W * DIODE_FINGERS), l=um(DIODE_L),
+                ng=str(DIODE_FINGERS))
+    block.pcell("pmos", sink_x, PULL_UP_Y, w=um(SINK_W), l=um(SINK_L), ng="1")
+    block.box("NWell", sink_x - 0.31, WELL_BOTTOM, x0 + UNIT_PITCH / 2, WELL_TOP)
+
+    # Run a poly rail from the diode's gates to the last unit. Every pull-up gate reaches
+    # down onto it, so the rail needs no contacts in the units.
+    block.box("GatPoly", diode_x, BIAS_RAIL[0], right, BIAS_RAIL[1])
+
+    # join the diode's drains, one of its gates and the sink's source on a strap
+    sink_source = sink_x + sink_active - 0.15
+    contacts = [diode_x + 0.15 + k * (DIODE_L + 0.38) for k in range(DIODE_FINGERS + 1)]
+    block.box("Metal1", sink_source - 0.08, BIAS_STRAP[0], contacts[-1] + 0.08, BIAS_STRAP[1])
+    for x in [sink_source] + contacts[1::2]:
+        block.box("Metal1", x - 0.08, PULL_UP_Y + 0.02, x + 0.08, BIAS_STRAP[1])
+    gate = contacts[0] + 0.19
+    block.box("GatPoly", gate, PULL_UP_Y + 0.3, gate + DIODE_L, BIAS_STRAP[1] + 0.07)
+    block.box("Cont", gate + 0.17, BIAS_STRAP[0], gate + 0.33, BIAS_STRAP[1])
+
+    # take the diode's sources to vdd, and the sink's drain and gate to vss
+    for x in contacts[0::2]:
+        block.box("Metal1", x - 0.08, VDD_RAIL[1], x + 0.08, PULL_UP_Y + 0.02)
+    block.box("Metal1", sink_x + 0.07, PULL_UP_Y + 0.02, sink_x + 0.23, VSS_RAIL[0])
+    sink_gate = sink_x + sink_gate_offset + 0.5
+    block.box("GatPoly", sink_gate - 0.15, PULL_UP_Y + 0.3, sink_gate + 0.15,
+              BIAS_STRAP[1] + 0.07)
+    block.box("Cont", sink_gate - 0.08, BIAS_STRAP[0], sink_gate + 0.08, BIAS_STRAP[1])
+    block.box("Metal1", sink_gate - 0.13, BIAS_STRAP[0] - 0.05, sink_gate + 0.13, VSS_RAIL[0])
 
 
 def tie_dummy_plate(block, centre):
@@ -532,12 +569,14 @@ def draw(layout):
     block = Block(layout)
     columns = strap_columns()
 
-    # place the units of both rows
+    # place the units of both rows, and each row's bias generator in its first dummy
     for side, row in ((1, TOP_ROW), (-1, BOTTOM_ROW)):
         block.trans = pya.DCplxTrans(1.0, 0, side > 0, 0, row_y(side, 0))
         for x0, bit in row_units(row):
             if bit != "centre":
                 draw_unit(block, x0, bit)
+        units = [x0 for x0, bit in row_units(row) if bit not in ("dummy", "centre")]
+        draw_bias(block, row_units(row)[0][0], units[-1] + 2.3)
     block.trans = pya.DCplxTrans()
     draw_straps(block, columns)
 
@@ -576,9 +615,10 @@ def draw(layout):
         active = [x0 for x0, bit in row_units(row) if bit not in ("dummy", "centre")]
         boundaries = sorted({round(x0 + step * UNIT_PITCH / 2, 3)
                              for x0 in active for step in (-1, 1)})
+        # Keep the taps small, so that they stay clear of the poly bias rail.
         for boundary in boundaries:
-            tap_y = row_y(side, sum(VDD_RAIL) / 2) - 0.5
-            block.pcell("ntap1", boundary - 0.5, tap_y, w="1u", l="1u")
+            tap_y = row_y(side, sum(VDD_RAIL) / 2) - 0.39
+            block.pcell("ntap1", boundary - 0.39, tap_y, w="0.78u", l="0.78u")
 
     # place the trim buffers between the rows at their ends
     for bit, x0 in BUFFER_X.items():

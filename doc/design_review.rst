@@ -359,35 +359,35 @@ The repaired leaves were measured from their GDS and their testbenches: copies o
    * - T1
      - Each bank unit plate reached its switch through 7 single cuts of Via4 to Via1: 5.1 ohm per plate (11.4 ohm at 20 ohm a cut), twice in series with every unit, which took each bit's Q at ss_hot from 55.5 to 40.6. A GDS copy with 6 of the 7 cuts removed gave a byte-identical tank-path table, because no leg was declared there.
      - serious
-     - @T1FIX@
-     - @T1COV@
+     - Each plate reaches its switch rows through via arrays beside the plate's edge, with Metal2 to Metal4 bars that every row of the plate shares: 0.595 ohm per plate (1.25 ohm at the high corner at 100 C). The plates' stacks are declared legs, and their resistance is in the merged netlist.
+     - ``make paths`` (every cut of every bottom plate in a declared leg, each bit's Q at the high corner), bank_unit_q and bank_unit_q_block with the resistance in the netlist (CI), and tests/test_tank_paths.py (a plate whose stack is undeclared fails, and a window with cuts removed counts fewer).
    * - T2
      - Each varactor half's gate node ran through a 1.11 um Metal2 trunk with 6 to 9 cuts a level to a 0.26 um Metal1 bar that fed 30 fingers from one end: about 9.6 ohm, which would take the worst varactor Q towards 7.5.
      - serious
-     - @T2FIX@
-     - @T2COV@
+     - Each half sits under its coupling capacitor, and its gate bar is a stack of Metal1 to Metal5 plates with 288 to 432 cuts a level into the capacitor's bottom plate: 0.098 ohm (low half) and 0.143 ohm (high half) in the netlist. The vcont return between the sides, found on the way (2.05 ohm on a 2 um Metal2 bus), now runs on a TopMetal1 strap and is declared too (0.213 and 0.230 ohm).
+     - varactor_q and varactor_q_block at every corner with the resistance in the netlist (CI), and ``make paths`` (every cut of the gate nodes declared).
    * - T3
      - The tank-path script measured only what each block declared, counted cuts inside a window whether or not its metals enclosed them, and printed "met" for legs that carried 0 mA.
      - serious
-     - @T3FIX@
-     - @T3COV@
+     - The script extracts the GDS's nets with KLayout's LayoutToNetlist and fails where a cut of a tank net or of a branch's far plate lies in no declared window or stub, where a metal piece of such a net carries current along it with no declared strip, or where a window counts cuts that its metals do not enclose. Each leg carries the RMS tank current of an osc run at ff_hot (2 pi f C V of its sources) with the pair's DC, and a leg without current prints no density.
+     - ``make paths`` (CI) and tests/test_tank_paths.py (undeclared stack, undeclared strip in series, cuts without their metal, stubs, the RMS current of a known source, a leg without current).
    * - T4
      - The computed wiring resistance reached no simulation, so no row saw the loss of T1 and T2.
      - serious
-     - @T4FIX@
-     - @T4COV@
+     - Each declared branch names its netlist element, and ``make merged`` places its power-equivalent series resistance there (RWIRE, typical values with the sheets' tc1), so every row on the extracted blocks sees the wiring loss. The high-resistance corner stays a gate of ``make paths``.
+     - Every row on the extracted blocks (CI), tests/test_wire_resistors.py, and the table with and without the resistors in the design notes (Wiring resistance in the simulated netlists).
    * - T5
      - The bank's tankp and tankn differed by 3.48 fF, because bit 0's point image was a vss-tied dummy.
      - minor
-     - @T5FIX@
-     - @T5COV@
+     - The image slot holds a unit drawn and wired as bit 0's with its enable tied low. The extracted tank nets differ by 0.085 fF, and the band was recentred.
+     - The bank's LVS (CI), and the extracted netlist's tank capacitance (design notes).
    * - T6
      - bank_unit_q, delta B over delta G between a bit on and off, is not a Q and rewards off-state loss: removing the pull-ups took it from 56.6 to 46.6 at ss_hot while the on-state Q was 64.8. The pull-ups' comment did not hold.
      - serious
-     - @T6FIX@
-     - @T6COV@
+     - The bank_q testbench senses each unit's own current and judges each bit's on-state and off-state Q, with delta B over delta G printed for information. On the RF model the strong pull-ups were lossy lines (off-state Q 21 at tt), so each pull-up is now held in weak inversion by a diode bias per row, with every device on the plates on the RF model: lowest off-state Q 193.3 (ff_hot) and on-state Q 59.38 (ss_hot), extracted.
+     - bank_unit_q and bank_unit_q_block on the bank_q testbench at every corner (CI), the undersized-switch fault, and tests/test_bank_q.py.
    * - T7
      - The vcont pin's capacitance depends on frequency (2.525 pF at 1 kHz, 2.277 pF at 100 kHz, 2.243 pF at 1 MHz at tt and vcont 0.6 V, corner near 37 kHz), so a loop filter designed on the 100 kHz figure is 11 to 13% off below 40 kHz.
      - minor
-     - @T7FIX@
-     - @T7COV@
+     - The vcont_pin testbench sweeps the pin from 100 Hz to 10 MHz at vcont 0.6 V and gives its capacitance at 1 kHz, 100 kHz and 1 MHz with the gate-bias corner, which the datasheet's pin section states.
+     - The vcont_pin testbench at every corner (CI) and the datasheet's pin section.

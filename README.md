@@ -23,8 +23,8 @@ Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for
 | Block | Contents |
 |---|---|
 | vco_pair | two sg13_lv NMOS of 36 fingers of 2 um each, cross-coupled, on the RF model, in a substrate-tie ring and an n-well ring on vdd |
-| vco_varactor | per side, two PMOS halves of 30 (low) and 20 (high) fingers of 4 um by 0.4 um with source, drain and well on vcont, each coupled to the tank by 1.95 pF of cap_cmim and biased through 1.5 Mohm of rhigh, one half on vblow (near ground) and one on vbhigh (0.42 V at tt), and a 1 pF cap_cmim that decouples vcont, in a substrate-tie ring |
-| vco_bank | 15 repeated units of two 53 fF cap_cmim around a 13-finger NMOS switch (bits of 1, 2, 4 and 8 units), the trim buffers and two 79 fF centring capacitors, in two mirrored rows on a TopMetal2 tank trunk |
+| vco_varactor | per side, two PMOS halves of 30 (low) and 20 (high) fingers of 4 um by 0.4 um with source, drain and well on vcont, each under its own 1.95 pF cap_cmim to the tank and biased through 1.5 Mohm of rhigh, one half on vblow (near ground) and one on vbhigh (0.42 V at tt), and a 1 pF cap_cmim that decouples vcont, in a substrate-tie ring. Each gate bar is a stack of Metal1 to Metal5 plates with via fields into the capacitor's bottom plate, and vcont rises from every half to a TopMetal1 strap across the block |
+| vco_bank | 15 repeated units of two 53 fF cap_cmim around a 13-finger NMOS switch (bits of 1, 2, 4 and 8 units), an image unit of bit 0 held off, the trim buffers and two 68 fF centring capacitors, in two mirrored rows on a TopMetal2 tank trunk. Each plate reaches its switch through via arrays and shared bars, and is held by a pull-down on en and a pull-up PMOS kept in weak inversion by one bias diode per row |
 | vco_tail | eight 200 uA mirror units whose gate is filtered by 3.8 kohm of rppd and 0.5 pF (corner near 35 MHz with the gates), eight 24 um enable switches above them, and a 2 pF tail capacitor |
 | vco_bias | the reference diode on the iref pin, the enable buffer, and the varactor biases taken from the diode through rppd and a replica of the varactor PMOS |
 | vco_buffer | a 24 um NMOS pair with 700 ohm rppd loads and a 0.6 mA tail of three mirror units with their own enable switches, AC-coupled from the tank through 100 fF |
@@ -123,9 +123,9 @@ You need ngspice 45 with the PDK's OSDI models, OpenVAF, KLayout with the PDK's 
 | `make sim` | draws and extracts the three drawn blocks if needed, then runs the whole VCO at the typical corner and prints its frequency, swing and power (62 s in all, building included, on a fresh clone of commit 6b9010b on 2026-12-25 at 18:59 UTC) |
 | `make test` | builds the gm/ID tables, the layout and the merged extractions, runs pytest, the own layout rule check and the tank-path check, then `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws vco_pair, vco_varactor and vco_bank into `build/gds/` |
-| `make merged` | extracts the drawn blocks with Magic through signoff and merges their fingers into `build/merged/` |
+| `make merged` | extracts the drawn blocks with Magic through signoff, merges their fingers and puts the computed tank wiring resistance in series at the device and capacitor terminals, into `build/merged/` |
 | `make rules` | checks LU.b and the wide-metal spacing rules on the drawn blocks |
-| `make paths` | measures the resistance, inductance and DC current density of the tank wiring of the drawn blocks against their budgets and writes `build/paths/table.md` |
+| `make paths` | checks that the declared tank paths cover every conductor of the tank nets and the branch plates on the GDS, and measures their resistance, inductance and current density against their budgets (with an osc run at ff_hot and a bank_q run at ss_hot), into `build/paths/table.md` |
 | `make pictures` | renders the drawn blocks into `doc/layout_*.png` |
 | `make crossings` | runs the whole-VCO testbenches at the seven crossing corners, outside CI |
 | `make model` | compiles the Verilog-A model with OpenVAF into `build/model/lcvco.osdi` |
@@ -134,7 +134,7 @@ You need ngspice 45 with the PDK's OSDI models, OpenVAF, KLayout with the PDK's 
 | `make gmid` | sweeps sg13_lv NMOS and PMOS into `build/gmid/` |
 | `python3 scripts/gmid_tables.py lookup nmos 0.13 ss_hot --gmid 12` | reads one row of the tables |
 
-`make paths` reads the `tank_paths()` declaration of each drawn block in `layout/`, a resistor network of straight strips and via arrays in the block's coordinates with the points where the tank current enters, and measures every leg on the drawn GDS. It fails when a pair drain finger is 1 ohm or more from its tank port at the high-resistance corner, when a varactor coupling capacitor is 0.1 ohm or more from its port, when a bank bit's Q at ss_hot falls below 50 with its path counted, or when a via or strip carries more DC current than the PDK allows. Bank sources are named after the bit's weight (bit1, bit2, bit4 or bit8), except the centring capacitors, which are reported but not judged. A block whose breach is listed in `signoff/pending` as `tank-paths-CELL` is printed as open and does not fail, and a listed block that meets its budget fails until its row is removed. `make paths PATHS_DECLARATIONS=DIR` reads the declarations from another folder.
+`make paths` reads the `tank_paths()` declaration of each drawn block in `layout/`, a resistor network of straight strips and via arrays in the block's coordinates with the points where the tank current enters and the netlist element that each branch belongs to, and measures every leg on the drawn GDS. It extracts the GDS's own nets with KLayout and fails when a cut of a tank net or of a branch's far plate (the bank's bottom plates, the varactor's gate nodes) lies in no declared leg or stub, when a metal piece of such a net carries current along it with no declared strip, or when a declared window counts cuts that its metals do not enclose. It also fails when a pair drain finger is 1 ohm or more from its tank port at the high-resistance corner, when a varactor coupling capacitor is 0.1 ohm or more from its port, when a bank bit's on-state or off-state Q at ss_hot falls below 50 with the high corner's extra resistance counted, or when a via or strip carries more current than the PDK allows with the tank's RMS current of an osc run at ff_hot. A block whose breach is listed in `signoff/pending` as `tank-paths-CELL` is printed as open and does not fail, and a listed block that meets its budget fails until its row is removed. `make paths PATHS_DECLARATIONS=DIR` reads the declarations from another folder. The same script writes `build/paths/CELL.wires.json` for `make merged`, and `scripts/wire_resistors.py` puts those resistors (RWIRE) into the merged netlists at the typical values with the sheets' temperature coefficient.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, `signoff/pending`, which lists every unmet row and every part not yet built. SIGNOFF FAIL means that a row failed that is not on that list.
 

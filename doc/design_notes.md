@@ -342,7 +342,10 @@ The blocks' testbenches with and without the resistors (the merged netlist befor
 | varactor_block (vco_varactor) | swing per side | 462.17 fF | 462.00 fF | 444.15 fF | 443.95 fF |
 | varactor (vco) | worst Q | 18.44 | 17.88 | 16.22 | 15.76 |
 | varactor (vco) | swing per side | 461.69 fF | 461.52 fF | 434.94 fF | 434.73 fF |
-@BANKROWS@
+| bank_q (vco_bank) | worst on-state Q of a bit | 92.45 | 83.97 | 64.37 | 59.38 |
+| bank_q (vco_bank) | worst off-state Q of a bit | 326.5 | 297.4 | 575.2 | 470.1 |
+
+The bank runs were made at 23:03 UTC on the final bank.
 
 The pair's drains carry 0.254 ohm per side in the netlist (the towers and straps counted once, the fingers' own legs divided among them), which moves its figures by less than 0.1%.
 
@@ -355,3 +358,23 @@ The redraw showed a second path. The varactors' differential current returns fro
 ## Bank judged per state
 
 The bank rows took delta B over delta G between a bit on and off, which is not a Q and falls when the off state loses less. The bank_q testbench now senses each unit's own current at the tank end of its wiring (a 0 V source in series with every unit capacitor's tank-side connection, found by connectivity, since the extraction names the unit nets by their coordinates) and gives each bit's on-state Q at its own code and its off-state Q at code 0. The rows bank_unit_q and bank_unit_q_block hold both at 50, and delta B over delta G is printed for information. Two faults were met while it was written: the extraction's wiring capacitance between neighbouring units' plates was taken for a tank connection and joined two units (only elements with a terminal on a tank net are sensed now), and in its own test header ngspice's voltage-controlled switch stayed off in the AC analysis, so the test's ideal switch is a conductance written as a B source.
+
+## Bank plates on single via stacks
+
+Each bank plate reached its switch through 7 single cuts of Via4 to Via1, 5.1 ohm per plate and twice in series with every unit. Each plate now reaches its switch rows through via arrays beside the plate's edge, with Metal2 to Metal4 bars along the switch that every row of the plate shares and the Metal5 carried from the plate over the bars: 0.595 ohm per plate at typical values and 1.25 ohm at the high corner at 100 C (48 Via4, 96 Via2 and Via3 and 77 Via1 cuts). Running the bars over the switch first added 5.4 fF to every plate and cut the step from 37.09 to 34.28 fF at tt (bank testbench, extracted, 20:46 UTC), so the bars stop 0.9 um short of the unit's centre line, which costs 0.12 ohm and leaves 2.9 fF. On the way the new bars of the end dummies shorted the trim lines that cross them and left one side of a dummy switch floating (LVS), and three cuts sat on bar edges (DRC); the dummies keep single stacks, each side's link runs to its own first row, and the arrays are inset at their ends.
+
+Bit 0's point image was a vss-tied dummy, so tankp and tankn differed by 3.48 fF. The image slot now holds a unit drawn and wired as bit 0's with its enable tied low (XIMAGE), and the two tank nets of the extracted bank differ by 0.085 fF.
+
+## Bank pull-ups on the RF model
+
+The PMOS pull-ups that hold an off unit's plates at vdd were simulated quasi-static. Lengthened to 4 um they gave an off-state Q of 119 at tt on the schematic, but on the PDK's RF model (rfmode=1) their channel is a lossy RC line at 2.5 GHz and the off-state Q was 21 at tt (17 at l = 2 um), because the plate swings with about 0.75 of the tank voltage in the off state and a longer channel does not change the line's input impedance. Three fixes were tried on the schematic bank with every device on the plates on the RF model (bank_q testbench with `--schematic`, 2026-12-25 21:40 to 22:40 UTC):
+
+| Try | Bias of the plates | Off-state Q, tt / ss_cold / ss_hot / ff_hot | Result |
+|---|---|---|---|
+| 1 | rhigh from the inverted enable, no pull devices | 109 / 97 / 116 / 112 with the PDK's model, which lumps the resistor's capacitance at its ends; about 28 with the body split into 20 segments | not used, because a long rhigh is the same lossy line |
+| 2 | PMOS pull-up held in weak inversion by a diode bias | 218.5 / 455.5 / 372.5 / 140.6 | used |
+| 3 | NMOS with its gate on vdd and its source on the inverted enable | 1026 / 935 / 856 / 987 | not used, because the off plate floats and the VCO transient stalled ("timestep too small") |
+
+Each plate now has a pull-down NMOS (0.15 by 0.5 um, gate on en) and a pull-up PMOS (0.15 by 0.5 um) whose gate is held by a diode PMOS ten times its size with an always-on sink, one generator per row under its first dummy, so the pull-up sources only 4 to 44 nA over the corners. At 100 C an off plate sits at 1.139 V at ss_hot and 1.249 V at ff_hot, against a leakage of 0.2 and 17.5 nA (unit deck). With the sink switched by en, the bias node of an on unit floated and the transient stalled at ss_cold, so the sink is always on (about 170 nA a row at tt). On the extracted bank the lowest off-state Q of a bit is 297.4, 592.4, 470.1 and 193.3 at tt, ss_cold, ss_hot and ff_hot, and the lowest on-state Q 83.97, 86.87, 59.38 and 70.31 (bank_q, 22:45 to 23:02 UTC). Note that a bit that turns off takes about 25 us to lift its plates to vdd through the weak pull-up (80 fF times 1.14 V over 3.7 nA at ss_cold), which a code change during a trim search must allow for; no transient with a code change was simulated.
+
+The centring capacitors were reset to 6.9 by 6.44 um, which puts code 8 at 2.48908 GHz and code 7 at 2.51086 GHz at tt (osc testbench, extracted blocks).

@@ -12,10 +12,13 @@ XSW a en b vss sg13_lv_nmos w=2u l=0.13u ng=1 m=13 rfmode=1 $ 13 fingers: on-sta
 * The pull-ups sit in weak inversion, mirrored from the row's bias generator, so that their
 * channels hold almost no charge. Switched from en in strong inversion, the channel was a lossy
 * RC line at 2.5 GHz on the RF model, with an off-state Q of the unit of 21 at tt.
-XDA a en vss vss sg13_lv_nmos w=0.15u l=0.5u rfmode=1 $ pulls a to 0 V when on; l=1u stalled the VCO transients on the RF model
-XDB b en vss vss sg13_lv_nmos w=0.15u l=0.5u rfmode=1 $ as XDA
-XUA a bias vdd vdd sg13_lv_pmos w=0.15u l=0.5u rfmode=1 $ holds a at vdd when off and sources 4 to 44 nA; off-state Q of a unit 193 at ff_hot, extracted
-XUB b bias vdd vdd sg13_lv_pmos w=0.15u l=0.5u rfmode=1 $ as XUA
+* The pull devices are written quasi-static, because on the RF model they doubled the time of
+* every whole-VCO transient (an osc run at tt took 167 s against 92 s) while the tank's loss
+* moved by about 0.2%. The bank_q testbench puts them on the RF model for the Q rows.
+XDA a en vss vss sg13_lv_nmos w=0.15u l=0.5u $ pulls a to 0 V when on; l=1u stalled the VCO transients on the RF model
+XDB b en vss vss sg13_lv_nmos w=0.15u l=0.5u $ as XDA
+XUA a bias vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ holds a at vdd when off and sources 4 to 44 nA; off-state Q of a unit 193 at ff_hot on the RF model, extracted
+XUB b bias vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ as XUA
 
 .ends vco_bank_unit
 

@@ -350,3 +350,19 @@ def test_bench_prints_the_figures_of_its_log(tmp_path):
     assert result.returncode == 0
     assert read_figures(result.stdout)["q_state_min"] == pytest.approx(
         expected_rc_figures()["q_state_min"], rel=1e-4)
+
+
+def test_pull_devices_on_the_plates_go_on_the_rf_model():
+    text = (CASES / "bank_q_rc.spice").read_text().replace(
+        ".ends vco_bank",
+        "Xpull net_61_5_n30_1 en2 vss vss sg13_lv_nmos w=0.15u l=0.5u\n"
+        "Xup net_61_6_26_7 bias vdd vdd sg13_lv_pmos w=0.15u l=0.5u rfmode=0\n"
+        "Xbuffer mid trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u\n.ends vco_bank")
+    lines = sensed_netlist(rc_bank(text)).splitlines()
+    pulls = {line.split()[0]: line for line in lines if line.split()[0] in ("Xpull", "Xup", "Xbuffer")}
+    print(f"pull devices: {pulls}")
+    assert pulls["Xpull"].endswith("rfmode=1")
+    assert pulls["Xup"].endswith("rfmode=1") and "rfmode=0" not in pulls["Xup"]
+    assert "rfmode" not in pulls["Xbuffer"]
+    switches = [line for line in lines if line.startswith("Xu40s")]
+    assert switches and switches[0].count("rfmode=1") == 1

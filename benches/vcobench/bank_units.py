@@ -17,6 +17,7 @@ IMAGE = "image"
 GROUPS = tuple(f"bit{weight}" for weight in WEIGHTS) + (IMAGE,)
 CAPACITOR = "cap_cmim"
 SWITCH_MODELS = ("sg13_lv_nmos",)
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 WIRE = "rwire"
 GROUND = "0"
 
@@ -403,6 +404,25 @@ def _tank_end(elements: List[Element], attached: Dict[str, List[Tuple[int, int]]
 
 # writing the sensed copy
 
+def plate_devices(bank: Bank) -> Set[int]:
+    """Indices of the MOS on a unit's plate nets that are not on the RF variant yet.
+
+    The netlists keep the plates' pull devices quasi-static, because on the RF variant they
+    double the time of every whole-VCO transient, so the Q testbench puts them on it here.
+    """
+    clusters = _Clusters(bank.cell.elements)
+    plates = set().union(*(unit.nets for unit in bank.units)) if bank.units else set()
+    found = set()
+    for index, element in enumerate(bank.cell.elements):
+        if (element.letter != "x" or element.model not in MOS_MODELS or len(element.nodes) != 4
+                or element.parameter("rfmode") == "1"):
+            continue
+        drain, _, source, _ = (clusters.find(node) for node in element.nodes)
+        if drain in plates or source in plates:
+            found.add(index)
+    return found
+
+
 def sensed_netlist(bank: Bank, name: str = SENSED_CELL) -> str:
     """The bank as .subckt NAME with one sense port per unit and tank net after its ports."""
     cell = bank.cell
@@ -416,6 +436,7 @@ def sensed_netlist(bank: Bank, name: str = SENSED_CELL) -> str:
              f".subckt {name} {' '.join(cell.ports)}"]
     lines += [f"+ {' '.join(senses[start:start + 8])}" for start in range(0, len(senses), 8)]
     lines += cell.controls
+    radio = plate_devices(bank)
     for index, element in enumerate(cell.elements):
         nodes = list(element.nodes)
         for terminal in range(len(nodes)):
@@ -423,6 +444,9 @@ def sensed_netlist(bank: Bank, name: str = SENSED_CELL) -> str:
             if move is not None:
                 unit, tank = move
                 nodes[terminal] = bank.units[unit].sense(unit, tank)
+        if index in radio:
+            rest = [word for word in element.rest if not word.lower().startswith("rfmode=")]
+            element = Element(element.name, element.nodes, rest + ["rfmode=1"])
         lines.append(element.line(nodes))
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"

@@ -46,71 +46,72 @@ The tank devices (the pair, the varactors and the bank switches) use the PDK's R
 
 ## Results
 
-The pair, the varactor and the bank are extracted from their layout (capacitance only), with their fingers merged by `scripts/merge_fingers.py`. The tail, the bias and the buffer are schematics with estimated wire loads, so signoff labels every whole-VCO row "on the schematic", and the tank bus between the blocks is an estimate (see `signoff/pending`, macro-layout). Every figure below comes from `.ci/run` on a clean clone with an empty HOME, started on 2026-12-25 at 18:23 UTC (commit cdbc096). It took 21 min 18 s on 8 cores, with 150 min 39 s of user and 1 min 5 s of system CPU, and exited 0; pytest passed all 247 tests of that commit (the next commit adds one test of the datasheet's start-up corner; its 248 tests passed in a pytest run of the working tree at 18:55 UTC, and the whole CI was not rerun for it), `scripts/layout_rules.py` and `scripts/tank_paths.py` passed, the whole-VCO run ended SIGNOFF OPEN with only pair_gm failing (printed as unmet and recorded as out of reach, with the three records in `doc/records/`), and the three block runs ended SIGNOFF PASS with the three planted faults caught. Earlier clean-clone runs took 17 to 25 minutes and 126 to 175 minutes of CPU for the same work; a machine with 2 cores would need about 65 to 90 minutes for that CPU time, which has not been tried. The worst value over the four corners is given, with its corner, and `doc/datasheet_records.md` gives every row at every corner from the same run.
+The pair, the varactor and the bank are extracted from their layout (capacitance only), with their fingers merged by `scripts/merge_fingers.py` and the computed resistance of every tank branch's wiring in series at the device and capacitor terminals (`make merged`). The tail, the bias and the buffer are schematics with estimated wire loads, so signoff labels every whole-VCO row "on the schematic", and the tank bus between the blocks is an estimate (see `signoff/pending`, macro-layout). Every figure below comes from `.ci/run` on a clean clone with an empty HOME, started on 2026-12-25 at 23:58 UTC (commit 1ab55ea). It took 32 min 18 s on 8 cores, with 224 min of user and 55 s of system CPU, and exited 0, so it ran 2 min 18 s over the 30 minutes that CI aims at. pytest passed all 309 tests, `scripts/layout_rules.py` and `scripts/tank_paths.py` passed, the whole-VCO run ended SIGNOFF OPEN with only pair_gm failing (printed as unmet and recorded as out of reach, with the three records in `doc/records/`), and the three block runs ended SIGNOFF PASS with the three planted faults caught. The commits after it change only the documents. A machine with 2 cores would need about 2 hours for that CPU time, which has not been tried. The worst value over the four corners is given, with its corner. `doc/datasheet_records.md` gives every row at every corner from the earlier run of 18:23 UTC, before the wiring resistance was in the netlists, and has not been regenerated.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| function_tt (code 8, vcont 0.6 V) | 2.425 to 2.575 GHz | 2.487 GHz | tt | met |
-| band_reach | at least 0.5% | 2.36% | ss_cold | met |
-| trim_accuracy | at most 1.5% | 0.40% | ss_hot | met |
-| trim_accuracy_mismatch (4 samples) | at most 1.5% | 0.38% | tt, sample 4 | met |
-| tuning_low | at most 2.425 GHz | 2.398 GHz | tt | met |
-| tuning_high | at least 2.575 GHz | 2.594 GHz | ss_hot | met |
-| pushing | at most 60 MHz/V | 21.0 MHz/V | ss_cold | met |
-| pushing_stretch | at most 25 MHz/V | 21.0 MHz/V | ss_cold | met |
-| swing | at least 250 mVpp | 399 mVpp | ss_cold | met |
-| startup_time | at most 20 ns | 9.26 ns | ff_hot | met |
-| startup_ripple | at most 5% | 0.38% | ff_hot | met |
-| power | at most 5 mW | 2.94 mW | tt | met |
-| phase_noise (stretch, .noise estimate) | at most -110 dBc/Hz | -113.91 dBc/Hz | tt | met |
-| model_agreement (model against the extracted core) | at most 1% | 0.026% | ff_hot | met |
+| function_tt (code 8, vcont 0.6 V) | 2.425 to 2.575 GHz | 2.490 GHz | tt | met |
+| band_reach | at least 0.5% | 2.25% | ss_cold | met |
+| trim_accuracy | at most 1.5% | 0.41% | tt | met |
+| trim_accuracy_mismatch (4 samples) | at most 1.5% | 0.42% | tt, sample 2 | met |
+| tuning_low | at most 2.425 GHz | 2.395 GHz | ss_cold | met |
+| tuning_high | at least 2.575 GHz | 2.597 GHz | ss_hot | met |
+| pushing | at most 60 MHz/V | 20.7 MHz/V | ss_cold | met |
+| pushing_stretch | at most 25 MHz/V | 20.7 MHz/V | ss_cold | met |
+| swing | at least 250 mVpp | 403 mVpp | ss_cold | met |
+| startup_time | at most 20 ns | 8.66 ns | ss_hot | met |
+| startup_ripple | at most 5% | 0.35% | ff_hot | met |
+| power | at most 5 mW | 2.95 mW | tt | met |
+| phase_noise (stretch, .noise estimate) | at most -110 dBc/Hz | -113.98 dBc/Hz | tt | met |
+| model_agreement (model against the extracted core) | at most 1% | 0.024% | ff_hot | met |
 
-The phase-noise figure is the power sum of a Leeson term for the tank and pair, the varactor gate biases and the tail current (`doc/datasheet.md`, Phase noise), and it assumes a noiseless vcont. The model testbench builds the Verilog-A model's tables from driven runs of the extracted core at each corner and compares the model with the transistors at code 8 and vcont 0.6 V: 0.022% at tt, 0.011% at ss_cold, 0.020% at ss_hot and 0.026% at ff_hot.
+The phase-noise figure is the power sum of a Leeson term for the tank and pair (-117.54 dBc/Hz), the varactor gate biases (-120.22 dBc/Hz) and the tail current (-118.89 dBc/Hz), and it assumes a noiseless vcont (`doc/datasheet.md`, Phase noise). The tank's loaded Q at tt with every wiring path counted is 8.14 (516 ohm differential across 4.01 nH, noise testbench), against the 8.5 that the tank budget plans. The model testbench builds the Verilog-A model's tables from driven runs of the extracted core at each corner and compares the model with the transistors at code 8 and vcont 0.6 V: at most 0.024% (ff_hot).
 
 The project adds rows of its own on the tuning reach and slope and on the blocks:
 
 | Row | Limit | Worst | Corner | Netlist | Status |
 |---|---|---|---|---|---|
-| tuning_reach_up (above the trimmed frequency, vcont 0.2 to 1.0 V, supply and temperature) | at least 3.7% | 4.07% | ss_cold | extracted core | met |
-| tuning_reach_down (below the trimmed frequency, the same sweep) | at least 3.7% | 4.11% | ss_cold | extracted core | met |
-| kvco_centre (slope between vcont 0.5 and 0.7 V) | 250 to 450 MHz/V | 433 MHz/V | ss_cold | extracted core | met |
+| tuning_reach_up (above the trimmed frequency, vcont 0.2 to 1.0 V, supply and temperature) | at least 3.7% | 4.03% | ss_cold | extracted core | met |
+| tuning_reach_down (below the trimmed frequency, the same sweep) | at least 3.7% | 4.09% | ss_cold | extracted core | met |
+| kvco_centre (slope between vcont 0.5 and 0.7 V) | 250 to 450 MHz/V | 427 MHz/V | ss_cold | extracted core | met |
 | pair_gm (negative conductance per side) | at least 9.5 mS | 8.06 mS | ss_hot | extracted pair | open, out of reach after three recorded attempts |
-| pair_load | at most 220 fF | 218.8 fF | ss_cold | extracted pair | met |
-| bank_unit_q | at least 50 | 55.5 | ss_hot | extracted bank | met |
-| varactor_q | at least 10 | 12.7 | ff_hot | extracted varactor | met |
-| gate_bias_noise (model, .noise) | at most -119 dBc/Hz | -120.4 dBc/Hz | tt | extracted core | met |
+| pair_load | at most 220 fF | 219.0 fF | ss_cold | extracted pair | met |
+| bank_unit_q (each bit's on-state and off-state Q) | at least 50 | 59.4 | ss_hot | extracted bank | met |
+| varactor_q | at least 10 | 12.5 | ff_hot | extracted varactor | met |
+| gate_bias_noise (model, .noise) | at most -119 dBc/Hz | -120.2 dBc/Hz | tt | extracted core | met |
 | pair_gneg, block alone with a 1.6 mA tail | at least 7.4 mS | 7.81 mS | ff_hot | extracted pair | met |
-| varactor_q_block, block alone with fixed biases | at least 10 | 15.5 | ss_hot | extracted varactor | met |
-| bank_unit_q_block, block alone | at least 50 | 55.5 | ss_hot | extracted bank | met |
-| bank_dnl, block alone (worst step error at codes 1, 2, 4, 7 and 8) | at most 0.5 LSB | 0.067 LSB | ss_cold | extracted bank | met |
+| varactor_q_block, block alone with fixed biases | at least 10 | 15.4 | ss_hot | extracted varactor | met |
+| bank_unit_q_block, block alone | at least 50 | 59.4 | ss_hot | extracted bank | met |
+| bank_dnl, block alone (worst step error at codes 1, 2, 4, 7 and 8) | at most 0.5 LSB | 0.078 LSB | ss_cold | extracted bank | met |
 
-The tuning reach is measured from the frequency that the trim reached at 1.2 V and 27 C, so the tuning rows hold for any trim residue up to 0.6%. kvco_centre is within 17 MHz/V of its bound at ss_cold, and pair_load within 1.2 fF of its bound there.
+The tuning reach is measured from the frequency that the trim reached at 1.2 V and 27 C, so the tuning rows hold for any trim residue up to 0.6%. kvco_centre is within 23 MHz/V of its bound at ss_cold, and pair_load within 1.1 fF of its bound there. The bank's worst on-state Q is at ss_hot; its off-state Q is at least 193 at every corner (ff_hot), because the pull-ups of its plates sit in weak inversion, and the bank_q testbench judges both with every device on the plates on the PDK's RF model.
 
-Each drawn block passes the PDK's DRC deck with no error and matches its schematic in LVS, and `scripts/layout_rules.py` finds no LU.b or wide-metal spacing violation. Three planted faults are caught: a pair drawn without its substrate ties (DRC), a bank switch sized at 5 fingers in both the schematic and the layout (bank_unit_q_block, 22.6 at ss_hot), and a unit of bit 2 left out of both the schematic and the layout, which moves the model's bank table (bank_dnl, 0.839 LSB at ss_cold).
+Each drawn block passes the PDK's DRC deck with no error and matches its schematic in LVS, and `scripts/layout_rules.py` finds no LU.b or wide-metal spacing violation. Three planted faults are caught: a pair drawn without its substrate ties (DRC), a bank switch sized at 5 fingers in both the schematic and the layout (bank_unit_q_block, 24.0 at ss_hot), and a unit of bit 2 left out of both the schematic and the layout, which moves the model's bank table (bank_dnl, 0.841 LSB at ss_cold).
 
-`make paths` passed in the same run. Its table is in `doc/design_notes.md` (Tank paths from the GDS): a pair drain finger is at most 0.985 ohm from its tank port at the high-resistance metal corner (budget 1 ohm), a varactor coupling capacitor 0.044 ohm (budget 0.1 ohm), and every bank bit keeps a Q of at least 51.8 at ss_hot with its path counted (at least 50).
+`make paths` passed in the same run (its table is written to `build/paths/table.md`, and the design notes give its figures). Every cut of the tank nets, of the bank's 32 bottom plates and of the varactor's four gate nodes lies in a declared leg. A pair drain finger is at most 0.985 ohm from its tank port at the high-resistance metal corner (budget 1 ohm), a varactor coupling capacitor 0.044 ohm (budget 0.1 ohm), and every bank bit keeps an on-state Q of at least 55.6 and an off-state Q of at least 403 at ss_hot with the high corner's extra resistance counted (at least 50). The netlists carry 0.254 ohm on each side's pair drains, 0.098 and 0.143 ohm on the low and high varactor gates, 0.21 to 0.23 ohm on each varactor half's vcont return, 0.60 ohm on each bank plate's path to its switch and 0.40 to 0.85 ohm on each bank unit's top plate path, at 27 C.
 
 | Block | Size | Area | Picture |
 |---|---|---|---|
 | vco_pair | 50.2 by 29.1 um | 1458.7 um2 | `doc/layout_vco_pair.png` |
 | vco_varactor | 192.9 by 74.1 um | 14293 um2 | `doc/layout_vco_varactor.png` |
-| vco_bank | 189.8 by 70.1 um | 13312.6 um2 | `doc/layout_vco_bank.png` |
+| vco_bank | 189.8 by 70.1 um | 13313 um2 | `doc/layout_vco_bank.png` |
 
 The pictures are generated by `make pictures` from the drawn blocks.
 
-Each drawn block's testbench was run at tt on its schematic and on its extraction (`signoff sim CONFIG BENCH --corner tt`, with and without `--schematic`, on 2026-12-25 at 17:33 UTC, on commit 325c434):
+Each drawn block's testbench was run at tt on its schematic and on its extraction with the wiring resistance (`signoff sim CONFIG BENCH --corner tt`, with and without `--schematic`, on 2026-12-26 at about 00:33 UTC, on commit 1ab55ea):
 
 | Block | Figure | Schematic | Extracted |
 |---|---|---|---|
-| vco_pair | load per side | 271.4 fF | 217.5 fF |
+| vco_pair | load per side | 271.4 fF | 217.7 fF |
 | vco_pair | negative conductance per side | 8.70 mS | 8.71 mS |
-| vco_varactor | swing per side, vcont 0.2 to 1.0 V | 486.6 fF | 464.8 fF |
-| vco_varactor | worst Q | 17.0 | 17.8 |
-| vco_bank | code 0 per side | 542.3 fF | 781.0 fF |
-| vco_bank | step | 38.3 fF | 37.1 fF |
-| vco_bank | worst Q of a bit | 123.0 | 104.9 |
+| vco_varactor | swing per side, vcont 0.2 to 1.0 V | 486.6 fF | 462.0 fF |
+| vco_varactor | worst Q | 17.0 | 17.6 |
+| vco_bank | code 0 per side | 502.0 fF | 773.4 fF |
+| vco_bank | step | 38.9 fF | 36.5 fF |
+| vco_bank | worst on-state Q of a bit (bank_q) | 93.6 | 84.2 |
+| vco_bank | worst off-state Q of a bit (bank_q) | 218.5 | 297.4 |
 
-The schematic of the pair carries the PDK's pre-layout fringe terms, which the extraction replaces by the drawn wiring. The bank's extra capacitance at code 0 is mostly the TopMetal2 trunk and straps, which the band centring takes up. Why the extracted bit's Q is lower than the schematic's has not been traced.
+The schematic of the pair carries the PDK's pre-layout fringe terms, which the extraction replaces by the drawn wiring. The bank's extra capacitance at code 0 is mostly the TopMetal2 trunk and straps, which the band centring takes up. The extracted bank's on-state Q is lower than the schematic's by its wiring resistance (92.5 without it, design notes) and its off-state Q is higher, because the extracted plates carry more capacitance to the substrate, which lowers their swing.
 
 In the mismatch samples every reading of one search is a separate ngspice run. `scripts/seed_repeat.py` shows that this keeps the sample: on 2026-12-25 at 05:40 UTC, on the first cut, it gave 2.485810 GHz twice with seed 1 and 2.486160 GHz with seed 2, at code 8 and tt.
 
@@ -155,10 +156,10 @@ The tester calls `lcvco-trim` (or `python3 -m lcvco`), which takes frequency rea
 |---|---|
 | `spice/` | the six blocks and vco_core |
 | `layout/` | the KLayout script that draws the pair, the varactor and the bank, and the picture script |
-| `benches/` | ngspice decks and the command testbenches (trim, tuning, model, noise) |
+| `benches/` | ngspice decks and the command testbenches (trim, tuning, model, noise, bank_q) |
 | `python/lcvco/` | the trim procedure and its command line, the package that a tester installs |
-| `benches/vcobench/` | the testbench helpers: the ngspice runner, the figure and envelope readers, the model's driven runs and tables, and the phase-noise formulas |
-| `scripts/` | the gm/ID table generator, the seed check, the finger merge, the own layout rule check, the tank-path check and the crossings runner |
+| `benches/vcobench/` | the testbench helpers: the ngspice runner, the figure and envelope readers, the model's driven runs and tables, the phase-noise formulas, and the bank's unit finder and Q arithmetic |
+| `scripts/` | the gm/ID table generator, the seed check, the finger merge, the own layout rule check, the tank-path check, the wiring resistor placement and the crossings runner |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `model/` | the Verilog-A model |

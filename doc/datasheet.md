@@ -10,7 +10,7 @@ Every figure below names the run that made it and its source:
 | model | the Verilog-A model in `model/lcvco.va` with the tables that its testbench takes from the extracted core at the same corner |
 | .noise estimate | small-signal noise analysis at the balanced operating point, combined by formula |
 
-The curves and tables behind this guide are in `doc/datasheet_records.md`, which `scripts/datasheet.py` (`make datasheet`) generates together with the plots (runs of 2026-12-25 from 17:57 to 18:49 UTC, on the drawn blocks of commit cdbc096). Every row at every corner is listed there too, from the CI run on a clean clone of commit cdbc096 that started on 2026-12-25 at 18:23 UTC. The row tables below give the worst corner of that run.
+The curves and tables behind this guide are in `doc/datasheet_records.md`, which `scripts/datasheet.py` (`make datasheet`) generates together with the plots (runs of 2026-12-25 from 17:57 to 18:49 UTC, on the drawn blocks of commit cdbc096, before the wiring resistance of the tank branches was in the netlists and before the bank and the varactor were redrawn). They have not been regenerated since, so the plots, the Kvco, amplitude, start-up waveform and model figures quoted from runs of `make datasheet` (runs S1, K1 to K4, G1, A1, M1 to M4, U1) describe that earlier netlist. The row tables, the vcont pin, the power and the phase-noise terms below come from the CI run on a clean clone of commit 1ab55ea that started on 2026-12-25 at 23:58 UTC, on the present blocks with their wiring resistance.
 
 ## Pins
 
@@ -25,7 +25,16 @@ The curves and tables behind this guide are in `doc/datasheet_records.md`, which
 | tankp, tankn | inout | vdd DC, 0.6 V differential peak | coil ends |
 | outp, outn | output | about 1.0 V DC, 0.4 to 0.48 Vpp each | buffered clock into the divider |
 
-The loop filter must include the load of the vcont pin. With the oscillator held off, vcont presents 1.61 to 1.93 pF at 0.2 V, 2.14 to 2.55 pF at 0.6 V and 2.58 to 2.89 pF at 1.0 V over the four corners at 100 kHz, and it leaks at most 17.8 nA at 100 C (ff_hot, vcont 1.0 V; 2.7 nA at 0.6 V), mostly through the varactor gate oxide (vcont_pin testbench, `signoff sim signoff/vco.toml vcont_pin`, 2026-12-25 16:03 UTC, extracted varactor). The 1 pF decoupling capacitor inside the macro is part of these figures. The varactor n-wells add a junction to the substrate that no netlist holds, because the PDK has no model of a plain n-well junction: 613 um2 of well with 226 um of edge, about 0.15 pF at zero bias and 0.10 pF at 0.6 V (computed with the area and edge capacitance of the PDK's isolation-box n-well junction, 70 aF/um2 and 0.47 fF/um). The n-wells sit inside a closed substrate-tie ring, but any substrate voltage left inside the ring reaches vcont through this junction, and a millivolt on vcont moves the frequency by about 0.38 MHz.
+The loop filter must include the load of the vcont pin. With the oscillator held off, vcont presents 1.69 to 2.01 pF at 0.2 V, 2.22 to 2.63 pF at 0.6 V and 2.65 to 2.97 pF at 1.0 V over the four corners at 100 kHz, and it leaks at most 17.8 nA at 100 C (ff_hot, vcont 1.0 V; 2.7 nA at 0.6 V), mostly through the varactor gate oxide. The capacitance falls with frequency, because the varactor gates sit behind 1.5 Mohm of bias resistance: at vcont 0.6 V it is 2.61 pF at 1 kHz, 2.36 pF at 100 kHz and 2.32 pF at 1 MHz at tt, with the corner of the gate bias network at 36.7 kHz (32.6 to 49.0 kHz over the corners, where the capacitance is midway between its 1 kHz and 1 MHz values).
+
+| Corner | 1 kHz | 100 kHz | 1 MHz | Corner of the gate bias |
+|---|---|---|---|---|
+| tt | 2.606 pF | 2.355 pF | 2.322 pF | 36.7 kHz |
+| ss_cold | 2.450 pF | 2.216 pF | 2.160 pF | 49.0 kHz |
+| ss_hot | 2.644 pF | 2.424 pF | 2.401 pF | 32.7 kHz |
+| ff_hot | 2.884 pF | 2.633 pF | 2.606 pF | 32.6 kHz |
+
+A loop filter designed on the 100 kHz figure sees about 10% more capacitance below 10 kHz. These figures come from the vcont_pin testbench (`signoff sim signoff/vco.toml vcont_pin --corner CORNER`, 2026-12-26 00:32 UTC, extracted varactor with its wiring resistance). The 1 pF decoupling capacitor inside the macro is part of these figures. The varactor n-wells add a junction to the substrate that no netlist holds, because the PDK has no model of a plain n-well junction: 613 um2 of well with 226 um of edge, about 0.15 pF at zero bias and 0.10 pF at 0.6 V (computed with the area and edge capacitance of the PDK's isolation-box n-well junction, 70 aF/um2 and 0.47 fF/um). The n-wells sit inside a closed substrate-tie ring, but any substrate voltage left inside the ring reaches vcont through this junction, and a millivolt on vcont moves the frequency by about 0.38 MHz.
 
 ## Operating conditions
 
@@ -57,14 +66,14 @@ Each band code moves the frequency by about 0.90% near the centre at vcont 0.6 V
 
 | Row at every corner | Limit | Worst | Corner |
 |---|---|---|---|
-| untrimmed frequency at code 8, vcont 0.6 V (tt only) | 2.425 to 2.575 GHz | 2.487 GHz | tt |
-| margin by which codes 0 and 15 bracket 2.5 GHz | at least 0.5% | 2.36% | ss_cold |
-| error after trim, 1.2 V, 27 C | at most 1.5% | 0.40% | ss_hot |
-| error after trim, four mismatch samples at tt | at most 1.5% | 0.38% | tt, sample 4 |
-| lowest frequency over vcont, supply and temperature with the corner's code | at most 2.425 GHz | 2.398 GHz | tt |
-| highest frequency over vcont, supply and temperature with the corner's code | at least 2.575 GHz | 2.594 GHz | ss_hot |
-| reach above the trimmed frequency over vcont, supply and temperature (project row) | at least 3.7% | 4.07% | ss_cold |
-| reach below the trimmed frequency over vcont, supply and temperature (project row) | at least 3.7% | 4.11% | ss_cold |
+| untrimmed frequency at code 8, vcont 0.6 V (tt only) | 2.425 to 2.575 GHz | 2.490 GHz | tt |
+| margin by which codes 0 and 15 bracket 2.5 GHz | at least 0.5% | 2.25% | ss_cold |
+| error after trim, 1.2 V, 27 C | at most 1.5% | 0.41% | tt |
+| error after trim, four mismatch samples at tt | at most 1.5% | 0.42% | tt, sample 2 |
+| lowest frequency over vcont, supply and temperature with the corner's code | at most 2.425 GHz | 2.395 GHz | ss_cold |
+| highest frequency over vcont, supply and temperature with the corner's code | at least 2.575 GHz | 2.597 GHz | ss_hot |
+| reach above the trimmed frequency over vcont, supply and temperature (project row) | at least 3.7% | 4.03% | ss_cold |
+| reach below the trimmed frequency over vcont, supply and temperature (project row) | at least 3.7% | 4.09% | ss_cold |
 
 The two reach rows are taken from the same runs as the lowest and highest frequency. They keep the lowest and highest frequency within their limits for any trim residue up to 0.6%, so the tuning range does not depend on where within half a band step the trim lands.
 
@@ -92,29 +101,31 @@ The tank swings about 0.61 V differential peak at tt (0.57 to 0.61 V over the co
 
 | Row at every corner | Limit | Worst | Corner |
 |---|---|---|---|
-| enable edge to 90% of the final amplitude | at most 20 ns | 9.26 ns | ff_hot |
-| envelope ripple from 40 to 60 ns | at most 5% | 0.38% | ff_hot |
+| enable edge to 90% of the final amplitude | at most 20 ns | 8.66 ns | ss_hot |
+| envelope ripple from 40 to 60 ns | at most 5% | 0.35% | ff_hot |
 
 The envelope overshoots once by about 11% near 14 ns at ff_hot (0.648 V against a mean of 0.582 V differential peak from 40 to 60 ns, read from the tank waveform of run U1 of `make datasheet`) before it settles.
 
 ## Power
 
-The macro draws 2.94 mW at tt from the supply and the reference together, against the 5 mW limit: about 1.66 mA of tail current, 0.6 mA in the buffer and 0.2 mA in the reference branch.
+The macro draws 2.95 mW at tt from the supply and the reference together, against the 5 mW limit: about 1.66 mA of tail current, 0.6 mA in the buffer and 0.2 mA in the reference branch.
 
 ## Phase noise
 
-The phase noise at 1 MHz offset is an estimate, because ngspice has no periodic noise analysis. It adds three terms at tt, code 8 and vcont 0.6 V (noise testbench, run N1 of `make datasheet` at 18:06 UTC, .noise estimate on the extracted core):
+The phase noise at 1 MHz offset is an estimate, because ngspice has no periodic noise analysis. It adds three terms at tt, code 8 and vcont 0.6 V (noise testbench in the CI run of 2026-12-25 at 23:58 UTC, .noise estimate on the extracted core with its wiring resistance):
 
 | Term | How | At 1 MHz |
 |---|---|---|
-| tank and pair | Leeson with F = 3.33 from .noise at the tank, loaded Q of 8.16 and 0.606 V differential peak | -117.5 dBc/Hz |
-| varactor gate biases | .noise across each varactor times its gate sensitivity (139 and 62 MHz/V per gate) | -120.4 dBc/Hz |
-| tail current | 96.9 pA per root hertz times 17.0 MHz/mA | -118.7 dBc/Hz |
-| total | | -113.9 dBc/Hz |
+| tank and pair | Leeson with F = 3.32 from .noise at the tank, loaded Q of 8.14 and 0.611 V differential peak | -117.5 dBc/Hz |
+| varactor gate biases | .noise across each varactor times its gate sensitivity (142 and 62 MHz/V per gate) | -120.2 dBc/Hz |
+| tail current | 96.9 pA per root hertz times 16.6 MHz/mA | -118.9 dBc/Hz |
+| total | | -114.0 dBc/Hz |
+
+The loaded Q of 8.14 counts the wiring resistance of every tank branch (516 ohm of differential loss across 4.01 nH at 2.4898 GHz), against the 8.5 that the tank's budget plans.
 
 The stretch goal is -110 dBc/Hz. .noise at the balanced operating point counts the pair at its small-signal gm for the whole cycle, so the tank term is about 2 dB pessimistic, and it sees no tail noise near twice the oscillation frequency, so the estimate cannot show the tail filter.
 
-The estimate assumes a noiseless vcont. Noise on vcont adds Kvco times its density: with Kvco at 1 MHz of 317 MHz/V, the 12.9 nV per root hertz of a 10 kohm resistor alone gives -110.8 dBc/Hz (run N1). Keep the loop filter's noise at 1 MHz well below that.
+The estimate assumes a noiseless vcont. Noise on vcont adds Kvco times its density: with Kvco at 1 MHz of 316 MHz/V, the 12.9 nV per root hertz of a 10 kohm resistor alone gives -110.8 dBc/Hz (the same CI run). Keep the loop filter's noise at 1 MHz well below that.
 
 ## Area
 
@@ -122,9 +133,9 @@ The estimate assumes a noiseless vcont. Noise on vcont adds Kvco times its densi
 |---|---|---|
 | vco_pair | 50.2 by 29.1 um | 1458.7 um2 |
 | vco_varactor | 192.9 by 74.1 um | 14292.9 um2 |
-| vco_bank | 189.8 by 70.1 um | 13312.6 um2 |
+| vco_bank | 189.8 by 70.1 um | 13313 um2 |
 
-The areas are signoff's layout figures of the drawn blocks in the CI run of 18:23 UTC. The pair and the varactor include their closed substrate-tie rings, and the pair its n-well ring on vdd; the bank is folded into two mirrored rows on a central tank trunk. The tail, the bias and the buffer are not drawn yet, and the tank bus between the blocks is estimated at 40 fF per side.
+The areas are signoff's layout figures of the drawn blocks in the CI run of 2026-12-25 at 23:58 UTC. The pair and the varactor include their closed substrate-tie rings, and the pair its n-well ring on vdd; the bank is folded into two mirrored rows on a central tank trunk. The tail, the bias and the buffer are not drawn yet, and the tank bus between the blocks is estimated at 40 fF per side.
 
 ## Trim procedure
 
@@ -140,6 +151,8 @@ which runs the given command for each code that the search needs and reads its l
 | `freq_ghz = X` | its reading |
 | `error_pct = Y` | absolute error from the target, `none` outside the band |
 | `status = S` | ok, below_band or above_band |
+
+Allow at least 100 us after each code change before the reading. A bit that turns off lifts its capacitors' bottom plates to vdd through weak pull-ups of a few nanoamperes, which takes about 25 us at ss_cold (80 fF and 1.14 V at 3.7 nA), and its capacitance is not final before then. A bit that turns on settles within nanoseconds.
 
 ## Behavioural model
 

@@ -377,4 +377,6 @@ The PMOS pull-ups that hold an off unit's plates at vdd were simulated quasi-sta
 
 Each plate now has a pull-down NMOS (0.15 by 0.5 um, gate on en) and a pull-up PMOS (0.15 by 0.5 um) whose gate is held by a diode PMOS ten times its size with an always-on sink, one generator per row under its first dummy, so the pull-up sources only 4 to 44 nA over the corners. At 100 C an off plate sits at 1.139 V at ss_hot and 1.249 V at ff_hot, against a leakage of 0.2 and 17.5 nA (unit deck). With the sink switched by en, the bias node of an on unit floated and the transient stalled at ss_cold, so the sink is always on (about 170 nA a row at tt). On the extracted bank the lowest off-state Q of a bit is 297.4, 592.4, 470.1 and 193.3 at tt, ss_cold, ss_hot and ff_hot, and the lowest on-state Q 83.97, 86.87, 59.38 and 70.31 (bank_q, 22:45 to 23:02 UTC). Note that a bit that turns off takes about 25 us to lift its plates to vdd through the weak pull-up (80 fF times 1.14 V over 3.7 nA at ss_cold), which a code change during a trim search must allow for; no transient with a code change was simulated.
 
+On the RF model the 64 pull devices doubled the time of every whole-VCO transient: an osc run at tt took 167 s against 92 s with them quasi-static (both timed on 2026-12-25 at about 23:45 UTC with seven other runs on the machine), and a crossing run of the tuning testbench passed signoff's 30-minute limit for a command at all seven corners. A tighter charge tolerance (chgtol 1e-12 instead of 1e-13) did not help (160 s). The pull devices are therefore written quasi-static in the schematic and so in the merged netlists, and the bank_q testbench puts every MOS on a plate net on the RF model in its own copy of the netlist, so the Q rows are judged on the RF model. With them quasi-static the off-state Q of a bit is 790 at tt and 534 at ff_hot instead of 302 and 196, a difference of about 0.2% in the loss of the whole tank at code 8, and the frequency at code 8 and tt moved from 2.4891 to 2.4898 GHz.
+
 The centring capacitors were reset to 6.9 by 6.44 um, which puts code 8 at 2.48908 GHz and code 7 at 2.51086 GHz at tt (osc testbench, extracted blocks).

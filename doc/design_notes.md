@@ -380,3 +380,19 @@ Each plate now has a pull-down NMOS (0.15 by 0.5 um, gate on en) and a pull-up P
 On the RF model the 64 pull devices doubled the time of every whole-VCO transient: an osc run at tt took 167 s against 92 s with them quasi-static (both timed on 2026-12-25 at about 23:45 UTC with seven other runs on the machine), and a crossing run of the tuning testbench passed signoff's 30-minute limit for a command at all seven corners. A tighter charge tolerance (chgtol 1e-12 instead of 1e-13) did not help (160 s). The pull devices are therefore written quasi-static in the schematic and so in the merged netlists, and the bank_q testbench puts every MOS on a plate net on the RF model in its own copy of the netlist, so the Q rows are judged on the RF model. With them quasi-static the off-state Q of a bit is 790 at tt and 534 at ff_hot instead of 302 and 196, a difference of about 0.2% in the loss of the whole tank at code 8, and the frequency at code 8 and tt moved from 2.4891 to 2.4898 GHz.
 
 The centring capacitors were reset to 6.9 by 6.44 um, which puts code 8 at 2.48908 GHz and code 7 at 2.51086 GHz at tt (osc testbench, extracted blocks).
+
+## Crossing corners with the wiring resistance
+
+`scripts/crossings.py` ran the whole-VCO testbenches again at the seven crossing corners on the redrawn bank and varactor with the wiring resistance in the netlists, on 2026-12-26 from 00:34 to 01:07 UTC (commit 1ab55ea with the bank's pull devices quasi-static). A first attempt at 23:00 UTC, with the pull devices on the RF model and seven crossing runs side by side, ran every tuning testbench past signoff's 30-minute limit for a command, which led to the quasi-static pull devices above. The runs were stopped at 01:07 UTC to leave time for the records, so the osc testbench did not run at tt_bcs and tt_wcs and the startup testbench ran only at ss_cold_wcs and ff_cold_bcs; those cells read "not run". The trim error is taken from the tuning testbench's own trim at 1.2 V and 27 C, and the separate trim testbench was not rerun. Every figure that ran holds its row, kvco_centre and both reach rows.
+
+| Corner | f at code 8 | Swing | Band reach | Trim error | Tuning low | Tuning high | Reach above | Reach below | Pushing | Kvco | t90 | Ripple |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_wcs | 2.476 GHz | 471 mVpp | 7.36% | 0.23% | 2.389 GHz | 2.597 GHz | 4.13% | 4.22% | 20.5 MHz/V | 395 MHz/V | 7.01 ns | 0.24% |
+| ff_cold_bcs | 2.515 GHz | 430 mVpp | 4.70% | 0.36% | 2.405 GHz | 2.649 GHz | 5.59% | 4.16% | 10.6 MHz/V | 404 MHz/V | 5.63 ns | 0.06% |
+| ff_hot_low_bcs | 2.491 GHz | 398 mVpp | 5.49% | 0.36% | 2.405 GHz | 2.649 GHz | 5.59% | 4.16% | 9.9 MHz/V | 348 MHz/V | not run | not run |
+| ff_hot_low_wcs | 2.388 GHz | 465 mVpp | 3.48% | 0.03% | 2.391 GHz | 2.646 GHz | 5.80% | 4.40% | 8.8 MHz/V | 324 MHz/V | not run | not run |
+| ss_hot_bcs | 2.560 GHz | 385 mVpp | 3.11% | 0.14% | 2.394 GHz | 2.597 GHz | 4.03% | 4.08% | 12.5 MHz/V | 351 MHz/V | not run | not run |
+| tt_bcs | not run | not run | 3.65% | 0.15% | 2.397 GHz | 2.624 GHz | 4.81% | 4.28% | 12.7 MHz/V | 398 MHz/V | not run | not run |
+| tt_wcs | not run | not run | 6.06% | 0.51% | 2.400 GHz | 2.638 GHz | 5.00% | 4.49% | 13.2 MHz/V | 372 MHz/V | not run | not run |
+
+The tightest figures are the reach above the trim at ss_hot_bcs (4.03%, the same run as the locked ss_cold corner because the tuning testbench sets its own supply and temperature) and the band reach at ss_hot_bcs (3.11%).

@@ -411,7 +411,7 @@ def plate_devices(bank: Bank) -> Set[int]:
     double the time of every whole-VCO transient, so the Q testbench puts them on it here.
     """
     clusters = _Clusters(bank.cell.elements)
-    plates = set().union(*(unit.nets for unit in bank.units)) if bank.units else set()
+    plates = set().union(*(unit.nets for unit in bank.units))
     found = set()
     for index, element in enumerate(bank.cell.elements):
         if (element.letter != "x" or element.model not in MOS_MODELS or len(element.nodes) != 4

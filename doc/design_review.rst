@@ -391,3 +391,8 @@ The repaired leaves were measured from their GDS and their testbenches: copies o
      - minor
      - The vcont_pin testbench sweeps the pin from 100 Hz to 10 MHz at vcont 0.6 V and gives its capacitance at 1 kHz, 100 kHz and 1 MHz with the gate-bias corner, which the datasheet's pin section states.
      - The vcont_pin testbench at every corner (CI) and the datasheet's pin section.
+   * - T8
+     - Fast vdd changes reach the varactor gates through their coupling capacitors and push far beyond the steady figure; early readings after power-up are high.
+     - minor
+     - The datasheet states both and asks 100 us after power-up.
+     - No testbench shows it.

@@ -52,7 +52,7 @@ The tuning rows are guaranteed over vcont 0.2 to 1.0 V only. Below 0.2 V the hig
 
 ## Operation
 
-With en low the tail and buffer currents are cut and both outputs sit at vdd. The reference diode, the mirror gate and its filter stay biased, so the oscillator starts without waiting for the filter. Raise en after vdd and iref are up. The tank then grows from noise (a 1 uA, 0.5 ns current pulse stands in for noise in the testbenches) and reaches 90% of its final amplitude within 9.3 ns at the slowest corner (ff_hot).
+With en low the tail and buffer currents are cut and both outputs sit at vdd. The reference diode, the mirror gate and its filter stay biased, so the oscillator starts without waiting for the filter. Raise en after vdd and iref are up. A fast rise of vdd also lifts the varactor gates through their coupling capacitors, and they return to their bias through 1.5 Mohm, so the frequency reads high at first. Allow at least 100 us after vdd is up before you read the frequency or expect the loop to hold lock. Once en is high, the tank grows from noise (a 1 uA, 0.5 ns current pulse stands in for noise in the testbenches) and reaches 90% of its final amplitude within 9.3 ns at the slowest corner (ff_hot).
 
 Set the band code once at test with the trim procedure below, at 1.2 V, 27 C and vcont 0.6 V. The loop then holds the frequency with vcont over supply and temperature, within the tuning range given below.
 
@@ -89,7 +89,7 @@ The varactor gates are biased through 1.5 Mohm with about 2 pF to the tank, so t
 
 ## Supply pushing
 
-Frequency pushing between 1.20 and 1.26 V at vcont 0.6 V is at most 21.0 MHz/V (ss_cold), against the 60 MHz/V limit and the 25 MHz/V stretch goal. Nothing in the core lets the supply into the varactor bias. The remaining pushing comes from the junctions of the pair and the bank, which follow the tank's common mode at vdd, and from the amplitude.
+Frequency pushing between 1.20 and 1.26 V at vcont 0.6 V is at most 21.0 MHz/V (ss_cold), against the 60 MHz/V limit and the 25 MHz/V stretch goal. This figure holds for slow changes of the supply, and it comes from the junctions of the pair and the bank, which follow the tank's common mode at vdd, and from the amplitude. Above the corner of the varactor gate bias (see Kvco), a change of vdd moves the tank's common mode, which reaches the varactor gates through their coupling capacitors, and pushes the frequency many times harder than the steady figure.
 
 ## Amplitude and output
 
@@ -152,7 +152,7 @@ which runs the given command for each code that the search needs and reads its l
 | `error_pct = Y` | absolute error from the target, `none` outside the band |
 | `status = S` | ok, below_band or above_band |
 
-Allow at least 100 us after each code change before the reading. A bit that turns off lifts its capacitors' bottom plates to vdd through weak pull-ups of a few nanoamperes, which takes about 25 us at ss_cold (80 fF and 1.14 V at 3.7 nA), and its capacitance is not final before then. A bit that turns on settles within nanoseconds.
+Allow at least 100 us after vdd comes up and after each code change before a reading. A bit that turns off lifts its capacitors' bottom plates to vdd through weak pull-ups of a few nanoamperes, which takes about 25 us at ss_cold (80 fF and 1.14 V at 3.7 nA), and its capacitance is not final before then. A bit that turns on settles within nanoseconds.
 
 ## Behavioural model
 

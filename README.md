@@ -46,7 +46,7 @@ The tank devices (the pair, the varactors and the bank switches) use the PDK's R
 
 ## Results
 
-The pair, the varactor and the bank are extracted from their layout (capacitance only), with their fingers merged by `scripts/merge_fingers.py` and the computed resistance of every tank branch's wiring in series at the device and capacitor terminals (`make merged`). The tail, the bias and the buffer are schematics with estimated wire loads, so signoff labels every whole-VCO row "on the schematic", and the tank bus between the blocks is an estimate (see `signoff/pending`, macro-layout). Every figure below comes from `.ci/run` on a clean clone with an empty HOME, started on 2026-12-25 at 23:58 UTC (commit 1ab55ea). It took 32 min 18 s on 8 cores, with 224 min of user and 55 s of system CPU, and exited 0, so it ran 2 min 18 s over the 30 minutes that CI aims at. pytest passed all 309 tests, `scripts/layout_rules.py` and `scripts/tank_paths.py` passed, the whole-VCO run ended SIGNOFF OPEN with only pair_gm failing (printed as unmet and recorded as out of reach, with the three records in `doc/records/`), and the three block runs ended SIGNOFF PASS with the three planted faults caught. The commits after it change only the documents and the pending list (the rows ci-time and crossings-rerun); a later clean-clone run of commit 66d447f (datasheet and design review text only), started on 2026-12-26 at 12:58 UTC, exited 0 in 27 min 3 s on 8 cores (180 min of user CPU) with 309 tests passed and the same SIGNOFF lines, and its figures were not compared with the earlier run's one by one. A machine with 2 cores would need about 2 hours for that CPU time, which has not been tried. The worst value over the four corners is given, with its corner. `doc/datasheet_records.md` gives every row at every corner from the earlier run of 18:23 UTC, before the wiring resistance was in the netlists, and has not been regenerated.
+The pair, the varactor and the bank are extracted from their layout (capacitance only), with their fingers merged by `scripts/merge_fingers.py` and the computed resistance of every tank branch's wiring in series at the device and capacitor terminals (`make merged`). The tail, the bias and the buffer are schematics with estimated wire loads, so signoff labels every whole-VCO row "on the schematic", and the tank bus between the blocks is an estimate (see `signoff/pending`, macro-layout). Every figure below comes from `.ci/run` on a clean clone with an empty HOME, started on 2026-12-25 at 23:58 UTC (commit 1ab55ea). It took 32 min 18 s on 8 cores, with 224 min of user and 55 s of system CPU, and exited 0, so it ran 2 min 18 s over the 30 minutes that CI aims at. pytest passed all 309 tests, `scripts/layout_rules.py` and `scripts/tank_paths.py` passed, the whole-VCO run ended SIGNOFF OPEN with only pair_gm failing (printed as unmet and recorded as out of reach, with the three records in `doc/records/`), and the three block runs ended SIGNOFF PASS with the three planted faults caught. The commits after it change only the documents and the pending list (the rows ci-time and crossings-rerun). A machine with 2 cores would need about 2 hours for that CPU time, which has not been tried. A later clean-clone run of commit 66d447f (datasheet and design review text only), started on 2026-12-26 at 12:58 UTC, exited 0 in 27 min 3 s on 8 cores (180 min of user CPU) with 309 tests passed; its whole-VCO run ended SIGNOFF OPEN with only pair_gm failing and its three block runs SIGNOFF PASS, and its figures were not compared with the earlier run's one by one. The worst value over the four corners is given, with its corner. `doc/datasheet_records.md` gives every row at every corner from the earlier run of 18:23 UTC, before the wiring resistance was in the netlists, and has not been regenerated.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
